@@ -1,5 +1,3 @@
-* CODRA power stage: 32 PMOS unit switches with NAND2 drivers
-
 .subckt codra_unit en on vlo vin vout vss
 * NAND2 driver, pull-down stack to VLO
 xpu_en gate en vin vin sg13_lv_pmos w=0.5u l=0.13u ; W: 40 fF gate pulled to VIN in under 1 ns

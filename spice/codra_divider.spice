@@ -1,5 +1,3 @@
-* CODRA feedback divider: 80 rppd segments of 1.25 kOhm from VOUT to VSS
-
 .subckt codra_divider vout fb fb_lo fb_hi aen vss
 * string, counted from the switch
 xr1 t1 t0 vss rppd w=1u l=4.59u ; W, L: 1.25 kOhm, and 4.6 um2 keeps the ratio mismatch under 0.05% at 1 sigma

@@ -1,0 +1,35 @@
+CODRA closed loop: 1 to 5 mA load step with a 1 us edge
+.include $ROOT/spice/codra.spice
+.include $ROOT/spice/codra_ctrl.spice
+
+xdut vin 0 vout vref ibias clk pd codra
+
+* SUPPLY AND INPUTS
+vvin vin_source 0 {vdd}
+rvin vin_source vin 0.1
+vvref vref_source 0 {vref}
+rvref vref_source vref 500
+iibias 0 ibias {ibias}
+ribias ibias 0 10meg
+vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+rclk clk_source clk 50
+vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+rpd pd_source pd 1k
+
+* VCO LOAD
+* 1 mA until parked, then 1 to 5 mA over 1 us from 5 us
+iload vout 0 pwl(0 1m 5u 1m 6u 5m)
+cvco vout 0 5p
+
+.control
+save v(vin_source) v(vout) v(xdut.parked)
+tran 0.1n 8u
+let supply = v(vin_source)[0]
+set wr_singlescale
+set wr_vecnames
+option numdgt = 7
+wrdata load_step.dat v(vout)
+echo "before 4.5e-6 5e-6" > load_step.par
+echo "after 5e-6 8e-6" >> load_step.par
+.endc
+.end

@@ -1,0 +1,185 @@
+CODRA at the parked code: accuracy, loop gain and supply rejection
+.include $ROOT/spice/codra_core.spice
+.param code = 0
+.param iload = 0
+
+xdut en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
++ en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
++ on aen ckg below above at_floor at_ceiling fb fbin vref ibias vout vin 0 codra_core
+
+* SUPPLY AND INPUTS
+vvin vin_source 0 dc {vdd} ac 0
+rvin vin_source vin 0.1
+vvref vref_source 0 {vref}
+rvref vref_source vref 500
+iibias 0 ibias {ibias}
+ribias ibias 0 10meg
+vck ckg 0 0
+von on 0 {vdd}
+vaen aen 0 {vdd}
+
+* LOOP BREAK
+* The amplifier input is a gate, so a series voltage source alone gives the loop gain.
+vinject fbin fb dc 0 ac 0
+
+* CODE FROM THE SEARCH
+ven0 en0 0 {code > 0 ? vdd : 0}
+ven1 en1 0 {code > 1 ? vdd : 0}
+ven2 en2 0 {code > 2 ? vdd : 0}
+ven3 en3 0 {code > 3 ? vdd : 0}
+ven4 en4 0 {code > 4 ? vdd : 0}
+ven5 en5 0 {code > 5 ? vdd : 0}
+ven6 en6 0 {code > 6 ? vdd : 0}
+ven7 en7 0 {code > 7 ? vdd : 0}
+ven8 en8 0 {code > 8 ? vdd : 0}
+ven9 en9 0 {code > 9 ? vdd : 0}
+ven10 en10 0 {code > 10 ? vdd : 0}
+ven11 en11 0 {code > 11 ? vdd : 0}
+ven12 en12 0 {code > 12 ? vdd : 0}
+ven13 en13 0 {code > 13 ? vdd : 0}
+ven14 en14 0 {code > 14 ? vdd : 0}
+ven15 en15 0 {code > 15 ? vdd : 0}
+ven16 en16 0 {code > 16 ? vdd : 0}
+ven17 en17 0 {code > 17 ? vdd : 0}
+ven18 en18 0 {code > 18 ? vdd : 0}
+ven19 en19 0 {code > 19 ? vdd : 0}
+ven20 en20 0 {code > 20 ? vdd : 0}
+ven21 en21 0 {code > 21 ? vdd : 0}
+ven22 en22 0 {code > 22 ? vdd : 0}
+ven23 en23 0 {code > 23 ? vdd : 0}
+ven24 en24 0 {code > 24 ? vdd : 0}
+ven25 en25 0 {code > 25 ? vdd : 0}
+ven26 en26 0 {code > 26 ? vdd : 0}
+ven27 en27 0 {code > 27 ? vdd : 0}
+ven28 en28 0 {code > 28 ? vdd : 0}
+ven29 en29 0 {code > 29 ? vdd : 0}
+ven30 en30 0 {code > 30 ? vdd : 0}
+ven31 en31 0 {code > 31 ? vdd : 0}
+
+* VCO LOAD
+iload vout 0 {iload > 0 ? iload : 0.5m}
+cvco vout 0 5p
+vprobe probe 0 {iload}
+rprobe probe 0 1meg
+
+.control
+* LOADS
+* With iload given (the loop-gain rows), that load alone; else 0.5, 5 and 10 mA.
+op
+let given = v(probe)
+if given > 0
+  set loads = "$&given"
+else
+  set loads = ( 0.0005 0.005 0.01 )
+end
+
+set worst_error = 0
+set worst_pm = 1000
+foreach load $loads
+  alterparam iload = $load
+  set code = 0
+  set parked = 0
+  set done = 0
+  set steps = 0
+
+  * PARK SEARCH
+  * up while below, park on entering the window, then up on below or at_floor and down on
+  * above with at_ceiling, as the controller does in PARK; comparator offsets are left out
+  while $done = 0
+    alterparam code = $code
+    reset
+    op
+    let below = v(xdut.vreff) gt v(xdut.fb_lo)
+    let above = v(xdut.fb_hi) gt v(xdut.vreff)
+    let floor = v(at_floor) gt v(vin) / 2
+    let ceiling = v(at_ceiling) gt v(vin) / 2
+    let up = below
+    let down = above * (below eq 0)
+    if $parked = 1
+      let up = (below + floor) gt 0
+      let down = above * ceiling * (up eq 0)
+    end
+    let next = $code + up - down
+    if next > 32
+      let next = 32
+    end
+    if next < 0
+      let next = 0
+    end
+    if next = $code
+      if $parked = 1
+        set done = 1
+      end
+      set parked = 1
+    else
+      set parked = 0
+    end
+    if next = 32
+      if up > 0
+        set done = 1
+      end
+    end
+    set code = "$&next"
+    let count = $steps + 1
+    set steps = "$&count"
+    if $steps > 80
+      set done = 2
+    end
+  end
+
+  * OPERATING POINT
+  let error = abs(v(vout) - 1) * 1000
+  let vlo = v(xdut.vlo)
+  if $done = 2
+    echo "search at $load A did not settle in 80 operating points"
+    let error = 1000
+  end
+  echo "load $load A: code $code, VOUT error $&error mV, VLO $&vlo V"
+  if error > $worst_error
+    set worst_error = "$&error"
+  end
+
+  * LOOP GAIN
+  alter @vinject[acmag] = 1
+  alter @vvin[acmag] = 0
+  ac dec 20 10 100meg
+  let loop = -v(fb) / v(fbin)
+  let loop_mag = mag(loop)
+  let loop_phase = cph(loop) * 180 / pi
+  meas ac ugf when loop_mag = 1
+  meas ac gain_1k find loop_mag at = 1k
+  meas ac phase_ugf find loop_phase at = $&ugf
+  let pm = 180 + phase_ugf
+  echo "load $load A: phase margin $&pm deg at $&ugf Hz, loop gain $&gain_1k at 1 kHz"
+  if pm < $worst_pm
+    set worst_pm = "$&pm"
+    set ugf = "$&ugf"
+    set gain_1k = "$&gain_1k"
+    set vlo = "$&vlo"
+  end
+
+  * SUPPLY REJECTION
+  alter @vinject[acmag] = 0
+  alter @vvin[acmag] = 1
+  ac dec 20 10 100meg
+  let rejection = -db(v(vout) / v(vin))
+  meas ac psrr_1k find rejection at = 1k
+  meas ac psrr_100k find rejection at = 100k
+  if $load = 0.005
+    set psrr_1k = "$&psrr_1k"
+    set psrr_100k = "$&psrr_100k"
+  end
+end
+
+* FIGURES
+echo "error_mv = $worst_error"
+echo "pm_deg = $worst_pm"
+echo "ugf_hz = $ugf"
+echo "gain_1k = $gain_1k"
+echo "vlo_v = $vlo"
+if given = 0
+  echo "psrr_1k_db = $psrr_1k"
+  echo "psrr_100k_db = $psrr_100k"
+end
+.endc
+.end

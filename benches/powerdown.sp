@@ -1,0 +1,34 @@
+CODRA supply current in power-down, output held at 0 V
+.include $ROOT/spice/codra.spice
+.include $ROOT/build/rtl/codra_ctrl_cells.spice
+
+xdut vin 0 vout vref ibias clk pd codra
+
+* SUPPLY AND INPUTS
+vvin vin_source 0 {vdd}
+rvin vin_source vin 0.1
+vvref vref_source 0 {vref}
+rvref vref_source vref 500
+iibias 0 ibias {ibias}
+ribias ibias 0 10meg
+vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+rclk clk_source clk 50
+vpd pd_source 0 {vdd}
+rpd pd_source pd 1k
+
+* OUTPUT HELD AT 0 V
+vforce vout_force 0 0
+rforce vout_force vout 1
+
+.control
+save v(vin_source) i(vvin)
+tran 0.1n 400n
+let supply = v(vin_source)[0]
+set wr_singlescale
+set wr_vecnames
+option numdgt = 7
+let current = -i(vvin)
+wrdata powerdown.dat current
+echo "window 200e-9 400e-9" > powerdown.par
+.endc
+.end

@@ -1,0 +1,50 @@
+CODRA closed loop: wake into 0.5 mA, then 5 and 10 mA
+.include $ROOT/spice/codra.spice
+.include $ROOT/spice/codra_ctrl.spice
+
+xdut vin 0 vout vref ibias clk pd codra
+
+* SUPPLY AND INPUTS
+vvin vin_source 0 {vdd}
+rvin vin_source vin 0.1
+vvref vref_source 0 {vref}
+rvref vref_source vref 500
+iibias 0 ibias {ibias}
+ribias ibias 0 10meg
+vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+rclk clk_source clk 50
+vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+rpd pd_source pd 1k
+
+* VCO LOAD
+* 0.5 mA from release, 5 mA from 4 us and 10 mA from 8 us, each edge 100 ns
+iload vout 0 pwl(0 0.5m 4u 0.5m 4.1u 5m 8u 5m 8.1u 10m)
+cvco vout 0 5p
+
+.control
+save v(vin_source) v(vout) v(xdut.vlo) v(xdut.parked) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3)
++ v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.en8) v(xdut.en9) v(xdut.en10)
++ v(xdut.en11) v(xdut.en12) v(xdut.en13) v(xdut.en14) v(xdut.en15) v(xdut.en16) v(xdut.en17)
++ v(xdut.en18) v(xdut.en19) v(xdut.en20) v(xdut.en21) v(xdut.en22) v(xdut.en23) v(xdut.en24)
++ v(xdut.en25) v(xdut.en26) v(xdut.en27) v(xdut.en28) v(xdut.en29) v(xdut.en30) v(xdut.en31)
+tran 0.1n 12u
+
+* CODE
+let code = 0 * time
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let code = code + (v(xdut.en$k) gt 0.6)
+end
+let parked = v(xdut.parked)
+
+* WAVEFORMS FOR THE MEASUREMENT
+* settled windows: the last microsecond of each plateau
+let supply = v(vin_source)[0]
+set wr_singlescale
+set wr_vecnames
+option numdgt = 7
+wrdata regulation.dat v(vout) v(xdut.vlo) code parked
+echo "vdd $&supply" > regulation.par
+echo "windows 3e-6 4e-6 7e-6 8e-6 11e-6 12e-6" >> regulation.par
+echo "ripple_window 7e-6 8e-6" >> regulation.par
+.endc
+.end
