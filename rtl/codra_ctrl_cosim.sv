@@ -1,0 +1,26 @@
+// Single-vector wrapper of the controller for d_cosim in ngspice.
+`timescale 1ns/1ps
+
+module codra_ctrl_cosim (input logic [5:0] din, output logic [34:0] dout);
+
+  logic [31:0] en;
+  logic        on;
+  logic        aen;
+  logic        parked;
+
+  codra_ctrl ctrl (
+    .clk        (din[5]),
+    .pd         (din[4]),
+    .below      (din[3]),
+    .above      (din[2]),
+    .at_floor   (din[1]),
+    .at_ceiling (din[0]),
+    .en         (en),
+    .on         (on),
+    .aen        (aen),
+    .parked     (parked)
+  );
+
+  assign dout = {parked, aen, on, en};
+
+endmodule
