@@ -79,15 +79,17 @@ bcode code 0 v = ( v(en0) + v(en1) + v(en2) + v(en3) + v(en4) + v(en5) + v(en6) 
 + + v(en29) + v(en30) + v(en31)) / {vdd}
 
 .control
-save clk pd aen on parked en0 en1 code
+save vin clk pd aen on parked en0 en1 code
 tran 10p 800n
+let supply = v(vin)[0]
+let half = supply / 2
 
-meas tran t_release when v(pd) = {vdd/2} fall = 1
-meas tran t_aen when v(aen) = {vdd/2} rise = 1
-meas tran t_on when v(on) = {vdd/2} rise = 1
-meas tran t_en0 when v(en0) = {vdd/2} rise = 1
-meas tran t_en1 when v(en1) = {vdd/2} rise = 1
-meas tran t_clock when v(clk) = {vdd/2} fall = 14
+meas tran t_release when v(pd) = $&half fall = 1
+meas tran t_aen when v(aen) = $&half rise = 1
+meas tran t_on when v(on) = $&half rise = 1
+meas tran t_en0 when v(en0) = $&half rise = 1
+meas tran t_en1 when v(en1) = $&half rise = 1
+meas tran t_clock when v(clk) = $&half fall = 14
 meas tran code_track find v(code) at = 400n
 meas tran parked_track find v(parked) at = 450n
 meas tran code_exit find v(code) at = 560n
@@ -100,9 +102,9 @@ let aen_delay_ns = (t_aen - t_release) * 1e9
 let on_delay_ns = (t_on - t_release) * 1e9
 let step_ns = (t_en1 - t_en0) * 1e9
 let clk_to_en_ps = (t_en0 - t_clock) * 1e12
-let parked_after_track = parked_track / {vdd}
-let parked_after_down = parked_down / {vdd}
-let aen_after_pd = aen_pd / {vdd}
+let parked_after_track = parked_track / supply
+let parked_after_down = parked_down / supply
+let aen_after_pd = aen_pd / supply
 echo "aen_delay_ns = $&aen_delay_ns"
 echo "on_delay_ns = $&on_delay_ns"
 echo "step_ns = $&step_ns"

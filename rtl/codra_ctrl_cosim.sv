@@ -1,12 +1,13 @@
-// Single-vector wrapper of the controller for d_cosim in ngspice.
+// Vector wrapper of the controller for d_cosim in ngspice.
 `timescale 1ns/1ps
 
-module codra_ctrl_cosim (input logic [5:0] din, output logic [34:0] dout);
+// The outputs are split in two vectors because d_cosim's Icarus interface
+// drops every bit above bit 31 of a vector port.
+module codra_ctrl_cosim (input logic [5:0] din, output logic [31:0] en, output logic [2:0] status);
 
-  logic [31:0] en;
-  logic        on;
-  logic        aen;
-  logic        parked;
+  logic on;
+  logic aen;
+  logic parked;
 
   codra_ctrl ctrl (
     .clk        (din[5]),
@@ -21,6 +22,6 @@ module codra_ctrl_cosim (input logic [5:0] din, output logic [34:0] dout);
     .parked     (parked)
   );
 
-  assign dout = {parked, aen, on, en};
+  assign status = {parked, aen, on};
 
 endmodule

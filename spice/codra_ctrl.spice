@@ -13,15 +13,18 @@ c_at_ceiling at_ceiling vss 3f
 * INPUT BRIDGES
 a_inputs [clk pd below above at_floor at_ceiling] [d_clk d_pd d_below d_above d_at_floor
 + d_at_ceiling] codra_ctrl_in
-.model codra_ctrl_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=30p fall_delay=30p
+* One threshold: a band between in_low and in_high passes through the unknown state, and
+* Icarus counts 1 to X and X to 0 as two falling edges of the clock.
+.model codra_ctrl_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=30p fall_delay=30p
 
 * CONTROLLER
-* Both lists map MSB first: d_clk is din[5] and d_parked is dout[34].
-a_ctrl [d_clk d_pd d_below d_above d_at_floor d_at_ceiling] [d_parked d_aen d_on d_en31 d_en30
-+ d_en29 d_en28 d_en27 d_en26 d_en25 d_en24 d_en23 d_en22 d_en21 d_en20 d_en19 d_en18 d_en17 d_en16
-+ d_en15 d_en14 d_en13 d_en12 d_en11 d_en10 d_en9 d_en8 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1
-+ d_en0] codra_ctrl_rtl
-.model codra_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/codra_ctrl.vvp"] delay=100p
+* Vectors map MSB first: d_clk is din[5], d_en31 is en[31] and d_parked is status[2].
+a_ctrl [d_clk d_pd d_below d_above d_at_floor d_at_ceiling] [d_en31 d_en30 d_en29 d_en28 d_en27
++ d_en26 d_en25 d_en24 d_en23 d_en22 d_en21 d_en20 d_en19 d_en18 d_en17 d_en16 d_en15 d_en14 d_en13
++ d_en12 d_en11 d_en10 d_en9 d_en8 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0 d_parked d_aen
++ d_on] codra_ctrl_rtl
+* delay: clock to Q of sg13g2_dfrbp_1 at 25 fF, typical Liberty
+.model codra_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/codra_ctrl.vvp"] delay=250p
 
 * OUTPUT BRIDGES
 a_outputs [d_en0 d_en1 d_en2 d_en3 d_en4 d_en5 d_en6 d_en7 d_en8 d_en9 d_en10 d_en11 d_en12 d_en13
