@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed twice by hand calculation before design work, first against the requirements and then again on the plan alone. This table keeps every fault found, its fix and what now covers it. Rows 1 to 10 are from the first review and rows 11 to 13 from the second. A covering run named "not built yet" is on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A replica floor for VLO sets a unit's saturation current, but at 1.14 V the units run in triode with 0.14 V across them, so 32 units at ss carry 7 to 10 mA. The weakest case is ss, 1.14 V at 85 C.
+     - blocks accuracy and function at 10 mA
+     - A fixed floor of about 0.2 V; the switch is sized so that 32 units at the floor carry at least 15 mA at ss, 1.14 V at -20 C and 85 C.
+     - array_current row (array_dc bench) at every corner; the slow-hot crossing as ``make array-slow-hot``
+   * - 2
+     - With the floor at VSS, the parked VLO at slow_cold sits within 0.15 V of VSS, the CS stage's gain falls near 1 and PSRR at 1 kHz to about 15 dB.
+     - blocks psrr_1k and accuracy
+     - Floor of about 0.2 V; at_floor makes the controller add a unit so that VLO parks off its clamps.
+     - psrr_1k and phase_margin rows; the loopgain bench prints VLO and the CS stage's gain
+   * - 3
+     - In power-down the controller kept its clock, and about 48 flip-flops in reset draw about 115 uA.
+     - blocks pd_current
+     - PD gates CLK at the macro input with sg13g2_lgcp_1; the powerdown bench holds the controller's synthesised netlist as kit-cell transistors with CLK running.
+     - pd_current row
+   * - 4
+     - Leaving PARK took three clock edges, and with 3-sigma offsets the undershoot was 46 to 60 mV.
+     - blocks undershoot with offsets
+     - Comparators fire on the rising edge, the controller registers and steps on the falling edge; window widened to -17.5/+18.2 mV with taps 55, 56 and 57 of 80.
+     - undershoot row; load step with planted 3-sigma offsets (``make offsets``)
+   * - 5
+     - A 0.3 to 1 MHz unity-gain band leaves 10 to 37 degrees at 0.5 mA, and capping it near 0.3 MHz leaves PSRR at 1 kHz near 27 dB at slow_cold 5 mA.
+     - blocks phase_margin or psrr_1k
+     - End conditions: PM at least 55 degrees at 0.5 and 10 mA, loop gain at least 35 at 1 kHz and 5 mA; dominant pole at the amplifier output on a grounded capacitor.
+     - phase_margin and psrr_1k rows; the loopgain bench prints the unity-gain frequency and the gain at 1 kHz
+   * - 6
+     - PARK froze a code with steps still in flight and left downward on a timer, so at fast_hot the loops hunt at about 0.7 us and 30 mV.
+     - blocks accuracy and function at fast_hot
+     - TRACK steps at most once every 3 cycles, PARK is entered from below, a down-step in PARK needs "above" with at_ceiling for 4 cycles.
+     - regulation bench prints park_exits inside the settled windows; function rows; the RTL testbench
+   * - 7
+     - PARK held while the amplifier sat on its floor inside the window, and the error reached 17 mV at slow_cold 5 mA.
+     - blocks accuracy
+     - at_floor held for 8 cycles counts as "below".
+     - accuracy row, whose search follows the controller's rule; the RTL testbench
+   * - 8
+     - An enabled unit at the ceiling still conducts tens of microamps, so at 0 mA no code regulates and after 10 to 0.5 mA VOUT is pushed up until the code comes down.
+     - degrades
+     - at_ceiling gives a prompt down-step; the 0 mA behaviour is recorded.
+     - the 10 to 0.5 to 0 mA run (``make step-down``)
+   * - 9
+     - The wake-up terms added to about 2 us at slow_cold.
+     - blocks wakeup at slow_cold
+     - BIAS of 8 cycles, VREFF time constant at most 100 ns, code ramp alongside the filter.
+     - wakeup row at every corner
+   * - 10
+     - At 1,000 time points a cycle, 18 closed-loop mismatch runs of 9 us exceed CI's time.
+     - blocks CI
+     - Accuracy with mismatch is a static bench (parked-code search, operating points at three loads); closed-loop runs stay at the nominal corners.
+     - CPU time of a closed-loop microsecond, the longest run and the CI run, in the README
+   * - 11
+     - At a slow corner after 10 to 0.5 mA, the amplifier can rail at the ceiling with VOUT inside the window but 17 to 22 mV high, and no down-step comes because VOUT is not above the window.
+     - blocks accuracy after a load decrease
+     - not built yet
+     - not built yet
+   * - 12
+     - One linear amplifier stage cannot give both a crossover near 0.3 MHz and a 0.3 us VLO slew, so wake-up can exceed 2 us.
+     - blocks wakeup or phase_margin
+     - not built yet
+     - not built yet
+   * - 13
+     - At 0 mA and fast_hot, at_floor adds one unit at full drive, which lifts VOUT far above the window before VLO reaches the ceiling; the quiescent bench does not check VOUT.
+     - degrades the 0 mA behaviour
+     - not built yet
+     - not built yet
