@@ -15,6 +15,7 @@ module codra_ctrl (input logic clk, input logic pd, input logic below, input log
   localparam int WINDOW_SAMPLES = 4;
   localparam int FLOOR_CYCLES   = 8;
   localparam int CEILING_CYCLES = 4;
+  localparam int STUCK_CYCLES   = 16; // at_ceiling inside the window
 
   state_t     state;
   logic [1:0] release_sync;
@@ -24,7 +25,7 @@ module codra_ctrl (input logic clk, input logic pd, input logic below, input log
   logic [1:0] gap_count;
   logic [2:0] window_count;
   logic [3:0] floor_count;
-  logic [2:0] ceiling_count;
+  logic [4:0] ceiling_count;
   logic       was_below;
 
   logic       ready;
@@ -34,9 +35,10 @@ module codra_ctrl (input logic clk, input logic pd, input logic below, input log
   logic       full;
   logic       empty;
   logic [3:0] floor_run;
-  logic [2:0] ceiling_run;
+  logic [4:0] ceiling_run;
   logic       floor_due;
   logic       ceiling_due;
+  logic       ceiling_stuck;
   logic       step_up;
   logic       step_down;
   state_t     state_next;
@@ -55,10 +57,11 @@ module codra_ctrl (input logic clk, input logic pd, input logic below, input log
                        ? (floor_count == 4'(FLOOR_CYCLES) ? floor_count : floor_count + 4'd1)
                        : 4'd0;
   assign ceiling_run = (state == PARK && at_ceiling_s)
-                       ? (ceiling_count == 3'(CEILING_CYCLES) ? ceiling_count : ceiling_count + 3'd1)
-                       : 3'd0;
+                       ? (ceiling_count == 5'(STUCK_CYCLES) ? ceiling_count : ceiling_count + 5'd1)
+                       : 5'd0;
   assign floor_due   = floor_run == 4'(FLOOR_CYCLES);
-  assign ceiling_due = ceiling_run == 3'(CEILING_CYCLES);
+  assign ceiling_due   = ceiling_run >= 5'(CEILING_CYCLES);
+  assign ceiling_stuck = ceiling_run == 5'(STUCK_CYCLES);
 
   // STEP DECISION
   always_comb begin
@@ -84,7 +87,9 @@ module codra_ctrl (input logic clk, input logic pd, input logic below, input log
       end
       PARK: begin
         step_up   = (below || floor_due) && !full;
-        step_down = !step_up && !below && above && ceiling_due && !empty;
+        // With the amplifier railed at the ceiling, a unit too many can hold VOUT inside the
+        // window but above its set point, so a long at_ceiling steps down without "above".
+        step_down = !step_up && !below && ((above && ceiling_due) || ceiling_stuck) && !empty;
         if (step_up || step_down)
           state_next = TRACK;
       end

@@ -197,6 +197,25 @@ module codra_ctrl_tb;
     at_ceiling = 1'b0;
     cycles(4, 1'b0, 1'b0);
 
+    // at_ceiling held 16 cycles inside the window
+    @(posedge clk);
+    #3 at_ceiling = 1'b1;
+    @(negedge clk);
+    #1;
+    edges++;
+    start = edges;
+    while (code_of(en) == 10 && edges < start + 30)
+      cycle(1'b0, 1'b0);
+    check(edges - start == 17,
+          $sformatf("stuck-ceiling down-step %0d edges after the first sampling edge, expected 17", edges - start));
+    check(code_of(en) == 9 && !parked, "a long at_ceiling inside the window did not step down");
+    at_ceiling = 1'b0;
+    cycles(2, 1'b0, 1'b0);
+    cycle(1'b1, 1'b0);
+    cycle(1'b0, 1'b0);
+    check(parked && code_of(en) == 10, "no PARK at code 10 after the stuck-ceiling step");
+    cycles(4, 1'b0, 1'b0);
+
     // above and at_ceiling for 4 cycles
     @(posedge clk);
     #3 at_ceiling = 1'b1;
@@ -262,7 +281,7 @@ module codra_ctrl_tb;
     at_floor = 1'b0;
 
     // park exits match the steps taken in PARK
-    check(exits == 5, $sformatf("%0d PARK exits, expected 5", exits));
+    check(exits == 6, $sformatf("%0d PARK exits, expected 6", exits));
 
     $display("parks = %0d", parks);
     $display("failures = %0d", failures);
