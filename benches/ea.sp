@@ -1,0 +1,111 @@
+CODRA error amplifier with its bias, loaded by the array
+.param swing=0.1
+
+* SUPPLIES
+vin_ea vin_ea 0 {vdd}
+vin_bias vin_bias 0 {vdd}
+vin_array vin 0 {vdd}
+vaen aen 0 {vdd}
+
+* BIAS AND REFERENCE
+iibias 0 ibias {ibias}
+ribias ibias 0 10meg
+vref vref_pin 0 {vref}
+rref vref_pin vref 500
+
+* INPUT
+* The source resistance is the divider seen from tap 56.
+vfb fb_src 0 dc {vref} ac 1 pulse({vref-swing} {vref+swing} 2u 10n 10n 30u 60u)
+rfb fb_src fbin 21k
+
+* BLOCKS
+xbias ibias vref aen vreff nbias pbias vfloor vin_bias 0 codra_bias
+xea fbin vreff vlo at_floor at_ceiling aen nbias pbias vfloor vin_ea 0 codra_ea
+
+* LOAD
+* Every unit is enabled so that VLO carries the largest gate load, and VOUT is held at 1.0 V.
+xarray on on on on on on on on on on on on on on on on
++ on on on on on on on on on on on on on on on on
++ on vlo vin vout 0 codra_array
+von on 0 {vdd}
+vout vout 0 1.0
+
+* WIRING
+cw_vlo vlo 0 65f
+cw_fbin fbin 0 15f
+cw_vreff vreff 0 30f
+cw_at_floor at_floor 0 15f
+cw_at_ceiling at_ceiling 0 15f
+cw_nbias nbias 0 15f
+cw_pbias pbias 0 15f
+cw_vfloor vfloor 0 15f
+
+.control
+save vlo fbin vreff at_floor at_ceiling vin_ea vin_ea#branch
+let mid = 0.45
+
+* OFFSET
+* One sweep gives the input where VLO sits at mid range, so the figure holds for one mismatch sample.
+dc vfb 0.66 0.74 0.0002
+meas dc fb_mid find v(fbin) when v(vlo) = 0.45
+let offset_mv = (fb_mid - @vref[dc]) * 1000
+echo "offset_mv = $&offset_mv"
+
+* OPERATING POINT AND GAIN
+alter vfb dc = fb_mid
+op
+let half = v(vin_ea) / 2
+let iq_ua = -i(vin_ea) * 1e6
+let vlo_mid_v = v(vlo)
+let mid_floor_flag = v(at_floor) gt half
+let mid_ceiling_flag = v(at_ceiling) gt half
+echo "iq_ua = $&iq_ua"
+echo "vlo_mid_v = $&vlo_mid_v"
+echo "mid_floor_flag = $&mid_floor_flag"
+echo "mid_ceiling_flag = $&mid_ceiling_flag"
+ac dec 10 0.1 10meg
+let gain = db(v(vlo) / v(fbin))
+meas ac gain_db find gain at = 0.1
+meas ac gbw_hz when gain = 0
+echo "gain_db = $&gain_db"
+echo "gbw_hz = $&gbw_hz"
+
+* CLAMPS
+alter vfb dc = @vref[dc] - 0.1
+op
+let half = v(vin_ea) / 2
+let floor_v = v(vlo)
+let floor_flag = v(at_floor) gt half
+let floor_ceiling_flag = v(at_ceiling) gt half
+echo "floor_v = $&floor_v"
+echo "floor_flag = $&floor_flag"
+echo "floor_ceiling_flag = $&floor_ceiling_flag"
+set floor_level = "$&floor_v"
+alter vfb dc = @vref[dc] + 0.1
+op
+let half = v(vin_ea) / 2
+let ceiling_v = v(vlo)
+let ceiling_flag = v(at_ceiling) gt half
+let ceiling_floor_flag = v(at_floor) gt half
+echo "ceiling_v = $&ceiling_v"
+echo "ceiling_flag = $&ceiling_flag"
+echo "ceiling_floor_flag = $&ceiling_floor_flag"
+let low = $floor_level + 0.1 * (ceiling_v - $floor_level)
+let high = $floor_level + 0.9 * (ceiling_v - $floor_level)
+
+* SLEW
+* The input steps by 0.2 V across vreff, so that either side sees 0.1 V, and VLO crosses 10% to 90%
+* of the range between the clamps.
+set low = "$&low"
+set high = "$&high"
+tran 20n 62u 0 100n
+meas tran t_up_start when v(vlo) = $low rise = 1
+meas tran t_up_end when v(vlo) = $high rise = 1
+meas tran t_down_start when v(vlo) = $high fall = 1
+meas tran t_down_end when v(vlo) = $low fall = 1
+let slew_up_us = (t_up_end - t_up_start) * 1e6
+let slew_down_us = (t_down_end - t_down_start) * 1e6
+echo "slew_up_us = $&slew_up_us"
+echo "slew_down_us = $&slew_down_us"
+.endc
+.end

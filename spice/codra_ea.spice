@@ -1,0 +1,105 @@
+.subckt codra_ea fbin vreff vlo at_floor at_ceiling aen nbias pbias vfloor vin vss
+
+* POWER-DOWN
+xpd_ip aenb aen vin vin sg13_lv_pmos w=0.3u l=0.13u
+xpd_in aenb aen vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpd_vlo vlo aenb vss vss sg13_lv_nmos w=1u l=0.13u    ; W: empties the 30 pF within 50 ns
+
+* INPUT PAIR
+xin_tail tail nbias vss vss sg13_lv_nmos w=4u l=2u    ; W: 10 uA, a copy of the bias diode
+xin_p dp fbin tail vss sg13_lv_nmos w=32u l=2u        ; W, L: 64 um2 for 0.7 mV pair offset at 1 sigma
+xin_n dn vreff tail vss sg13_lv_nmos w=32u l=2u       ; same as xin_p
+xld_p0 dp dp vin vin sg13_lv_pmos w=2u l=6u           ; eight units of xout_p, 0.55 V at 5 uA keeps the pair saturated at 1.14 V
+xld_p1 dp dp vin vin sg13_lv_pmos w=2u l=6u
+xld_p2 dp dp vin vin sg13_lv_pmos w=2u l=6u
+xld_p3 dp dp vin vin sg13_lv_pmos w=2u l=6u
+xld_p4 dp dp vin vin sg13_lv_pmos w=2u l=6u
+xld_p5 dp dp vin vin sg13_lv_pmos w=2u l=6u
+xld_p6 dp dp vin vin sg13_lv_pmos w=2u l=6u
+xld_p7 dp dp vin vin sg13_lv_pmos w=2u l=6u
+xld_n0 dn dn vin vin sg13_lv_pmos w=2u l=6u           ; same as xld_p
+xld_n1 dn dn vin vin sg13_lv_pmos w=2u l=6u
+xld_n2 dn dn vin vin sg13_lv_pmos w=2u l=6u
+xld_n3 dn dn vin vin sg13_lv_pmos w=2u l=6u
+xld_n4 dn dn vin vin sg13_lv_pmos w=2u l=6u
+xld_n5 dn dn vin vin sg13_lv_pmos w=2u l=6u
+xld_n6 dn dn vin vin sg13_lv_pmos w=2u l=6u
+xld_n7 dn dn vin vin sg13_lv_pmos w=2u l=6u
+
+* OUTPUT STAGE
+* Both output devices run at an eighth of a pair branch, so the small-signal transconductance into VLO
+* is about 12 uS. The VLO pole then sets a 60 kHz gain-bandwidth, which the output pole of the
+* regulator at 0.5 mA needs for phase margin. The ratios are made of repeated units, because a narrow
+* NMOS of this kit carries far less than its W/L share.
+xout_p up dp vin vin sg13_lv_pmos w=2u l=6u           ; W, L: 12 um2, 0.4 mV of offset
+xout_m0 nm dn vin vin sg13_lv_pmos w=2u l=6u          ; copy of xld_n
+xout_m1 nm dn vin vin sg13_lv_pmos w=2u l=6u
+xout_m2 nm dn vin vin sg13_lv_pmos w=2u l=6u
+xout_m3 nm dn vin vin sg13_lv_pmos w=2u l=6u
+xout_m4 nm dn vin vin sg13_lv_pmos w=2u l=6u
+xout_m5 nm dn vin vin sg13_lv_pmos w=2u l=6u
+xout_m6 nm dn vin vin sg13_lv_pmos w=2u l=6u
+xout_m7 nm dn vin vin sg13_lv_pmos w=2u l=6u
+xout_nd0 nd nm rail vss sg13_lv_nmos w=2u l=16u       ; W, L: 256 um2 in all keeps xout_n matched, pole near 6 MHz
+xout_nd1 nd nm rail vss sg13_lv_nmos w=2u l=16u
+xout_nd2 nd nm rail vss sg13_lv_nmos w=2u l=16u
+xout_nd3 nd nm rail vss sg13_lv_nmos w=2u l=16u
+xout_nd4 nd nm rail vss sg13_lv_nmos w=2u l=16u
+xout_nd5 nd nm rail vss sg13_lv_nmos w=2u l=16u
+xout_nd6 nd nm rail vss sg13_lv_nmos w=2u l=16u
+xout_nd7 nd nm rail vss sg13_lv_nmos w=2u l=16u
+xout_ndc0 nm vcas nd vss sg13_lv_nmos w=4u l=2u       ; gives xout_nd the drain voltage of xout_n
+xout_ndc1 nm vcas nd vss sg13_lv_nmos w=4u l=2u
+xout_ndc2 nm vcas nd vss sg13_lv_nmos w=4u l=2u
+xout_ndc3 nm vcas nd vss sg13_lv_nmos w=4u l=2u
+xout_ndc4 nm vcas nd vss sg13_lv_nmos w=4u l=2u
+xout_ndc5 nm vcas nd vss sg13_lv_nmos w=4u l=2u
+xout_ndc6 nm vcas nd vss sg13_lv_nmos w=4u l=2u
+xout_ndc7 nm vcas nd vss sg13_lv_nmos w=4u l=2u
+xout_n sn nm rail vss sg13_lv_nmos w=2u l=16u        ; one unit of xout_nd
+xout_c vlo vcas sn vss sg13_lv_nmos w=4u l=2u         ; cascode, the NMOS alone gives only 10 MOhm at 0.6 uA
+xcb_src vcas pbias vin vin sg13_lv_pmos w=0.5u l=2u   ; W: 0.5 uA
+xcb_d vcas vcas rail vss sg13_lv_nmos w=0.5u l=8u     ; W, L: leaves about 0.2 V across xout_n
+
+* CLAMPS
+* The clamps are compliance limits in series with the output, so they draw no current from VLO while
+* it is inside its range. The sink returns to a rail near 0.1 V and runs out of drain voltage there.
+* The source passes through a copy of the NAND pull-down transistor, which stops at the same VLO as
+* the drivers do.
+xcl_rail rail vss vss rppd w=0.5u l=29u               ; L: 15 kOhm, 0.09 V at 6 uA and 0.16 V with the pair fully switched
+xcl_pass up vin vlo vss sg13_lv_nmos w=1u l=0.13u     ; W, L: same as the driver pull-down
+
+* COMPENSATION
+xcc0 vlo vss cap_cmim w=70u l=70u                     ; 4 x 7.35 pF sets the dominant pole on VLO
+xcc1 vlo vss cap_cmim w=70u l=70u
+xcc2 vlo vss cap_cmim w=70u l=70u
+xcc3 vlo vss cap_cmim w=70u l=70u
+
+* FLOOR FLAG
+* The comparators sense VLO on a gate. A branch that takes more than half of its tail outruns the
+* reference and flips the flag.
+xff_tail fs pbias vin vin sg13_lv_pmos w=1u l=2u      ; W: 1 uA
+xff_ref vss vfloor fs vin sg13_lv_pmos w=2u l=1u
+xff_sense fm vlo fs vin sg13_lv_pmos w=2u l=1u        ; same as xff_ref
+xff_md fm fm vss vss sg13_lv_nmos w=1u l=2u
+xff_mo ff fm vss vss sg13_lv_nmos w=1u l=2u
+xff_bias ff pbias vin vin sg13_lv_pmos w=0.5u l=2u    ; W: half the tail, so the flag turns at VLO = vfloor
+xff_off ff aen vin vin sg13_lv_pmos w=0.3u l=0.13u
+xff_ip at_floor ff vin vin sg13_lv_pmos w=0.3u l=1u   ; L: limits the crowbar current while ff sits near the threshold
+xff_in at_floor ff vss vss sg13_lv_nmos w=0.3u l=1u   ; same as xff_ip
+
+* CEILING FLAG
+xcr_rep vin vin vceil vss sg13_lv_nmos w=1u l=0.13u   ; copy of the driver pull-down, gate at VIN
+xcr_sink vceil nbias vss vss sg13_lv_nmos w=0.4u l=2u ; W: 1 uA, puts vceil just under the ceiling
+xcf_tail cs nbias vss vss sg13_lv_nmos w=0.4u l=2u    ; W: 1 uA
+xcf_ref vin vceil cs vss sg13_lv_nmos w=2u l=1u
+xcf_sense cm vlo cs vss sg13_lv_nmos w=2u l=1u        ; same as xcf_ref
+xcf_md cm cm vin vin sg13_lv_pmos w=1u l=2u
+xcf_mo cf cm vin vin sg13_lv_pmos w=1u l=2u
+xcf_bias cf nbias vss vss sg13_lv_nmos w=0.2u l=2u    ; W: half the tail
+xcf_off cf aenb vss vss sg13_lv_nmos w=0.15u l=0.13u
+xcf_ip cfb cf vin vin sg13_lv_pmos w=0.3u l=1u        ; L: limits the crowbar current near the threshold
+xcf_in cfb cf vss vss sg13_lv_nmos w=0.3u l=1u        ; same as xcf_ip
+xcf_op at_ceiling cfb vin vin sg13_lv_pmos w=0.3u l=0.13u
+xcf_on at_ceiling cfb vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends codra_ea
