@@ -34,6 +34,7 @@ module codra_ctrl (input logic clk, input logic pd, input logic below, input log
   logic       in_window;
   logic       full;
   logic       empty;
+  logic       last_unit;
   logic [3:0] floor_run;
   logic [4:0] ceiling_run;
   logic       floor_due;
@@ -49,6 +50,7 @@ module codra_ctrl (input logic clk, input logic pd, input logic below, input log
   assign in_window    = !below && !above;
   assign full         = en[31];
   assign empty        = !en[0];
+  assign last_unit    = !en[1];
 
   // FLAG RUN LENGTHS
   // Runs count only in PARK, so that a flag held during the code ramp does
@@ -89,7 +91,8 @@ module codra_ctrl (input logic clk, input logic pd, input logic below, input log
         step_up   = (below || floor_due) && !full;
         // With the amplifier railed at the ceiling, a unit too many can hold VOUT inside the
         // window but above its set point, so a long at_ceiling steps down without "above".
-        step_down = !step_up && !below && ((above && ceiling_due) || ceiling_stuck) && !empty;
+        // PARK keeps one unit on, which the minimum load in the divider holds in range at 0 mA.
+        step_down = !step_up && !below && ((above && ceiling_due) || ceiling_stuck) && !last_unit;
         if (step_up || step_down)
           state_next = TRACK;
       end

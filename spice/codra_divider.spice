@@ -84,6 +84,12 @@ xr80 vout t79 vss rppd w=1u l=4.59u
 * power-down switch
 xsw t0 aen vss vss sg13_lv_nmos w=4u l=0.13u ; W: under 200 Ohm at slow_cold, 0.09% ratio error
 
+* minimum load
+* A unit at the amplifier's ceiling still carries up to about 15 uA (fast_hot), so the bleeder and
+* the string together must sink more than that for the analog loop to regulate one unit at 0 mA.
+xbleed vout bleed vss rppd w=0.5u l=90u ; L: about 50 kOhm, 20 uA at 1.0 V
+xbleed_sw bleed aen vss vss sg13_lv_nmos w=0.5u l=0.13u ; W: its own switch, so the string's ratio does not see the bleeder current
+
 * kickback and ratio at high frequency
 xcfb_lo fb_lo vss cap_cmim w=14.1u l=14.1u ; 0.3 pF holds a comparator kick under 1 mV
 xcfb fb vss cap_cmim w=14.1u l=14.1u      ; same as xcfb_lo

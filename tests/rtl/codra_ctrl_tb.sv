@@ -280,6 +280,18 @@ module codra_ctrl_tb;
     check(!parked && code_of(en) == 2, "no up-step 8 cycles after PARK entry with at_floor high");
     at_floor = 1'b0;
 
+    // PARK never steps down from code 1
+    cycles(2, 1'b0, 1'b0);
+    cycle(1'b0, 1'b1);
+    check(code_of(en) == 1 && !parked, "no TRACK down-step to code 1");
+    cycles(4, 1'b0, 1'b0);
+    check(parked && code_of(en) == 1, "no PARK at code 1");
+    @(posedge clk);
+    #3 at_ceiling = 1'b1;
+    cycles(24, 1'b0, 1'b1);
+    check(parked && code_of(en) == 1, "PARK stepped down from code 1");
+    at_ceiling = 1'b0;
+
     // park exits match the steps taken in PARK
     check(exits == 6, $sformatf("%0d PARK exits, expected 6", exits));
 
