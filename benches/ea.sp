@@ -14,13 +14,19 @@ vref vref_pin 0 {vref}
 rref vref_pin vref 500
 
 * INPUT
-* The source resistance is the divider seen from tap 56.
-vfb fb_src 0 dc {vref} ac 1 pulse({vref-swing} {vref+swing} 2u 10n 10n 30u 60u)
+* The source resistance is the divider seen from tap 56. The transient steps the input up at 1 us
+* and down at 4 us, and the comparator flag of the same sense is asserted with each step.
+vfb fb_src 0 dc {vref} ac 1 pwl(0 {vref-swing} 1u {vref-swing} 1.01u {vref+swing} 4u {vref+swing}
++ 4.01u {vref-swing})
 rfb fb_src fbin 21k
+vabove above_src 0 pwl(0 0 1u 0 1.0001u {vdd} 4u {vdd} 4.0001u 0)
+rabove above_src above 1k
+vbelow below_src 0 pwl(0 0 4u 0 4.0001u {vdd} 7u {vdd} 7.0001u 0)
+rbelow below_src below 1k
 
 * BLOCKS
 xbias ibias vref aen vreff nbias pbias vfloor vin_bias 0 codra_bias
-xea fbin vreff vlo at_floor at_ceiling aen nbias pbias vfloor vin_ea 0 codra_ea
+xea fbin vreff vlo at_floor at_ceiling below above aen nbias pbias vfloor vin_ea 0 codra_ea
 
 * LOAD
 * Every unit is enabled so that VLO carries the largest gate load, and VOUT is held at 1.0 V.
@@ -36,6 +42,8 @@ cw_fbin fbin 0 15f
 cw_vreff vreff 0 30f
 cw_at_floor at_floor 0 15f
 cw_at_ceiling at_ceiling 0 15f
+cw_below below 0 15f
+cw_above above 0 15f
 cw_nbias nbias 0 15f
 cw_pbias pbias 0 15f
 cw_vfloor vfloor 0 15f
@@ -94,11 +102,10 @@ let low = $floor_level + 0.1 * (ceiling_v - $floor_level)
 let high = $floor_level + 0.9 * (ceiling_v - $floor_level)
 
 * SLEW
-* The input steps by 0.2 V across vreff, so that either side sees 0.1 V, and VLO crosses 10% to 90%
-* of the range between the clamps.
+* With its flag asserted the boost carries VLO from 10% to 90% of the range between the clamps.
 set low = "$&low"
 set high = "$&high"
-tran 20n 62u 0 100n
+tran 2n 7.5u 0 5n
 meas tran t_up_start when v(vlo) = $low rise = 1
 meas tran t_up_end when v(vlo) = $high rise = 1
 meas tran t_down_start when v(vlo) = $high fall = 1
@@ -107,5 +114,24 @@ let slew_up_us = (t_up_end - t_up_start) * 1e6
 let slew_down_us = (t_down_end - t_down_start) * 1e6
 echo "slew_up_us = $&slew_up_us"
 echo "slew_down_us = $&slew_down_us"
+
+* BOOST
+let supply = -i(vin_ea) * 1e6
+meas tran rest_ua avg supply from = 0.5u to = 0.9u
+meas tran up_ua avg supply from = t_up_start to = t_up_end
+meas tran down_ua avg supply from = t_down_start to = t_down_end
+let boost_ua = max(up_ua, down_ua) - rest_ua
+echo "boost_ua = $&boost_ua"
+let half = v(vin_ea) / 2
+meas tran top_v find v(vlo) at = 3.9u
+meas tran top_flag_v find v(at_ceiling) at = 3.9u
+meas tran bottom_v find v(vlo) at = 6.9u
+meas tran bottom_flag_v find v(at_floor) at = 6.9u
+let top_flag = top_flag_v gt half[0]
+let bottom_flag = bottom_flag_v gt half[0]
+echo "top_v = $&top_v"
+echo "top_flag = $&top_flag"
+echo "bottom_v = $&bottom_v"
+echo "bottom_flag = $&bottom_flag"
 .endc
 .end
