@@ -23,8 +23,23 @@ signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
 
 # RECORDED RUNS OUTSIDE CI
+RECORDS := benches/records.toml
+CORNER ?= typical
+
 array-slow-hot:
 	$(SIGNOFF) sim $(CONFIG) array_dc --corner slow_cold --at temp=85
+
+step-down: rtl
+	$(SIGNOFF) sim $(RECORDS) step_down --corner $(CORNER)
+
+# CPU time of one closed-loop microsecond (the run also holds the start-up and the wake-up)
+cpu: rtl
+	/usr/bin/time -f "cpu_s = %U" $(SIGNOFF) sim $(RECORDS) cpu --corner typical
+
+# load step with 3-sigma offsets: 3 mV in each comparator, 4 mV in the amplifier
+offsets: rtl
+	tclsh scripts/plant_offsets.tcl 3 4
+	$(SIGNOFF) sim build/offsets/offsets.toml load_step --corner $(CORNER)
 
 clean:
 	rm -rf build spec

@@ -17,19 +17,26 @@ vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 rpd pd_source pd 1k
 
 * VCO LOAD
-* 1 mA until parked, then 1 to 5 mA over 1 us from 5 us
-iload vout 0 pwl(0 1m 5u 1m 6u 5m)
+* 1 mA until parked, then 1 to 5 mA over 1 us from 2.5 us
+vprofile profile 0 pwl(0 1m 2.5u 1m 3.5u 5m)
+* The VCO draws its current only while it has a supply: the load falls linearly with VOUT
+* below 0.8 V, so VOUT has a DC path in power-down and is never pulled below 0 V.
+bload vout 0 i = v(profile) * min(1, max(v(vout), 0) / 0.8)
 cvco vout 0 5p
 
 .control
 save v(vin_source) v(vout) v(xdut.parked)
-tran 0.1n 8u
+tran 0.1n 4.5u 0 1n
+* VOUT at the release, where PD falls through half the supply
+meas tran vout_release find v(vout) at = 100.5n
+let vout_release_mv = vout_release * 1000
+echo "vout_release_mv = $&vout_release_mv"
 let supply = v(vin_source)[0]
 set wr_singlescale
 set wr_vecnames
 option numdgt = 7
 wrdata load_step.dat v(vout)
-echo "before 4.5e-6 5e-6" > load_step.par
-echo "after 5e-6 8e-6" >> load_step.par
+echo "before 2e-6 2.5e-6" > load_step.par
+echo "after 2.5e-6 4.5e-6" >> load_step.par
 .endc
 .end

@@ -56,6 +56,11 @@ ven29 en29 0 {code > 29 ? vdd : 0}
 ven30 en30 0 {code > 30 ? vdd : 0}
 ven31 en31 0 {code > 31 ? vdd : 0}
 
+* COMPARATOR STATE
+* With the clock stopped the SR latches are bistable. Parked, VOUT is inside the window and both
+* decisions are low, which also keeps the amplifier's slew boost idle.
+.nodeset v(below)=0 v(above)=0
+
 * VCO LOAD
 iload vout 0 {iload > 0 ? iload : 0.5m}
 cvco vout 0 5p
@@ -67,8 +72,10 @@ rprobe probe 0 1meg
 * With iload given (the loop-gain rows), that load alone; else 0.5, 5 and 10 mA.
 op
 let given = v(probe)
+set fixed_load = 0
 if given > 0
   set loads = "$&given"
+  set fixed_load = 1
 else
   set loads = ( 0.0005 0.005 0.01 )
 end
@@ -130,6 +137,7 @@ foreach load $loads
   * OPERATING POINT
   let error = abs(v(vout) - 1) * 1000
   let vlo = v(xdut.vlo)
+  set vlo_now = "$&vlo"
   if $done = 2
     echo "search at $load A did not settle in 80 operating points"
     let error = 1000
@@ -148,14 +156,17 @@ foreach load $loads
   let loop_phase = cph(loop) * 180 / pi
   meas ac ugf when loop_mag = 1
   meas ac gain_1k find loop_mag at = 1k
+  let stage = mag(v(xdut.vlo) / (v(xdut.xea.dp) - v(xdut.xea.dn)))
+  meas ac stage_1k find stage at = 1k
   meas ac phase_ugf find loop_phase at = $&ugf
   let pm = 180 + phase_ugf
-  echo "load $load A: phase margin $&pm deg at $&ugf Hz, loop gain $&gain_1k at 1 kHz"
+  echo "load $load A: phase margin $&pm deg at $&ugf Hz, loop gain $&gain_1k at 1 kHz, output stage gain $&stage_1k"
   if pm < $worst_pm
     set worst_pm = "$&pm"
     set ugf = "$&ugf"
     set gain_1k = "$&gain_1k"
-    set vlo = "$&vlo"
+    set stage_1k = "$&stage_1k"
+    set vlo = "$vlo_now"
   end
 
   * SUPPLY REJECTION
@@ -177,7 +188,8 @@ echo "pm_deg = $worst_pm"
 echo "ugf_hz = $ugf"
 echo "gain_1k = $gain_1k"
 echo "vlo_v = $vlo"
-if given = 0
+echo "output_stage_gain = $stage_1k"
+if $fixed_load = 0
   echo "psrr_1k_db = $psrr_1k"
   echo "psrr_100k_db = $psrr_100k"
 end

@@ -22,13 +22,27 @@ cvco vout 0 5p
 
 .control
 save v(vin_source) i(vvin) v(vout) v(xdut.parked)
-tran 0.1n 6u
+tran 0.1n 4u 0 1n
+* VOUT at the release, where PD falls through half the supply
+meas tran vout_release find v(vout) at = 100.5n
+let vout_release_mv = vout_release * 1000
+echo "vout_release_mv = $&vout_release_mv"
 let supply = v(vin_source)[0]
 set wr_singlescale
 set wr_vecnames
 option numdgt = 7
 let current = -i(vvin)
 wrdata quiescent.dat current v(vout)
-echo "window 5e-6 6e-6" > quiescent.par
+echo "window 3e-6 4e-6" > quiescent.par
+
+* VOUT over the same window, because at 0 mA one unit at the ceiling must not lift it out
+meas tran vout_max max v(vout) from = 3u to = 4u
+meas tran vout_min min v(vout) from = 3u to = 4u
+let vout_error_mv = abs(vout_max - 1) * 1000
+let low_error_mv = abs(vout_min - 1) * 1000
+if low_error_mv > vout_error_mv
+  let vout_error_mv = low_error_mv
+end
+echo "vout_error_mv = $&vout_error_mv"
 .endc
 .end

@@ -17,12 +17,19 @@ vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 rpd pd_source pd 1k
 
 * VCO LOAD
-iload vout 0 5m
+vprofile profile 0 5m
+* The VCO draws its current only while it has a supply: the load falls linearly with VOUT
+* below 0.8 V, so VOUT has a DC path in power-down and is never pulled below 0 V.
+bload vout 0 i = v(profile) * min(1, max(v(vout), 0) / 0.8)
 cvco vout 0 5p
 
 .control
 save v(vin_source) v(vout)
-tran 0.1n 4u
+tran 0.1n 3u 0 1n
+* VOUT at the release, where PD falls through half the supply
+meas tran vout_release find v(vout) at = 100.5n
+let vout_release_mv = vout_release * 1000
+echo "vout_release_mv = $&vout_release_mv"
 let supply = v(vin_source)[0]
 set wr_singlescale
 set wr_vecnames

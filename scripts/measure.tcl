@@ -184,7 +184,7 @@ proc measure_regulation {columns parameters} {
         set error [expr {max($error, abs($high - 1.0), abs($low - 1.0))}]
         incr exits [window_falls $times [column $columns parked] $start $stop $threshold]
         lappend figures code_$index [window_mean $times [column $columns code] $start $stop]
-        lappend figures vlo_${index}_v [window_mean $times [column $columns v(xdut.vlo)] $start $stop]
+        lappend figures vlo_${index}_v [window_mean $times [column $columns vlo] $start $stop]
         incr index
     }
     lassign [parameter $parameters ripple_window 2] start stop

@@ -132,10 +132,10 @@ xbk_sw bkn lower vss vss sg13_lv_nmos w=4u l=0.13u    ; same as xbk_dsw
 xbk_moff bkm lowerb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * COMPENSATION
-xcc0 vlo vss cap_cmim w=70u l=70u                     ; 4 x 7.35 pF sets the dominant pole on VLO
-xcc1 vlo vss cap_cmim w=70u l=70u
-xcc2 vlo vss cap_cmim w=70u l=70u
-xcc3 vlo vss cap_cmim w=70u l=70u
+* The capacitors return to VIN, so the switch gates follow supply ripple above the amplifier's
+* bandwidth and the switches see no gate drive from it.
+xcc0 vlo vin cap_cmim w=70u l=70u                     ; 2 x 7.35 pF puts the crossover near 110 kHz at 5 mA, for 30 dB of rejection at 1 kHz
+xcc1 vlo vin cap_cmim w=70u l=70u
 
 * FLOOR FLAG
 * The comparators sense VLO on a gate. A branch that takes more than half of its tail outruns the

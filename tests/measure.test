@@ -30,7 +30,7 @@ proc table {args} {
 set windows [dict create vdd 1.2 windows {3e-6 4e-6 7e-6 8e-6 11e-6 12e-6} ripple_window {7e-6 8e-6}]
 
 proc regulation_case {vout_shape parked_shape} {
-    return [measure_regulation [table v(vout) $vout_shape v(xdut.vlo) {expr {0.4}} \
+    return [measure_regulation [table v(vout) $vout_shape vlo {expr {0.4}} \
         code {expr {7}} parked $parked_shape] $::windows]
 }
 
