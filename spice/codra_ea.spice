@@ -70,8 +70,8 @@ xcl_rail rail vss vss rppd w=0.5u l=29u               ; L: 15 kOhm, 0.09 V at 6 
 xcl_pass up vin vlo vss sg13_lv_nmos w=1u l=0.13u     ; W, L: same as the driver pull-down
 
 * SLEW BOOST
-* While a comparator reports VOUT outside the window, a current a hundred times that of the output
-* stage carries VLO across its range. Each half is off, its gates pulled to the rails, while its
+* While a comparator reports VOUT outside the window, a current about sixteen times that of the
+* output stage carries VLO across its range in about 1 us. With 60 uA the loops hunted at 0.2 V. Each half is off, its gates pulled to the rails, while its
 * flag or aen is low. The source half also stops once at_ceiling is asserted (cfb low).
 
 * enable gates, minimum size
@@ -91,18 +91,13 @@ xbo_dn_ip lower lowerb vin vin sg13_lv_pmos w=0.3u l=0.13u
 xbo_dn_in lower lowerb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * source into VLO through copies of the pull-down
-* xcl_pass alone throttles 60 uA from VLO near 0.5 V, so the boost has its own pass device of
-* sixteen pull-down widths. It carries 16 uA at the flag threshold and fades out at the ceiling.
+* xcl_pass alone throttles the boost current from VLO near 0.5 V, so the boost has its own pass
+* device of sixteen pull-down widths. It carries 16 uA at the flag threshold and fades out at the ceiling.
 xbs_ref bsg nbias bss vss sg13_lv_nmos w=4u l=2u      ; W: 10 uA, same as xin_tail
 xbs_en bss raise vss vss sg13_lv_nmos w=1u l=0.13u
 xbs_off bsg raise vin vin sg13_lv_pmos w=0.3u l=0.13u
 xbs_d bsg bsg vin vin sg13_lv_pmos w=2u l=1u
-xbs_o0 bsd bsg vin vin sg13_lv_pmos w=2u l=1u         ; six units of xbs_d, 60 uA
-xbs_o1 bsd bsg vin vin sg13_lv_pmos w=2u l=1u
-xbs_o2 bsd bsg vin vin sg13_lv_pmos w=2u l=1u
-xbs_o3 bsd bsg vin vin sg13_lv_pmos w=2u l=1u
-xbs_o4 bsd bsg vin vin sg13_lv_pmos w=2u l=1u
-xbs_o5 bsd bsg vin vin sg13_lv_pmos w=2u l=1u
+xbs_o0 bsd bsg vin vin sg13_lv_pmos w=2u l=1u         ; W: 10 uA, so VLO moves about 7 mV a clock cycle and the loops do not hunt
 xbs_pass0 bsd vin vlo vss sg13_lv_nmos w=4u l=0.13u   ; four xbs_pass give sixteen times xcl_pass
 xbs_pass1 bsd vin vlo vss sg13_lv_nmos w=4u l=0.13u
 xbs_pass2 bsd vin vlo vss sg13_lv_nmos w=4u l=0.13u
@@ -117,16 +112,11 @@ xbk_ref bkg nbias bks vss sg13_lv_nmos w=4u l=2u      ; W: 10 uA, same as xin_ta
 xbk_en bks lower vss vss sg13_lv_nmos w=1u l=0.13u
 xbk_off bkg lower vin vin sg13_lv_pmos w=0.3u l=0.13u
 xbk_d bkg bkg vin vin sg13_lv_pmos w=2u l=1u
-xbk_t0 bkt bkg vin vin sg13_lv_pmos w=2u l=1u         ; six units of xbk_d, 60 uA
-xbk_t1 bkt bkg vin vin sg13_lv_pmos w=2u l=1u
-xbk_t2 bkt bkg vin vin sg13_lv_pmos w=2u l=1u
-xbk_t3 bkt bkg vin vin sg13_lv_pmos w=2u l=1u
-xbk_t4 bkt bkg vin vin sg13_lv_pmos w=2u l=1u
-xbk_t5 bkt bkg vin vin sg13_lv_pmos w=2u l=1u
-xbk_a vlo vlo bkt vin sg13_lv_pmos w=32u l=0.5u       ; W: near weak inversion at 30 uA for a sharp stop
+xbk_t0 bkt bkg vin vin sg13_lv_pmos w=2u l=1u         ; same as xbs_o0
+xbk_a vlo vlo bkt vin sg13_lv_pmos w=32u l=0.5u       ; W: weak inversion at 5 uA for a sharp stop
 xbk_b bkm rail bkt vin sg13_lv_pmos w=32u l=0.5u      ; same as xbk_a
-xbk_md bkm bkm bkds vss sg13_lv_nmos w=20u l=0.5u     ; W: saturated with 0.1 V across xbk_mo at 60 uA
-xbk_dsw bkds lower vss vss sg13_lv_nmos w=4u l=0.13u  ; W: 20 mV at 60 uA
+xbk_md bkm bkm bkds vss sg13_lv_nmos w=20u l=0.5u     ; W: saturated with 0.1 V across xbk_mo
+xbk_dsw bkds lower vss vss sg13_lv_nmos w=4u l=0.13u  ; W: under 5 mV at 10 uA
 xbk_mo vlo bkm bkn vss sg13_lv_nmos w=20u l=0.5u      ; same as xbk_md
 xbk_sw bkn lower vss vss sg13_lv_nmos w=4u l=0.13u    ; same as xbk_dsw
 xbk_moff bkm lowerb vss vss sg13_lv_nmos w=0.3u l=0.13u
