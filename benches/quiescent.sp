@@ -20,6 +20,9 @@ rpd pd_source pd 1k
 * no load but the divider; the VCO capacitance stays
 cvco vout 0 5p
 
+* Nothing drives VOUT in power-down and no load pulls it down, so the start is set as at power-up.
+.ic v(vout)=0
+
 .control
 save v(vin_source) i(vvin) v(vout) v(xdut.parked)
 tran 0.1n 4u 0 1n

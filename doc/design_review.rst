@@ -65,15 +65,15 @@ The plan was reviewed twice by hand calculation before design work, first agains
    * - 11
      - At a slow corner after 10 to 0.5 mA, the amplifier can rail at the ceiling with VOUT inside the window but 17 to 22 mV high, and no down-step comes because VOUT is not above the window.
      - blocks accuracy after a load decrease
-     - not built yet
-     - not built yet
+     - In PARK, at_ceiling held for 16 cycles steps the code down even inside the window.
+     - the RTL testbench (stuck-ceiling case); the 10 to 0.5 to 0 mA run (``make step-down``)
    * - 12
      - One linear amplifier stage cannot give both a crossover near 0.3 MHz and a 0.3 us VLO slew, so wake-up can exceed 2 us.
      - blocks wakeup or phase_margin
-     - not built yet
-     - not built yet
+     - The linear path keeps its low transconductance, and a 10 uA slew boost moves VLO only while a comparator reports VOUT outside the window (a 60 uA boost made the loops hunt).
+     - ea bench (slew_up_us, slew_down_us); wakeup row; phase_margin row
    * - 13
      - At 0 mA and fast_hot, at_floor adds one unit at full drive, which lifts VOUT far above the window before VLO reaches the ceiling; the quiescent bench does not check VOUT.
      - degrades the 0 mA behaviour
-     - not built yet
-     - not built yet
+     - A 20 uA bleeder in the divider sinks more than one unit carries at the amplifier's ceiling (about 12 uA at typical and 15 uA at fast_hot), and PARK never steps below code 1.
+     - quiescent bench prints vout_error_mv; the RTL testbench (code 1 case); ``make step-down``

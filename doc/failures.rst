@@ -82,3 +82,8 @@ Regulation run lost to a probe name
 -----------------------------------
 
 The first whole regulation run took 2214 s of CPU and then failed, because it saved ``v(xdut.vlo)`` while VLO sits one level down, in ``xdut.xcore``. The deck now probes ``xdut.xcore.vlo``. The time of that run gave the CPU cost of the closed loop, about 185 s a microsecond at typical.
+
+Loops hunting with a strong slew boost
+--------------------------------------
+
+With a 60 uA boost on 14.7 pF, VLO moved about 40 mV a clock cycle, so a decision of one cycle swung the array current by more than the load. The wake-up and load-step runs at typical hunted at about 0.2 V around 1.0 V with a period of 130 to 270 ns. Three wake-up runs at 5 mA compared the boost: without it the loops hunt around the window, with 20 uA VOUT parks 17 mV low and creeps back, and with 10 uA the code parks at 7 with VOUT at 1.002 V from 1.4 us. The boost is now 10 uA.

@@ -88,7 +88,9 @@ module codra_ctrl (input logic clk, input logic pd, input logic below, input log
           state_next = PARK;
       end
       PARK: begin
-        step_up   = (below || floor_due) && !full;
+        // "below" alone is left to the amplifier's slew boost; the code steps once VLO has also
+        // reached the floor, because a unit added at full drive overshoots at light load.
+        step_up   = ((below && at_floor_s) || floor_due) && !full;
         // With the amplifier railed at the ceiling, a unit too many can hold VOUT inside the
         // window but above its set point, so a long at_ceiling steps down without "above".
         // PARK keeps one unit on, which the minimum load in the divider holds in range at 0 mA.

@@ -85,10 +85,11 @@ xr80 vout t79 vss rppd w=1u l=4.59u
 xsw t0 aen vss vss sg13_lv_nmos w=4u l=0.13u ; W: under 200 Ohm at slow_cold, 0.09% ratio error
 
 * minimum load
-* A unit at the amplifier's ceiling still carries up to about 15 uA (fast_hot), so the bleeder and
-* the string together must sink more than that for the analog loop to regulate one unit at 0 mA.
-xbleed vout bleed vss rppd w=0.5u l=90u ; L: about 50 kOhm, 20 uA at 1.0 V
-xbleed_sw bleed aen vss vss sg13_lv_nmos w=0.5u l=0.13u ; W: its own switch, so the string's ratio does not see the bleeder current
+* The amplifier approaches its ceiling slowly, and one unit still carries 30 uA (typical) to 60 uA
+* (fast_hot) with the tap 20 mV over VREFF. The bleeder and the string together must sink more than
+* that, or one unit lifts VOUT out of the window at 0 mA.
+xbleed vout bleed vss rppd w=0.5u l=22u ; L: about 12.5 kOhm, 80 uA at 1.0 V
+xbleed_sw bleed aen vss vss sg13_lv_nmos w=2u l=0.13u ; W: its own switch, so the string's ratio does not see the bleeder current
 
 * kickback and ratio at high frequency
 xcfb_lo fb_lo vss cap_cmim w=14.1u l=14.1u ; 0.3 pF holds a comparator kick under 1 mV

@@ -161,12 +161,22 @@ module codra_ctrl_tb;
     cycles(10, 1'b0, 1'b1);
     check(parked && code_of(en) == 8, "PARK did not hold the code");
 
-    // immediate up-step in PARK
+    // below alone holds PARK
+    cycles(10, 1'b1, 1'b0);
+    check(parked && code_of(en) == 8, "below alone stepped up in PARK");
+
+    // below with at_floor steps up as soon as the flag is synchronised
+    @(posedge clk);
+    #3 at_floor = 1'b1;
     cycle(1'b1, 1'b0);
-    check(code_of(en) == 9, "no immediate up-step on below in PARK");
+    check(code_of(en) == 8, "up-step before at_floor was synchronised");
+    cycle(1'b1, 1'b0);
+    check(code_of(en) == 9, "no up-step on below with at_floor in PARK");
     check(!parked, "up-step did not leave PARK");
+    at_floor = 1'b0;
     cycle(1'b0, 1'b0);
     check(parked, "no PARK on re-entering the window from below");
+    cycles(3, 1'b0, 1'b0);
 
     // at_floor for 8 cycles
     @(posedge clk);
