@@ -34,7 +34,27 @@ CODRA is a hybrid digital LDO hard macro in IHP SG13G2. It holds VOUT at 1.0 V w
 
 Figures are from the schematic with estimated wire loads unless marked otherwise. The run that made each figure is named beside it.
 
-RESULTS_TABLE
+The table holds the figures of single-bench runs made while designing (`signoff sim signoff/codra.toml BENCH --corner CORNER`, 2026-12-22), on the schematic with estimated wire loads. "not run" means that the bench has not been run at that corner outside CI; CI's own run prints every row at every corner. Rows that are not met are listed, with their reasons, in signoff/pending.
+
+| row | limit | typical | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| function_typical, function (regulation.error_mv) | at most 15 mV | 344 mV (before the PARK rule change), hunting | not run | not run | not met |
+| accuracy (accuracy.error_mv, no mismatch) | at most 15 mV | 1.3 mV | not run | 4.8 mV | 20 samples run in CI only |
+| psrr_1k (psrr.psrr_1k_db) | at least 30 dB | 41.9 dB | not run | 26.6 dB | not met |
+| phase_margin (loopgain.pm_deg, 0.5 and 10 mA) | at least 45 deg | 74.9 deg | 81.2 deg at 0.5 mA | 43.6 deg | not met |
+| undershoot (load_step.undershoot_mv) | at most 50 mV | 170 mV, hunting | not run | not run | not met |
+| wakeup (wakeup.settle_us) | at most 2 us | 1.49 us | not run | not run | met at typical |
+| pd_current (powerdown.ivin_ua) | at most 10 uA | not run | not run | 5.56 uA | met at fast_hot |
+| iq (quiescent.iq_ua) | at most 300 uA | 187 uA | | | met |
+| array_current (array_dc.iout_ma, own row) | at least 15 mA | 31.7 mA | 17.0 mA | 68.2 mA | met |
+| psrr_100k (stretch) | at least 20 dB | 5.1 dB | not run | 3.6 dB | not met |
+| model_agreement, controller rows | | | | | not built |
+
+Recorded runs outside CI are in doc/records.rst, and the design's failures with their causes in doc/failures.rst.
+
+## Simulation cost
+
+A closed-loop microsecond of the whole circuit costs about 165 to 185 s of CPU at typical with ngspice-45 on this machine: the first 12 us regulation run took 2214 s, a 3 us wake-up run 493 to 529 s, a 4.5 us load step 784 to 791 s and a 4 us quiescent run 628 to 711 s. The longest CI run is the 8 us regulation bench, about 25 minutes. The bench lengths were cut to these values from it (regulation 8 us, load step 4.5 us, wake-up 3 us, quiescent 4 us), so that the whole sign-off run stays near 45 minutes on 8 cores. CI_TIME
 
 ## Layout of the project
 
