@@ -57,9 +57,11 @@ ven30 en30 0 {code > 30 ? vdd : 0}
 ven31 en31 0 {code > 31 ? vdd : 0}
 
 * COMPARATOR STATE
-* With the clock stopped the SR latches are bistable. Parked, VOUT is inside the window and both
-* decisions are low, which also keeps the amplifier's slew boost idle.
-.nodeset v(below)=0 v(above)=0
+* Parked, VOUT is inside the window and both decisions are low, which also keeps the amplifier's
+* slew boost idle. With the clock stopped the SR latches are bistable, and with mismatch a
+* .nodeset did not hold them, so the bench holds both decisions low.
+vbelow below 0 0
+vabove above 0 0
 
 * VCO LOAD
 iload vout 0 {iload > 0 ? iload : 0.5m}

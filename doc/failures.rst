@@ -87,3 +87,13 @@ Loops hunting with a strong slew boost
 --------------------------------------
 
 With a 60 uA boost on 14.7 pF, VLO moved about 40 mV a clock cycle, so a decision of one cycle swung the array current by more than the load. The wake-up and load-step runs at typical hunted at about 0.2 V around 1.0 V with a period of 130 to 270 ns. Three wake-up runs at 5 mA compared the boost: without it the loops hunt around the window, with 20 uA VOUT parks 17 mV low and creeps back, and with 10 uA the code parks at 7 with VOUT at 1.002 V from 1.4 us. The boost is now 10 uA.
+
+Hunting at light load
+---------------------
+
+Open. With the 10 uA boost, the regulation run at typical holds 0.998 V at 5 mA and 0.992 V at 10 mA with no PARK exit, but at 0.5 mA VOUT cycles between 0.91 and 1.09 V every 0.5 us (error_mv 91.8), the load-step run hunts at 1 mA (undershoot_mv 170) and the quiescent run swings between 0.81 and 1.19 V at 0 mA. Two causes were seen in the waveforms:
+
+- Each "below" decision in PARK used to add a unit at full drive while the boost also pulled VLO to the floor. A unit at the floor carries more than 1 mA at typical, so at light load every step overshot the window. PARK now steps up on "below" only with at_floor set, which brought the park exits inside the settled windows to zero but did not stop the cycle.
+- At 0.5 mA the code parks at 3, and the boost and the linear path swing VLO between 0.48 and 0.64 V. The ceiling flag trips near 0.77 V at typical, above what VLO reaches there, so the down-step that would bring the code to 1 never comes. The boost and the output capacitor form a relay loop with two integrators, which cycles unless the linear path damps it.
+
+The fixes to try next are a ceiling flag threshold that VLO reaches under the boost, a boost that stops a few cycles after the decision changes, and compensation switched with the code.

@@ -55,3 +55,8 @@ One unit near the amplifier's ceiling
      - 0.924
      - 46.3
      - 0 (0.04 of VIN)
+
+Not run yet
+-----------
+
+``make step-down`` (10 to 0.5 to 0 mA, overshoot and 0 mA ripple) and ``make offsets`` (the load step with 3 mV planted in each comparator and 4 mV in the amplifier) were written but not run in this session, because the closed loop still hunts at light load (see doc/failures.rst) and the CPU went to the sign-off run. ``make cpu`` was not run either; the cost of a closed-loop microsecond in the README comes from the bench runs named there.
