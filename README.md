@@ -38,17 +38,20 @@ The table holds the figures of single-bench runs made while designing (`signoff 
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function_typical, function (regulation.error_mv) | at most 15 mV | 344 mV (before the PARK rule change), hunting | not run | not run | not met |
-| accuracy (accuracy.error_mv, no mismatch) | at most 15 mV | 1.3 mV | not run | 4.8 mV | 20 samples run in CI only |
-| psrr_1k (psrr.psrr_1k_db) | at least 30 dB | 41.9 dB | not run | 26.6 dB | not met |
-| phase_margin (loopgain.pm_deg, 0.5 and 10 mA) | at least 45 deg | 74.9 deg | 81.2 deg at 0.5 mA | 43.6 deg | not met |
+| function_typical, function (regulation.error_mv) | at most 15 mV | 91.8 mV (0.5 mA cycles; 5 and 10 mA within 8 mV) | not run | not run | not met |
+| accuracy (accuracy.error_mv) | at most 15 mV | 1.0 to 3.8 mV (3 mismatch samples) | 1.8 mV (no mismatch) | 4.8 mV (no mismatch) | met where run |
+| psrr_1k (psrr.psrr_1k_db) | at least 30 dB | 28.3 to 29.6 dB (3 mismatch samples) | 26.5 dB | 26.5 dB | not met |
+| phase_margin (loopgain.pm_deg, 0.5 and 10 mA) | at least 45 deg | 78.8 deg | 81.2 deg | 43.6 deg | not met |
 | undershoot (load_step.undershoot_mv) | at most 50 mV | 170 mV, hunting | not run | not run | not met |
-| wakeup (wakeup.settle_us) | at most 2 us | 1.49 us | not run | not run | met at typical |
+| wakeup (wakeup.settle_us) | at most 2 us | 1.49 us | 1.87 us | not settled in 3 us | not met |
 | pd_current (powerdown.ivin_ua) | at most 10 uA | not run | not run | 5.56 uA | met at fast_hot |
-| iq (quiescent.iq_ua) | at most 300 uA | 187 uA | | | met |
+| iq (quiescent.iq_ua) | at most 300 uA | 187 uA (VOUT swings 0.81 to 1.19 V) | | | met |
 | array_current (array_dc.iout_ma, own row) | at least 15 mA | 31.7 mA | 17.0 mA | 68.2 mA | met |
-| psrr_100k (stretch) | at least 20 dB | 5.1 dB | not run | 3.6 dB | not met |
+| psrr_100k (stretch) | at least 20 dB | 3.1 to 3.4 dB | 2.8 dB | 3.6 dB | not met |
+| ripple (stretch, regulation.ripple_mv at 5 mA) | at most 5 mV | 0.13 mV | not run | not run | met at typical |
 | model_agreement, controller rows | | | | | not built |
+
+The phase-margin, supply-rejection and accuracy figures come from the parked-code bench with both comparator decisions held low; the pd_current figure predates the larger minimum load, whose switch is off in power-down.
 
 Recorded runs outside CI are in doc/records.rst, and the design's failures with their causes in doc/failures.rst.
 
