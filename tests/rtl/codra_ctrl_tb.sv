@@ -107,9 +107,26 @@ module codra_ctrl_tb;
     check(!parked, "parked during wake-up");
   endtask
 
+  // Raises at_ceiling after a rising edge and counts the edges, from the first one that samples
+  // it, until the code leaves from_code.
+  task automatic ceiling_run(input int from_code, input logic above_value, input int limit,
+                             output int count);
+    int first;
+    @(posedge clk);
+    #3 at_ceiling = 1'b1;
+    @(negedge clk);
+    #1;
+    edges++;
+    first = edges;
+    while (code_of(en) == from_code && edges < first + limit)
+      cycle(1'b0, above_value);
+    count = edges - first;
+  endtask
+
   // STIMULUS
   initial begin
     int start;
+    int delay;
     int last_step;
     int code_before;
 
@@ -208,16 +225,9 @@ module codra_ctrl_tb;
     cycles(4, 1'b0, 1'b0);
 
     // at_ceiling held 16 cycles inside the window
-    @(posedge clk);
-    #3 at_ceiling = 1'b1;
-    @(negedge clk);
-    #1;
-    edges++;
-    start = edges;
-    while (code_of(en) == 10 && edges < start + 30)
-      cycle(1'b0, 1'b0);
-    check(edges - start == 17,
-          $sformatf("stuck-ceiling down-step %0d edges after the first sampling edge, expected 17", edges - start));
+    ceiling_run(10, 1'b0, 30, delay);
+    check(delay == 17,
+          $sformatf("stuck-ceiling down-step %0d edges after the first sampling edge, expected 17", delay));
     check(code_of(en) == 9 && !parked, "a long at_ceiling inside the window did not step down");
     at_ceiling = 1'b0;
     cycles(2, 1'b0, 1'b0);
@@ -227,16 +237,9 @@ module codra_ctrl_tb;
     cycles(4, 1'b0, 1'b0);
 
     // above and at_ceiling for 4 cycles
-    @(posedge clk);
-    #3 at_ceiling = 1'b1;
-    @(negedge clk);
-    #1;
-    edges++;
-    start = edges;
-    while (code_of(en) == 10 && edges < start + 20)
-      cycle(1'b0, 1'b1);
-    check(edges - start == 5,
-          $sformatf("down-step %0d edges after the first sampling edge, expected 5", edges - start));
+    ceiling_run(10, 1'b1, 20, delay);
+    check(delay == 5,
+          $sformatf("down-step %0d edges after the first sampling edge, expected 5", delay));
     check(code_of(en) == 9 && !parked, "above with at_ceiling did not step down and leave PARK");
     at_ceiling = 1'b0;
 
