@@ -64,7 +64,9 @@ vbelow below 0 0
 vabove above 0 0
 
 * VCO LOAD
-iload vout 0 {iload > 0 ? iload : 0.5m}
+* The search starts at code 0, where nothing drives VOUT. An ideal sink then pulls VOUT far below
+* 0 V and the operating point fails at slow_cold, so the load falls linearly with VOUT below 0.8 V.
+bload vout 0 i = {iload > 0 ? iload : 0.5m} * min(1, max(v(vout), 0) / 0.8)
 cvco vout 0 5p
 vprobe probe 0 {iload}
 rprobe probe 0 1meg
@@ -84,9 +86,12 @@ end
 
 set worst_error = 0
 set worst_pm = 1000
+set code = 0
 foreach load $loads
+  * Each load starts from the code parked at the lighter one before it, as the controller does after
+  * a load step. From code 0 at 10 mA VOUT sits near 0.2 V, and at slow_cold with mismatch the
+  * operating points of those first codes failed.
   alterparam iload = $load
-  set code = 0
   set parked = 0
   set done = 0
   set steps = 0

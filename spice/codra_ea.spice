@@ -124,8 +124,11 @@ xbk_moff bkm lowerb vss vss sg13_lv_nmos w=0.3u l=0.13u
 * COMPENSATION
 * The capacitors return to VIN, so the switch gates follow supply ripple above the amplifier's
 * bandwidth and the switches see no gate drive from it.
-xcc0 vlo vin cap_cmim w=70u l=70u                     ; 2 x 7.35 pF puts the crossover near 110 kHz at 5 mA, for 30 dB of rejection at 1 kHz
-xcc1 vlo vin cap_cmim w=70u l=70u
+* The boost is a relay into two integrators (the capacitors and Cout), and at light load it held the
+* loops in a cycle of about 90 mV. The series resistor gives the boost a proportional part, which damps it.
+xcc0 vcz vin cap_cmim w=70u l=70u                     ; 2 x 7.35 pF puts the crossover near 110 kHz at 5 mA, for 30 dB of rejection at 1 kHz
+xcc1 vcz vin cap_cmim w=70u l=70u
+xcz vlo vcz vss rppd w=1u l=30u                       ; L: 8.2 kOhm, zero near 1.3 MHz; 3.1 kOhm still cycled at fast_hot
 
 * FLOOR FLAG
 * The comparators sense VLO on a gate. A branch that takes more than half of its tail outruns the
