@@ -26,7 +26,7 @@ cvco vout 0 5p
 .control
 save v(vout)
 tran 0.1n 1.1u 0 1n
-meas tran vout_end find v(vout) at = 1.1u
+meas tran vout_end find v(vout) at = 1.05u
 echo "vout_end_v = $&vout_end"
 .endc
 .end

@@ -63,6 +63,11 @@ ven31 en31 0 {code > 31 ? vdd : 0}
 vbelow below 0 0
 vabove above 0 0
 
+* OPERATING POINT
+* Started from zero, the operating points of some mismatch samples failed gmin and source stepping
+* and fell back to ngspice's transient operating point, which took minutes each.
+.nodeset v(vout)=1 v(xdut.vlo)=0.35
+
 * VCO LOAD
 * The search starts at code 0, where nothing drives VOUT. An ideal sink then pulls VOUT far below
 * 0 V and the operating point fails at slow_cold, so the load falls linearly with VOUT below 0.8 V.

@@ -16,6 +16,11 @@ rclk clk_source clk 50
 vpd pd_source 0 {vdd}
 rpd pd_source pd 1k
 
+* OPERATING POINT
+* At slow_cold the operating point failed through gmin stepping, source stepping and the transient
+* fallback, at the clock gate's enable. Power-down holds these nodes low, so they start there.
+.nodeset v(xdut.run)=0 v(vout)=0 v(xdut.xcore.vlo)=0
+
 * OUTPUT HELD AT 0 V
 vforce vout_force 0 0
 rforce vout_force vout 1

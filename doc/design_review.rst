@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by hand calculation before design work, first against the requirements and then again on the plan alone. This table keeps every fault found, its fix and what now covers it. Rows 1 to 10 are from the first review and rows 11 to 13 from the second. A covering run named "not built yet" is on signoff/pending.
+The plan was reviewed twice by hand calculation before design work, first against the requirements and then again on the plan alone. This table keeps every fault found, its fix and what now covers it. Rows 1 to 10 are from the first review and rows 11 to 13 from the second. Row 14 was found in simulation after the slew boost was added, and its fix went through the same hand calculation. A covering run named "not built yet" is on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -75,5 +75,10 @@ The plan was reviewed twice by hand calculation before design work, first agains
    * - 13
      - At 0 mA and fast_hot, at_floor adds one unit at full drive, which lifts VOUT far above the window before VLO reaches the ceiling; the quiescent bench does not check VOUT.
      - degrades the 0 mA behaviour
-     - A 20 uA bleeder in the divider sinks more than one unit carries at the amplifier's ceiling (about 12 uA at typical and 15 uA at fast_hot), and PARK never steps below code 1.
+     - A bleeder of about 86 uA in the divider sinks more than one unit carries near the amplifier's ceiling (29.9 uA at typical and 59.8 uA at fast_hot with VOUT 29 mV high, ``unit_ceiling`` runs in doc/records.rst), and PARK never steps below code 1.
      - quiescent bench prints vout_error_mv; the RTL testbench (code 1 case); ``make step-down``
+   * - 14
+     - The slew boost is a relay whose current is integrated on the VLO capacitors and again on Cout. At 0.5 mA the units run in weak inversion with little output conductance, so after a disturbance the loops cycle between 0.90 and 1.09 V at about 2 MHz with the code parked.
+     - blocks function at 0.5 mA and undershoot
+     - An 8.2 kOhm resistor in series with the VLO capacitors gives the boost a proportional part (zero near 1.3 MHz).
+     - function_typical row (regulation bench); the fixed-code bench with a load kick (``signoff sim benches/records.toml kick``), recorded in doc/failures.rst

@@ -91,9 +91,76 @@ With a 60 uA boost on 14.7 pF, VLO moved about 40 mV a clock cycle, so a decisio
 Hunting at light load
 ---------------------
 
-Open. With the 10 uA boost, the regulation run at typical holds 0.998 V at 5 mA and 0.992 V at 10 mA with no PARK exit, but at 0.5 mA VOUT cycles between 0.91 and 1.09 V every 0.5 us (error_mv 91.8), the load-step run hunts at 1 mA (undershoot_mv 170) and the quiescent run swings between 0.81 and 1.19 V at 0 mA. Two causes were seen in the waveforms:
+With the 10 uA boost, the regulation run at typical held 0.998 V at 5 mA and 0.992 V at 10 mA with no PARK exit, but at 0.5 mA VOUT cycled between 0.91 and 1.09 V every 0.5 us (error_mv 91.8), the load-step run hunted at 1 mA (undershoot_mv 170) and the quiescent run swung between 0.81 and 1.19 V at 0 mA. Two causes were seen in the waveforms:
 
 - Each "below" decision in PARK used to add a unit at full drive while the boost also pulled VLO to the floor. A unit at the floor carries more than 1 mA at typical, so at light load every step overshot the window. PARK now steps up on "below" only with at_floor set, which brought the park exits inside the settled windows to zero but did not stop the cycle.
-- At 0.5 mA the code parks at 3, and the boost and the linear path swing VLO between 0.48 and 0.64 V. The ceiling flag trips near 0.77 V at typical, above what VLO reaches there, so the down-step that would bring the code to 1 never comes. The boost and the output capacitor form a relay loop with two integrators, which cycles unless the linear path damps it.
+- The cycle needs no controller. The fixed-code bench (benches/kick.sp: code 3, 0.5 mA, the comparators and the boost live, the clock running) sits still at 0.9994 to 0.9998 V from its operating point, but a 1 mA load pulse of 100 ns sends it into the same 0.90 to 1.09 V cycle, which lasts to the end of the run. The loop is bistable.
 
-The fixes to try next are a ceiling flag threshold that VLO reaches under the boost, a boost that stops a few cycles after the decision changes, and compensation switched with the code.
+The boost is a relay whose output is integrated twice, on the VLO capacitors and on Cout. At 0.5 mA the units run in weak inversion with little output conductance, so the plant is close to a double integrator, and a relay with the comparators' delay around it cycles. At 5 mA the units are in triode and their output conductance damps Cout, which is why the heavier loads held. A describing-function estimate with the 17.5 mV window, gm of about 14 mS, 1 mS of output conductance and 15 ns of delay puts the cycle near 2.6 MHz with about five times the gain that it needs, close to the 2 MHz seen.
+
+A resistor in series with the VLO capacitors gives the boost a proportional part, whose phase lead removes the crossing. Each attempt below is the fixed-code bench with the 1 mA kick, run on a copy of the amplifier that differs only in the boost or the resistor, and read as the VOUT range from 1 to 3 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - corner
+     - VOUT from 1 to 3 us
+     - result
+   * - 10 uA boost, no resistor
+     - typical
+     - 0.904 to 1.088 V
+     - cycles
+   * - 3 uA boost, no resistor
+     - typical
+     - 0.943 to 1.054 V
+     - cycles
+   * - no boost
+     - typical
+     - 0.993 to 1.066 V
+     - settles after 1.7 us, but the kick took VOUT to 0.69 V
+   * - code 1 instead of 3, 10 uA boost
+     - typical
+     - 0.953 to 1.033 V
+     - cycles
+   * - 10 uA boost, 2.1 kOhm
+     - typical
+     - 0.974 to 1.034 V
+     - settles late
+   * - 10 uA boost, 3.1 kOhm
+     - typical, slow_cold, fast_hot
+     - 0.985 to 1.009 V, 0.984 to 0.999 V, 0.956 to 1.065 V
+     - settles, settles, cycles at fast_hot
+   * - 10 uA boost, 5.2 kOhm
+     - typical, fast_hot
+     - 0.998 to 1.001 V, 0.974 to 1.033 V
+     - settles, cycles at fast_hot
+   * - 10 uA boost, 8.2 kOhm
+     - typical, slow_cold, fast_hot
+     - 0.994 to 1.000 V, 1.000 to 1.017 V, 0.972 to 1.045 V
+     - settles within 1.5 us at every corner
+
+The resistor is now 8.2 kOhm (zero near 1.3 MHz, an 80 mV step from the boost). With 3.1 kOhm the regulation run at typical met the row with 10.1 mV, and with 8.2 kOhm with 13.7 mV (``signoff sim signoff/codra.toml regulation --corner typical``), with no PARK exit. At 5 mA (code 7) and 10 mA (code 14) the fixed-code bench with a 2 mA kick settles at typical with 8.2 kOhm. The load-step run at typical fell from 170 to 52.7 mV, and the wake-up at fast_hot settles in 1.29 us. At 0 mA the loops still wander (quiescent run, 0.97 to 1.18 V), which stays listed.
+
+Parked-code search failing at slow_cold
+---------------------------------------
+
+In the accuracy bench, some slow_cold mismatch samples ran past the bench's 10 minutes. The search for 10 mA started at code 0 with an ideal 10 mA sink on VOUT, which pulls VOUT far below 0 V while nothing drives it, and the operating points at codes 0 to 2 failed through gmin and source stepping. The load now falls with VOUT below 0.8 V, as in the closed-loop benches, and each load starts from the code parked at the lighter load before it, as the controller does after a load step. Sample 1 at slow_cold, which failed before, now parks at 2, 14 and 27.
+
+The sign-off run that followed still lost 10 of the 60 samples (8 at typical, 2 at fast_hot) to the time limit. Their operating points, started from zero, failed gmin and source stepping and fell back to ngspice's transient operating point, which took minutes each. A starting guess of VOUT at 1.0 V and VLO at 0.35 V (.nodeset) removed every fallback in typical samples 1 to 5, which now finish in about 3.5 minutes.
+
+Undershoot of the 1 to 5 mA load step
+-------------------------------------
+
+Open, and listed. Three attempts at typical with ``signoff sim signoff/codra.toml load_step --corner typical``:
+
+- 10 uA boost, no damping resistor: 170 mV, with the loops hunting at 1 mA before the step.
+- 8.2 kOhm damping resistor: 52.7 mV. VOUT falls 44 mV within the first 100 ns of the ramp and then swings between 0.947 and 1.04 V until the ramp ends, settling at 1.0001 V.
+- The same with PARK stepping up at once on "below", as first planned (a copy of the controller, not committed): 95.1 mV. Each "below" added a unit while the boost pulled VLO down, the code overshot, and the loops hunted between codes through the ramp.
+
+The controller keeps the rule that steps up in PARK on "below" only with at_floor. With 3-sigma offsets planted (``make offsets``) the undershoot is 61.9 mV.
+
+Power-down operating point at slow_cold
+---------------------------------------
+
+After the damping resistor went in, the powerdown bench at slow_cold stopped with "Transient op failed, timestep too small" at the clock gate's enable (``run``), although nothing in power-down depends on the resistor. The bench now gives ngspice a starting guess with every node that power-down holds low (``run``, VOUT and VLO), and the slow_cold run reads 1.10 uA.

@@ -1,7 +1,7 @@
 Recorded runs
 =============
 
-Runs made outside CI, with the command that made each figure. All are on the schematic with estimated wire loads, on 2026-12-22.
+Runs made outside CI, with the command that made each figure. All are on the schematic with estimated wire loads, on 2026-12-22 and 2026-12-23.
 
 Array current at the VLO floor
 ------------------------------
@@ -56,7 +56,17 @@ One unit near the amplifier's ceiling
      - 46.3
      - 0 (0.04 of VIN)
 
-Not run yet
------------
+Load step with 3-sigma offsets
+------------------------------
 
-``make step-down`` (10 to 0.5 to 0 mA, overshoot and 0 mA ripple) and ``make offsets`` (the load step with 3 mV planted in each comparator and 4 mV in the amplifier) were written but not run in this session, because the closed loop still hunts at light load (see doc/failures.rst) and the CPU went to the sign-off run. ``make cpu`` was not run either; the cost of a closed-loop microsecond in the README comes from the bench runs named there.
+``make offsets`` copies the blocks to build/offsets, plants 3 mV in each comparator and 4 mV in the amplifier (each in the direction that deepens the undershoot) and runs the load step at typical. The run gave an undershoot of 61.9 mV and settled at 1.0028 V, against 52.7 mV and 1.0001 V without offsets (``signoff sim signoff/codra.toml load_step --corner typical``). Both miss the 50 mV limit, so the row stays on signoff/pending. The runs at slow_cold and fast_hot are not made yet.
+
+Fixed code with a load kick
+---------------------------
+
+``signoff sim benches/records.toml kick --corner CORNER`` holds the code fixed with the comparators, the clock and the slew boost live, and kicks the load by 1 mA for 100 ns. It showed that the light-load cycle needs no controller; the runs of each damping attempt are in doc/failures.rst.
+
+CPU time of a closed-loop microsecond
+-------------------------------------
+
+``make cpu`` runs the whole circuit for 1.1 us from the release at 5 mA, which holds the operating point, the start-up and about a microsecond of closed loop. It took 210 s of CPU at typical while eleven other ngspice runs shared the 8 cores, so the figure is an upper bound for one closed-loop microsecond.

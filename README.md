@@ -32,32 +32,31 @@ CODRA is a hybrid digital LDO hard macro in IHP SG13G2. It holds VOUT at 1.0 V w
 
 ## Results
 
-Figures are from the schematic with estimated wire loads unless marked otherwise. The run that made each figure is named beside it.
-
-The table holds the figures of single-bench runs made while designing (`signoff sim signoff/codra.toml BENCH --corner CORNER`, 2026-12-22), on the schematic with estimated wire loads. "not run" means that the bench has not been run at that corner outside CI; CI's own run prints every row at every corner. Rows that are not met are listed, with their reasons, in signoff/pending.
+Every figure below is from the schematic with estimated wire loads, made by `signoff run signoff/codra.toml` on commit 5130ea4 (2026-12-23) unless another run is named. Rows that are not met are listed, with their reasons, in signoff/pending.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function_typical, function (regulation.error_mv) | at most 15 mV | 91.8 mV (0.5 mA cycles; 5 and 10 mA within 8 mV) | not run | not run | not met |
-| accuracy (accuracy.error_mv) | at most 15 mV | 1.0 to 3.8 mV (3 mismatch samples) | 1.8 mV (no mismatch) | 4.8 mV (no mismatch) | met where run |
-| psrr_1k (psrr.psrr_1k_db) | at least 30 dB | 28.3 to 29.6 dB (3 mismatch samples) | 26.5 dB | 26.5 dB | not met |
-| phase_margin (loopgain.pm_deg, 0.5 and 10 mA) | at least 45 deg | 78.8 deg | 81.2 deg | 43.6 deg | not met |
-| undershoot (load_step.undershoot_mv) | at most 50 mV | 170 mV, hunting | not run | not run | not met |
-| wakeup (wakeup.settle_us) | at most 2 us | 1.49 us | 1.87 us | not settled in 3 us | not met |
-| pd_current (powerdown.ivin_ua) | at most 10 uA | not run | not run | 5.56 uA | met at fast_hot |
-| iq (quiescent.iq_ua) | at most 300 uA | 187 uA (VOUT swings 0.81 to 1.19 V) | | | met |
+| function_typical (regulation.error_mv) | at most 15 mV | 13.7 mV, no PARK exit | | | met |
+| function (regulation.error_mv) | at most 15 mV | 13.7 mV | 31.5 mV | 59.2 mV | not met |
+| accuracy (accuracy.error_mv, 20 mismatch samples) | at most 15 mV | at most 7.6 mV in 50 of 60 samples; 10 did not finish | | | not met |
+| psrr_1k (psrr.psrr_1k_db) | at least 30 dB | 29.1 dB | 26.5 dB | 26.6 dB | not met |
+| phase_margin (loopgain.pm_deg, 0.5 and 10 mA) | at least 45 deg | 85.0 deg | 88.1 deg | 55.0 deg | met |
+| undershoot (load_step.undershoot_mv) | at most 50 mV | 52.7 mV | 38.3 mV | run stopped (time step too small) | not met |
+| wakeup (wakeup.settle_us) | at most 2 us | 1.75 us | 2.77 us | 1.29 us | not met |
+| pd_current (powerdown.ivin_ua) | at most 10 uA | 1.24 uA | 1.10 uA (1) | 5.54 uA | met |
+| iq (quiescent.iq_ua) | at most 300 uA | 103.7 uA | | | met |
 | array_current (array_dc.iout_ma, own row) | at least 15 mA | 31.7 mA | 17.0 mA | 68.2 mA | met |
-| psrr_100k (stretch) | at least 20 dB | 3.1 to 3.4 dB | 2.8 dB | 3.6 dB | not met |
-| ripple (stretch, regulation.ripple_mv at 5 mA) | at most 5 mV | 0.13 mV | not run | not run | met at typical |
+| psrr_100k (stretch) | at least 20 dB | 3.4 dB | 3.1 dB | 3.8 dB | not met |
+| ripple (stretch, regulation.ripple_mv at 5 mA) | at most 5 mV | 3.8 mV | 6.3 mV | 6.5 mV | not met |
 | model_agreement, controller rows | | | | | not built |
 
-The phase-margin, supply-rejection and accuracy figures come from the parked-code bench with both comparator decisions held low; the pd_current figure predates the larger minimum load, whose switch is off in power-down.
+(1) In the sign-off run the slow_cold operating point of the powerdown bench failed. The figure is from `signoff sim signoff/codra.toml powerdown --corner slow_cold` once the bench gave the operating point a starting guess (doc/failures.rst); the same deck gave 1.24 uA at typical and 5.54 uA at fast_hot.
 
-Recorded runs outside CI are in doc/records.rst, and the design's failures with their causes in doc/failures.rst.
+The phase-margin, supply-rejection and accuracy figures come from the parked-code bench with both comparator decisions held low. The array at ss, 1.14 V and 85 C carries 16.6 mA (`make array-slow-hot`). Recorded runs outside CI are in doc/records.rst, and the design's failures with their causes in doc/failures.rst.
 
 ## Simulation cost
 
-A closed-loop microsecond of the whole circuit costs about 165 to 185 s of CPU at typical with ngspice-45 on this machine: the first 12 us regulation run took 2214 s, a 3 us wake-up run 493 to 529 s, a 4.5 us load step 784 to 791 s and a 4 us quiescent run 628 to 711 s. The longest CI run is the 8 us regulation bench, about 25 minutes. The bench lengths were cut to these values from it (regulation 8 us, load step 4.5 us, wake-up 3 us, quiescent 4 us), so that the whole sign-off run stays near 45 minutes on 8 cores. CI_TIME
+A closed-loop microsecond of the whole circuit costs about 165 to 210 s of CPU at typical with ngspice-45 on this machine. `make cpu` (1.1 us from the release at 5 mA) took 210 s with eleven other runs on the 8 cores, and the bench runs of 2026-12-22 gave 165 to 185 s a microsecond. The longest CI run is the 8 us regulation bench, about 25 minutes at typical and 34 minutes at slow_cold. The bench lengths were cut to these values from it (regulation 8 us, load step 4.5 us, wake-up 3 us, quiescent 4 us). The whole sign-off run does not stay under the 30 minutes aimed at: the clean-clone CI run of commit def6c64 took 2886 s, and the accuracy bench, whose 60 mismatch samples each search the parked code through up to 30 operating points, takes most of it.
 
 ## Layout of the project
 
