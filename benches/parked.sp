@@ -65,8 +65,11 @@ vabove above 0 0
 
 * OPERATING POINT
 * Started from zero, the operating points of some mismatch samples failed gmin and source stepping
-* and fell back to ngspice's transient operating point, which took minutes each.
+* and fell back to ngspice's transient operating point, which took minutes each. Four slow_cold
+* samples still failed with the starting guess alone, and 1 TOhm on every node (1 pA at 1 V) lets
+* them converge.
 .nodeset v(vout)=1 v(xdut.vlo)=0.35
+.option rshunt=1e12
 
 * VCO LOAD
 * The search starts at code 0, where nothing drives VOUT. An ideal sink then pulls VOUT far below

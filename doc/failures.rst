@@ -147,7 +147,7 @@ Parked-code search failing at slow_cold
 
 In the accuracy bench, some slow_cold mismatch samples ran past the bench's 10 minutes. The search for 10 mA started at code 0 with an ideal 10 mA sink on VOUT, which pulls VOUT far below 0 V while nothing drives it, and the operating points at codes 0 to 2 failed through gmin and source stepping. The load now falls with VOUT below 0.8 V, as in the closed-loop benches, and each load starts from the code parked at the lighter load before it, as the controller does after a load step. Sample 1 at slow_cold, which failed before, now parks at 2, 14 and 27.
 
-The sign-off run that followed still lost 10 of the 60 samples (8 at typical, 2 at fast_hot) to the time limit. Their operating points, started from zero, failed gmin and source stepping and fell back to ngspice's transient operating point, which took minutes each. A starting guess of VOUT at 1.0 V and VLO at 0.35 V (.nodeset) removed every fallback in typical samples 1 to 5, which now finish in about 3.5 minutes.
+The sign-off run that followed still lost 10 of the 60 samples (8 at typical, 2 at fast_hot) to the time limit. Their operating points, started from zero, failed gmin and source stepping and fell back to ngspice's transient operating point, which took minutes each. A starting guess of VOUT at 1.0 V and VLO at 0.35 V (.nodeset) removed every fallback in typical samples 1 to 5, which now finish in about 3.5 minutes. With it the bench over the three corners finished every typical and fast_hot sample, but slow_cold samples 1, 12, 15 and 19 still failed, sample 19 in its very first operating point. With ``.option rshunt=1e12`` (1 TOhm from every node to ground, 1 pA at 1 V) each of the four converged without a fallback, with errors of 2.9, 1.1, 1.8 and 2.5 mV. The whole bench then finished all 60 samples in about 11 minutes on 8 cores, with no fallback and a worst error of 7.58 mV (fast_hot sample 5).
 
 Undershoot of the 1 to 5 mA load step
 -------------------------------------

@@ -64,7 +64,7 @@ Load step with 3-sigma offsets
 Fixed code with a load kick
 ---------------------------
 
-``signoff sim benches/records.toml kick --corner CORNER`` holds the code fixed with the comparators, the clock and the slew boost live, and kicks the load by 1 mA for 100 ns. It showed that the light-load cycle needs no controller; the runs of each damping attempt are in doc/failures.rst.
+``signoff sim benches/records.toml kick --corner CORNER`` holds the code fixed with the comparators, the clock and the slew boost live, and kicks the load by 1 mA for 100 ns. It showed that the light-load cycle needs no controller; the runs of each damping attempt are in doc/failures.rst. With the 8.2 kOhm damping resistor, code 3 and 0.5 mA, VOUT over the last microsecond (2 to 3 us) spans 0.32 mV at typical and 5.8 mV at fast_hot (0.995 to 1.001 V, still settling), with no cycle.
 
 CPU time of a closed-loop microsecond
 -------------------------------------

@@ -38,7 +38,7 @@ Every figure below is from the schematic with estimated wire loads, made by `sig
 |---|---|---|---|---|---|
 | function_typical (regulation.error_mv) | at most 15 mV | 13.7 mV, no PARK exit | | | met |
 | function (regulation.error_mv) | at most 15 mV | 13.7 mV | 31.5 mV | 59.2 mV | not met |
-| accuracy (accuracy.error_mv, 20 mismatch samples) | at most 15 mV | at most 7.6 mV in 50 of 60 samples; 10 did not finish | | | not met |
+| accuracy (accuracy.error_mv, 20 mismatch samples) (2) | at most 15 mV | 0.46 to 4.60 mV | 0.43 to 4.82 mV | 2.13 to 7.58 mV | met |
 | psrr_1k (psrr.psrr_1k_db) | at least 30 dB | 29.1 dB | 26.5 dB | 26.6 dB | not met |
 | phase_margin (loopgain.pm_deg, 0.5 and 10 mA) | at least 45 deg | 85.0 deg | 88.1 deg | 55.0 deg | met |
 | undershoot (load_step.undershoot_mv) | at most 50 mV | 52.7 mV | 38.3 mV | run stopped (time step too small) | not met |
@@ -50,7 +50,13 @@ Every figure below is from the schematic with estimated wire loads, made by `sig
 | ripple (stretch, regulation.ripple_mv at 5 mA) | at most 5 mV | 3.8 mV | 6.3 mV | 6.5 mV | not met |
 | model_agreement, controller rows | | | | | not built |
 
+![VOUT, code and VLO in the regulation run at typical](doc/img/regulation_typical.png)
+
+The plot is made by `make` (scripts/plot_regulation.gp); the committed copy is from the regulation run at typical of the sign-off run on commit 5130ea4. It shows the wake-up into 0.5 mA, then the 5 and 10 mA plateaus, each reached through a 100 ns load edge.
+
 (1) In the sign-off run the slow_cold operating point of the powerdown bench failed. The figure is from `signoff sim signoff/codra.toml powerdown --corner slow_cold` once the bench gave the operating point a starting guess (doc/failures.rst); the same deck gave 1.24 uA at typical and 5.54 uA at fast_hot.
+
+(2) In the sign-off run 10 of the 60 samples ran out of time in failing operating points. The figures are from `signoff sim signoff/codra.toml accuracy` on all 60 samples once the bench gave the operating point a starting guess and a 1 TOhm shunt on every node (doc/failures.rst).
 
 The phase-margin, supply-rejection and accuracy figures come from the parked-code bench with both comparator decisions held low. The array at ss, 1.14 V and 85 C carries 16.6 mA (`make array-slow-hot`). Recorded runs outside CI are in doc/records.rst, and the design's failures with their causes in doc/failures.rst.
 
