@@ -61,6 +61,25 @@ Load step with 3-sigma offsets
 
 ``make offsets`` copies the blocks to build/offsets, plants 3 mV in each comparator and 4 mV in the amplifier (each in the direction that deepens the undershoot) and runs the load step at typical. The run gave an undershoot of 61.9 mV and settled at 1.0028 V, against 52.7 mV and 1.0001 V without offsets (``signoff sim signoff/codra.toml load_step --corner typical``). Both miss the 50 mV limit, so the row stays on signoff/pending. The runs at slow_cold and fast_hot are not made yet.
 
+Load steps down to 0.5 and 0 mA
+-------------------------------
+
+``make step-down`` wakes into 10 mA, steps the load to 0.5 mA at 5 us and to 0 mA at 10 us (100 ns edges) and runs to 16 us. At typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - overshoot after 10 to 0.5 mA (highest VOUT from 5 to 10 us)
+     - 187 mV
+   * - error at 0.5 mA (mean VOUT from 9 to 10 us)
+     - 12.0 mV
+   * - peak-to-peak VOUT at 0 mA (14 to 16 us)
+     - 380 mV (0.803 to 1.182 V)
+
+The overshoot and the 0 mA swing are failures of the 0 mA behaviour (no binding row), listed as zero_load_hunting in signoff/pending. The run took more than an hour of wall time beside the sign-off runs, so its time limit in benches/records.toml is 120 minutes. The runs at slow_cold and fast_hot are not made yet.
+
 Fixed code with a load kick
 ---------------------------
 
