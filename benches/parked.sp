@@ -81,16 +81,16 @@ rprobe probe 0 1meg
 
 .control
 * LOADS
-* With iload given (the loop-gain rows), that load alone; else 0.5, 5 and 10 mA.
+* 0.5, 5 and 10 mA in turn. With iload given (the loop-gain rows), the search still climbs
+* through the lighter loads, but only that load is reported.
 op
 let given = v(probe)
+set given = "$&given"
 set fixed_load = 0
 if given > 0
-  set loads = "$&given"
   set fixed_load = 1
-else
-  set loads = ( 0.0005 0.005 0.01 )
 end
+set loads = ( 0.0005 0.005 0.01 )
 
 set worst_error = 0
 set worst_pm = 1000
@@ -99,6 +99,12 @@ foreach load $loads
   * Each load starts from the code parked at the lighter one before it, as the controller does after
   * a load step. From code 0 at 10 mA VOUT sits near 0.2 V, and at slow_cold with mismatch the
   * operating points of those first codes failed.
+  if $fixed_load = 1
+    let beyond = $load gt $given * 1.001
+    if beyond
+      break
+    end
+  end
   alterparam iload = $load
   set parked = 0
   set done = 0
@@ -158,6 +164,12 @@ foreach load $loads
     let error = 1000
   end
   echo "load $load A: code $code, VOUT error $&error mV, VLO $&vlo V"
+  if $fixed_load = 1
+    let lighter = $load lt $given * 0.999
+    if lighter
+      continue
+    end
+  end
   if error > $worst_error
     set worst_error = "$&error"
   end

@@ -164,3 +164,8 @@ Power-down operating point at slow_cold
 ---------------------------------------
 
 After the damping resistor went in, the powerdown bench at slow_cold stopped with "Transient op failed, timestep too small" at the clock gate's enable (``run``), although nothing in power-down depends on the resistor. The bench now gives ngspice a starting guess with every node that power-down holds low (``run``, VOUT and VLO), and the slow_cold run reads 1.10 uA.
+
+Loop-gain search at slow_cold and 10 mA
+---------------------------------------
+
+The first clean-clone CI run with the starting guess and the shunt lost the phase-margin run at slow_cold and 10 mA. With one load given, the search still began at code 0 with 10 mA, and the operating point at code 2 (VOUT far below the window) failed through every fallback, so the run reached its time limit. The search now climbs through 0.5 and 5 mA first, as the accuracy search does, and reports only the load given.

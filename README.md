@@ -62,7 +62,7 @@ The phase-margin, supply-rejection and accuracy figures come from the parked-cod
 
 ## Simulation cost
 
-A closed-loop microsecond of the whole circuit costs about 165 to 210 s of CPU at typical with ngspice-45 on this machine. `make cpu` (1.1 us from the release at 5 mA) took 210 s with eleven other runs on the 8 cores, and the bench runs of 2026-12-22 gave 165 to 185 s a microsecond. The longest CI run is the 8 us regulation bench, about 25 minutes at typical and 34 minutes at slow_cold. The bench lengths were cut to these values from it (regulation 8 us, load step 4.5 us, wake-up 3 us, quiescent 4 us). The whole sign-off run does not stay under the 30 minutes aimed at: the clean-clone CI run of commit def6c64 took 2886 s, and the accuracy bench, whose 60 mismatch samples each search the parked code through up to 30 operating points, takes most of it.
+A closed-loop microsecond of the whole circuit costs about 165 to 210 s of CPU at typical with ngspice-45 on this machine. `make cpu` (1.1 us from the release at 5 mA) took 210 s with eleven other runs on the 8 cores, and the bench runs of 2026-12-22 gave 165 to 185 s a microsecond. The longest CI run is the 8 us regulation bench, about 25 minutes at typical and 34 minutes at slow_cold. The bench lengths were cut to these values from it (regulation 8 us, load step 4.5 us, wake-up 3 us, quiescent 4 us). The whole sign-off run does not stay under the 30 minutes aimed at. The clean-clone CI run of commit def6c64 took 2886 s. The clean-clone run of commit 0f40379 spent 2165 s in the sign-off's simulations, where the three regulation runs (about 34 minutes each beside the other benches) set the length. That run failed on one loop-gain run, which the next commit mended (doc/failures.rst).
 
 ## Layout of the project
 
