@@ -23,38 +23,7 @@ vaen aen 0 {vdd}
 vinject fbin fb dc 0 ac 0
 
 * CODE FROM THE SEARCH
-ven0 en0 0 {code > 0 ? vdd : 0}
-ven1 en1 0 {code > 1 ? vdd : 0}
-ven2 en2 0 {code > 2 ? vdd : 0}
-ven3 en3 0 {code > 3 ? vdd : 0}
-ven4 en4 0 {code > 4 ? vdd : 0}
-ven5 en5 0 {code > 5 ? vdd : 0}
-ven6 en6 0 {code > 6 ? vdd : 0}
-ven7 en7 0 {code > 7 ? vdd : 0}
-ven8 en8 0 {code > 8 ? vdd : 0}
-ven9 en9 0 {code > 9 ? vdd : 0}
-ven10 en10 0 {code > 10 ? vdd : 0}
-ven11 en11 0 {code > 11 ? vdd : 0}
-ven12 en12 0 {code > 12 ? vdd : 0}
-ven13 en13 0 {code > 13 ? vdd : 0}
-ven14 en14 0 {code > 14 ? vdd : 0}
-ven15 en15 0 {code > 15 ? vdd : 0}
-ven16 en16 0 {code > 16 ? vdd : 0}
-ven17 en17 0 {code > 17 ? vdd : 0}
-ven18 en18 0 {code > 18 ? vdd : 0}
-ven19 en19 0 {code > 19 ? vdd : 0}
-ven20 en20 0 {code > 20 ? vdd : 0}
-ven21 en21 0 {code > 21 ? vdd : 0}
-ven22 en22 0 {code > 22 ? vdd : 0}
-ven23 en23 0 {code > 23 ? vdd : 0}
-ven24 en24 0 {code > 24 ? vdd : 0}
-ven25 en25 0 {code > 25 ? vdd : 0}
-ven26 en26 0 {code > 26 ? vdd : 0}
-ven27 en27 0 {code > 27 ? vdd : 0}
-ven28 en28 0 {code > 28 ? vdd : 0}
-ven29 en29 0 {code > 29 ? vdd : 0}
-ven30 en30 0 {code > 30 ? vdd : 0}
-ven31 en31 0 {code > 31 ? vdd : 0}
+.include $ROOT/benches/code.inc
 
 * COMPARATOR STATE
 * Parked, VOUT is inside the window and both decisions are low, which also keeps the amplifier's
@@ -85,7 +54,7 @@ rprobe probe 0 1meg
 * through the lighter loads, but only that load is reported.
 op
 let given = v(probe)
-set given = "$&given"
+set given_load = "$&given"
 set fixed_load = 0
 if given > 0
   set fixed_load = 1
@@ -96,15 +65,16 @@ set worst_error = 0
 set worst_pm = 1000
 set code = 0
 foreach load $loads
-  * Each load starts from the code parked at the lighter one before it, as the controller does after
-  * a load step. From code 0 at 10 mA VOUT sits near 0.2 V, and at slow_cold with mismatch the
-  * operating points of those first codes failed.
   if $fixed_load = 1
-    let beyond = $load gt $given * 1.001
+    let beyond = $load gt $given_load * 1.001
     if beyond
       break
     end
   end
+
+  * Each load starts from the code parked at the lighter one before it, as the controller does after
+  * a load step. From code 0 at 10 mA VOUT sits near 0.2 V, and at slow_cold the operating points of
+  * those first codes failed.
   alterparam iload = $load
   set parked = 0
   set done = 0
@@ -165,7 +135,7 @@ foreach load $loads
   end
   echo "load $load A: code $code, VOUT error $&error mV, VLO $&vlo V"
   if $fixed_load = 1
-    let lighter = $load lt $given * 0.999
+    let lighter = $load lt $given_load * 0.999
     if lighter
       continue
     end

@@ -169,3 +169,8 @@ Loop-gain search at slow_cold and 10 mA
 ---------------------------------------
 
 The first clean-clone CI run with the starting guess and the shunt lost the phase-margin run at slow_cold and 10 mA. With one load given, the search still began at code 0 with 10 mA, and the operating point at code 2 (VOUT far below the window) failed through every fallback, so the run reached its time limit. The search now climbs through 0.5 and 5 mA first, as the accuracy search does, and reports only the load given.
+
+CPU bench measured past its end
+-------------------------------
+
+The first ``make cpu`` run failed on its own figure: ``meas ... at = 1.1u`` sat on the last time point of a 1.1 us run and found nothing. The measure now reads VOUT at 1.05 us.
