@@ -3,6 +3,7 @@ CONFIG := signoff/codra.toml
 RUNS := build/signoff
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 .PHONY: all regulation test signoff array-slow-hot step-down offsets cpu clean
 
