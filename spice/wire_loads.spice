@@ -4,7 +4,7 @@
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
 + on aen ckg ck below above at_floor at_ceiling vlo fb fb_lo fb_hi vreff nbias pbias vfloor vss
 
-* codra_array
+* controller to the drawn array, whose own wiring comes from its extraction
 cw_array_en0 en0 vss 15f ; 100 um from the controller
 cw_array_en1 en1 vss 15f
 cw_array_en2 en2 vss 15f
@@ -37,8 +37,6 @@ cw_array_en28 en28 vss 15f
 cw_array_en29 en29 vss 15f
 cw_array_en30 en30 vss 15f
 cw_array_en31 en31 vss 15f
-cw_array_on on vss 50f       ; spine along two rows of 16 units
-cw_array_vlo vlo vss 50f     ; same spine
 
 * codra_ea
 cw_ea_vlo vlo vss 15f

@@ -84,6 +84,6 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 The test command, which CI runs through `.ci/run`:
 
-    make rtl test && signoff run signoff/codra.toml
+    make rtl test layout && signoff run signoff/codra_array.toml && signoff run signoff/codra.toml
 
 `make` runs the main job, the regulation bench at the typical corner, and plots VOUT, the code and VLO to doc/img/regulation_typical.png. `make test` runs the controller testbench on the RTL and on the kit-cell netlist, and the tests of the measurement script. One bench at one corner runs with `signoff sim signoff/codra.toml BENCH --corner typical`.
