@@ -1,9 +1,11 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/codra.toml
 RUNS := build/signoff
+.DEFAULT_GOAL := all
 
 include rtl/rtl.mk
 include layout/layout.mk
+include scripts/crossings.mk
 
 .PHONY: all regulation test signoff array-slow-hot step-down offsets cpu clean
 
