@@ -23,6 +23,11 @@ cvco vout 0 5p
 * Nothing drives VOUT in power-down and no load pulls it down, so the start is set as at power-up.
 .ic v(vout)=0
 
+* OPERATING POINT
+* In power-down the divider string is open and its taps float, so the operating point met a
+* singular matrix at slow_cold. 1 TOhm on every node (1 pA at 1 V) gives each tap a DC path.
+.option rshunt=1e12
+
 .control
 save v(vin_source) i(vvin) v(vout) v(xdut.parked)
 tran 0.1n 4u 0 1n

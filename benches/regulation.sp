@@ -24,6 +24,11 @@ vprofile profile 0 pwl(0 0.5m 3u 0.5m 3.1u 5m 5.5u 5m 5.6u 10m)
 bload vout 0 i = v(profile) * min(1, max(v(vout), 0) / 0.8)
 cvco vout 0 5p
 
+* OPERATING POINT
+* In power-down the divider string is open and its taps float, so the operating point met a
+* singular matrix at slow_cold. 1 TOhm on every node (1 pA at 1 V) gives each tap a DC path.
+.option rshunt=1e12
+
 .control
 save v(vin_source) v(vout) v(xdut.xcore.vlo) v(xdut.parked) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3)
 + v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.en8) v(xdut.en9) v(xdut.en10)

@@ -174,3 +174,48 @@ CPU bench measured past its end
 -------------------------------
 
 The first ``make cpu`` run failed on its own figure: ``meas ... at = 1.1u`` sat on the last time point of a 1.1 us run and found nothing. The measure now reads VOUT at 1.05 us.
+
+Relay cycle at fast_hot and 10 mA
+---------------------------------
+
+In the sign-off run of commit 5130ea4, the regulation bench at fast_hot parked the code at 7 for 10 mA while VOUT cycled between 0.94 and 1.06 V with a period of 60 ns, and VLO between 0.30 and 0.46 V (function 59.2 mV). VLO never reaches the floor, so PARK holds. The fixed-code bench at code 7 and 10 mA (``kick``, a copy with the load and the kick as parameters) shows the same cycle without the controller. A 1 mA kick settles (3.1 mV over the last microsecond), but a 3 mA kick or a 5 mA dip starts a cycle of 114 mV that lasts to the end of the run, with the schematic array and with the extracted one (118 mV). The slew boost's 10 uA flows through the 8.2 kOhm damping resistor, whose time constant with the VLO capacitors is 120 ns. Within one decision of a few tens of nanoseconds the boost only charges the gate load on VLO, so VLO moves about 5 mV/ns, and at 10 mA seven units at fast_hot turn that into milliamps.
+
+Attempts, each on a copy of one block, with ``signoff sim`` on build configurations that replace that block's schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - fixed code, 10 mA, 3 mA kick (fast_hot)
+     - fixed code 3, 0.5 mA, 1 mA kick
+     - closed loop
+   * - 3, 6 and 12 pF from VLO to VSS
+     - 3.4, 2.1 and 4.1 mV, settles
+     - 72.7 and 123.6 mV at fast_hot (3 and 6 pF), 12.0 and 34.1 mV at typical, cycles
+     - not run
+   * - boost 5 uA in both directions
+     - 3.0 mV, settles (a 5 mA dip too)
+     - 5.9, 0.5 and 3.7 mV at fast_hot, typical and slow_cold, settles
+     - regulation at fast_hot 16.2 mV with no PARK exit, load step at typical 84.9 mV, wake-up at slow_cold 2.76 us
+   * - boost 5 uA raising VLO, 10 uA lowering it
+     - 3.1 mV, settles (0.14 mV after a 5 mA dip)
+     - 11.9 and 4.6 mV at fast_hot and typical, settles
+     - load step at typical 65.2 mV; regulation at fast_hot stopped with a time step too small at the controller's output bridge at 7.19 us
+
+A weaker boost damps the cycle at 10 mA but slows the load step, and the capacitor on VLO brings back the light-load cycle that the resistor removed. The function row stays on signoff/pending with these three attempts.
+
+Supply rejection held by the loop's DC gain
+-------------------------------------------
+
+At 5 mA the parked-code bench gives 29.1, 26.5 and 26.6 dB at 1 kHz (typical, slow_cold, fast_hot, sign-off run of commit 5130ea4), against 30 dB. The loop gain at 1 kHz is 53 at typical with a crossover of 108 kHz, so the dominant pole sits near 1.8 kHz and the DC loop gain is only about 60. VLO parks just above the floor (0.32 V at typical, where the floor is 0.30 V), so the switches run in deep triode with gm/gds near 0.2 and the amplifier's output cascode is close to leaving saturation. Attempts, with ``signoff sim`` on copies of one block:
+
+- One of the two compensation capacitors (7.35 pF) at typical: 29.3 dB, crossover 273 kHz, loop gain 56 at 1 kHz.
+- Four capacitors (29.4 pF) at typical: 28.3 dB, loop gain 40 at 1 kHz. The rejection hardly follows the compensation, so it is set by the DC gain.
+- The floor raised from 0.30 to 0.45 V (165 to 248 kOhm in codra_bias), so that at_floor adds units until VLO parks higher: 45.1, 43.3 and 29.3 dB, with a loop gain of 217, 229 and 254 at 1 kHz. At fast_hot the rejection stays low although the loop gain is high, so the ripple enters the amplifier itself there, which fits the leakage of the enabled drivers into VLO (about 0.1 uA at fast_hot). In the closed loop, with the boost at 5 uA raising VLO, the higher floor made the loops hunt between codes: 137, 75 and 222 mV of regulation error with 7 and 13 PARK exits at typical and slow_cold.
+
+The floor stays at 0.30 V and the row stays on signoff/pending with these attempts.
+
+Power-down operating point of the closed-loop benches
+-----------------------------------------------------
+
+A wake-up run at slow_cold on a copy of the bias block stopped in its first operating point with a singular matrix at divider tap 72. In power-down the divider string is open, so its taps float, and the committed blocks had converged there by chance. The regulation, load-step, wake-up and quiescent benches now put 1 TOhm on every node (``.option rshunt=1e12``, 1 pA at 1 V), as the parked-code bench does, and that wake-up run then finished (2.77 us).
