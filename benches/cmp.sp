@@ -1,121 +1,153 @@
-CODRA comparators and clock buffer
-.param ramp=1 step=0 offset_below=0 offset_above=0
-.param settle=500n
+CODRA comparators and clock buffer on the divider taps and the reference filter
+.include $ROOT/spice/wire_loads.spice
+.param ramp=1 step=0 trip_lo=0 trip_hi=0 resolve=1
+.param settle=100n half=240n gap=400n span=8m overdrive=1m
+.param lo_ratio={57/80} hi_ratio={55/80}
 .csparam settle={settle}
+.csparam half={half}
+.csparam gap={gap}
+.csparam resolve={resolve}
 
 * SUPPLIES
 vcmp vin_cmp 0 {vdd}
 vclk vin_clk 0 {vdd}
+vblock vin 0 {vdd}
 
 * CLOCK
-* The gate stops the clock low twice in the resolve run, so that the taps settle to exactly 1 mV
-* past the trip point before the next edge, and then stops it for good to show the idle current.
-* Nothing is measured in the first 500 ns, because turning on the preamplifiers kicks VREFF by
-* about 10 mV and its filter takes 100 ns per decade.
-vckfree ckfree 0 pulse(0 {vdd} 20n 100p 100p 4.9n 10n)
-vckgate ckgate 0 pwl(0 1 {settle+117n} 1 {settle+117.1n} {ramp} {settle+207n} {ramp} {settle+207.1n} 1
-+ {settle+267n} 1 {settle+267.1n} {ramp} {settle+357n} {ramp} {settle+357.1n} 1 {settle+417n} 1 {settle+417.1n} {ramp})
-bck cksrc 0 v = v(ckfree) * v(ckgate)
-rck cksrc ckg 50
+* The kit's clock gate drives the buffer, as at the top level. In the resolve run the gate stops the
+* clock four times, so that the taps settle exactly 1 mV past the trip point before the next edge.
+vclk_src clk_src 0 pulse(0 {vdd} 20n 100p 100p 4.9n 10n)
+rclk clk_src clk 50
+vpd pd_src 0 pwl(0 0
++ {settle+22n} 0 {settle+22.1n} {vdd*step} {settle+112n} {vdd*step} {settle+112.1n} 0
++ {settle+152n} 0 {settle+152.1n} {vdd*step} {settle+242n} {vdd*step} {settle+242.1n} 0
++ {settle+552n} 0 {settle+552.1n} {vdd*step} {settle+642n} {vdd*step} {settle+642.1n} 0
++ {settle+682n} 0 {settle+682.1n} {vdd*step} {settle+772n} {vdd*step} {settle+772.1n} 0)
+rpd pd_src pd 1k
+xpdinv run pd vin 0 sg13g2_inv_1
+xgate ckg clk run vin 0 sg13g2_lgcp_1
 xclk ckg ck vin_clk 0 codra_clkbuf
-cw_ckg ckg 0 30f
-cw_ck ck 0 25f
 
-* REFERENCE
-vref vref_pin 0 {vref}
-rref vref_pin vref_src 500
-xrf vref_src vreff 0 rppd w=0.5u l=98u
-xcf vreff 0 cap_cmim w=36.5u l=36.5u
-cw_vreff vreff 0 15f
+* REFERENCE AND BIAS
+vref vref_src 0 {vref}
+rref vref_src vref 500
+iibias 0 ibias {ibias}
+ribias ibias 0 10meg
+vaen aen 0 {vdd}
+xbias ibias vref aen vreff nbias pbias vfloor vin 0 codra_bias
 
-* DIVIDER TAPS
-* Each tap is its Thevenin equivalent at tap 57 (20.5 kOhm) with the 0.3 pF of the divider.
-* The ramp sweeps each comparator input from -6 mV to +6 mV and back over 80 cycles.
-vlo_dc lo_1 0 {vref}
-vlo_ramp lo_2 lo_1 pwl(0 {6m*ramp} {settle} {6m*ramp} {settle+400n} {-6m*ramp} {settle+800n} {6m*ramp})
-vlo_step lo_src lo_2 pwl(0 {-offset_below+1m*step} {settle+121n} {-offset_below+1m*step}
-+ {settle+121.1n} {-offset_below-1m*step} {settle+271n} {-offset_below-1m*step}
-+ {settle+271.1n} {-offset_below+1m*step})
-xrlo lo_src fb_lo 0 rppd w=0.5u l=40u
-xclo fb_lo 0 cap_cmim w=14.1u l=14.1u
-cw_fb_lo fb_lo 0 15f
-
-vhi_dc hi_1 0 {vref}
-vhi_ramp hi_2 hi_1 pwl(0 {-6m*ramp} {settle} {-6m*ramp} {settle+400n} {6m*ramp} {settle+800n} {-6m*ramp})
-vhi_step hi_src hi_2 pwl(0 {offset_above-1m*step} {settle+121n} {offset_above-1m*step}
-+ {settle+121.1n} {offset_above+1m*step} {settle+271n} {offset_above+1m*step}
-+ {settle+271.1n} {offset_above-1m*step})
-xrhi hi_src fb_hi 0 rppd w=0.5u l=40u
-xchi fb_hi 0 cap_cmim w=14.1u l=14.1u
-cw_fb_hi fb_hi 0 15f
+* DIVIDER
+* The ramp run sweeps the input of the lower comparator from -8 to +8 mV and back, then that of the
+* upper one. The resolve run holds VOUT 1 mV to either side of each trip point found by the ramp.
+* Each jump of VOUT between the two trip points reaches VREFF through the gates of the preamplifiers
+* and settles for 250 to 400 ns, so the upper ramp and the upper tests wait that long.
+vout_ramp vout_1 0 pwl(0 {ramp*(vref/lo_ratio+span/lo_ratio)} {settle} {ramp*(vref/lo_ratio+span/lo_ratio)}
++ {settle+half} {ramp*(vref/lo_ratio-span/lo_ratio)} {settle+2*half} {ramp*(vref/lo_ratio+span/lo_ratio)}
++ {settle+2*half+1n} {ramp*(vref/hi_ratio-span/hi_ratio)} {settle+2*half+gap} {ramp*(vref/hi_ratio-span/hi_ratio)}
++ {settle+3*half+gap} {ramp*(vref/hi_ratio+span/hi_ratio)} {settle+4*half+gap} {ramp*(vref/hi_ratio-span/hi_ratio)})
+vout_step vout vout_1 pwl(0 {step*(trip_lo+overdrive/lo_ratio)}
++ {settle+25n} {step*(trip_lo+overdrive/lo_ratio)} {settle+25.1n} {step*(trip_lo-overdrive/lo_ratio)}
++ {settle+155n} {step*(trip_lo-overdrive/lo_ratio)} {settle+155.1n} {step*(trip_lo+overdrive/lo_ratio)}
++ {settle+285n} {step*(trip_lo+overdrive/lo_ratio)} {settle+285.1n} {step*(trip_hi-overdrive/hi_ratio)}
++ {settle+555n} {step*(trip_hi-overdrive/hi_ratio)} {settle+555.1n} {step*(trip_hi+overdrive/hi_ratio)}
++ {settle+685n} {step*(trip_hi+overdrive/hi_ratio)} {settle+685.1n} {step*(trip_hi-overdrive/hi_ratio)})
+xdiv vout fb fb_lo fb_hi aen 0 codra_divider
 
 * COMPARATORS
 xbelow vreff fb_lo ck below vin_cmp 0 codra_cmp
 xabove fb_hi vreff ck above vin_cmp 0 codra_cmp
-cbelow below 0 18f
-cabove above 0 18f
+
+* The clock detectors start discharged, as after a running clock. Started idle, the preamplifiers
+* turn on with the first edge and kick VREFF and the taps by 6 to 9 mV, which takes 300 ns to decay.
+.ic v(xbelow.run)=0 v(xabove.run)=0
+
+* NEXT STAGE
+* controller flip-flop and slew-boost gates
+cbelow below 0 3f
+cabove above 0 3f
+
+* WIRING
+* The top level's wire loads, with the nets of the other blocks grounded.
+xwires 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 aen ckg ck below above 0 0 0 fb fb_lo fb_hi vreff nbias pbias vfloor 0 codra_wires
 
 .control
-save ck below above vreff fb_lo fb_hi vcmp#branch vclk#branch
+save ckg below above vreff fb_lo fb_hi vout vcmp#branch vclk#branch
 let period = 10n
-let half = @vcmp[dc] / 2
+let half_vdd = @vcmp[dc] / 2
 
 * OFFSET RAMP
-* A run is one mismatch sample. The trip point is the input at the sampling edge where the output
-* flips, on the way up and on the way down, and the offset is their mean.
-let ramp_start = settle
-let ramp_top = settle + 400n
-let ramp_end = settle + 800n
-let tstop = settle + 810n
+* A run is one mismatch sample. Each trip point is the input midway between the last sample that
+* kept the output and the one that flipped it, on the way up and on the way down, and the offset is
+* their mean.
+let t_lo = settle
+let t_hi = settle + 2 * half + gap
+let tstop = t_hi + 2 * half + 10n
 tran 10p $&tstop 0 0.5n
-meas tran first_edge when v(ck)=$&half rise=1
+let first_edge = 0
+meas tran first_edge when v(ckg)=$&half_vdd rise=1
 let trips = vector(4)
-let ramp_ok = 1
+let ramp_ok = vector(2)
+let ramp_ok[0] = 1
+let ramp_ok[1] = 1
+let in_time = vector(2)
+let in_time[0] = 1
+let in_time[1] = 1
 let k = 0
 foreach cmp below above
   if k = 0
     set pos = vreff
     set neg = fb_lo
+    let ramp_from = t_lo
   else
     set pos = fb_hi
     set neg = vreff
+    let ramp_from = t_hi
   end
-  let probe_start = ramp_start - 2n
+  let ramp_top = ramp_from + half
+  let ramp_to = ramp_from + 2 * half
+  let probe_start = ramp_from - 2n
   let probe_top = ramp_top - 2n
-  let probe_end = ramp_end - 2n
+  let probe_end = ramp_to - 2n
   meas tran before find v($cmp) at=$&probe_start
-  meas tran top find v($cmp) at=$&probe_top
+  meas tran at_top find v($cmp) at=$&probe_top
   meas tran after find v($cmp) at=$&probe_end
-  if before > half or top < half or after > half
-    echo "error: $cmp does not flip inside the ramp"
-    let ramp_ok = 0
+  if before gt half_vdd or at_top lt half_vdd or after gt half_vdd
+    echo "error: $cmp does not flip inside its ramp"
+    let ramp_ok[k] = 0
   end
 
   * flips to either side of the top of the ramp, each within 4 ns of its edge
   let flip_up = 0
   let flip_down = 0
-  meas tran flip_up when v($cmp)=$&half rise=1 td=$&ramp_start
-  meas tran flip_down when v($cmp)=$&half fall=1 td=$&ramp_top
+  meas tran flip_up when v($cmp)=$&half_vdd rise=1 td=$&ramp_from
+  meas tran flip_down when v($cmp)=$&half_vdd fall=1 td=$&ramp_top
   let edge_up = first_edge + floor((flip_up - first_edge) / period) * period
   let edge_down = first_edge + floor((flip_down - first_edge) / period) * period
-  if flip_up < ramp_start or flip_up > ramp_top or flip_down < ramp_top or flip_down > ramp_end
-    echo "error: $cmp flips outside the ramp"
-    let ramp_ok = 0
+  if flip_up lt ramp_from or flip_up gt ramp_top or flip_down lt ramp_top or flip_down gt ramp_to
+    echo "error: $cmp flips outside its ramp"
+    let ramp_ok[k] = 0
   end
-  if flip_up - edge_up > 4n or flip_down - edge_down > 4n
-    echo "error: $cmp flips more than 4 ns after an edge"
-    let ramp_ok = 0
+  if flip_up - edge_up gt 4n or flip_down - edge_down gt 4n
+    echo "late: $cmp flips more than 4 ns after an edge"
+    let in_time[k] = 0
   end
 
-  * inputs just ahead of the edge, before the latch kicks them
+  * inputs just ahead of the deciding edge and the one before it
   let sample_up = edge_up - 0.2n
   let sample_down = edge_down - 0.2n
+  let before_up = sample_up - period
+  let before_down = sample_down - period
   meas tran pos_up find v($pos) at=$&sample_up
   meas tran neg_up find v($neg) at=$&sample_up
+  meas tran pos_up0 find v($pos) at=$&before_up
+  meas tran neg_up0 find v($neg) at=$&before_up
   meas tran pos_down find v($pos) at=$&sample_down
   meas tran neg_down find v($neg) at=$&sample_down
-  let trips[2 * k] = pos_up - neg_up
-  let trips[2 * k + 1] = pos_down - neg_down
+  meas tran pos_down0 find v($pos) at=$&before_down
+  meas tran neg_down0 find v($neg) at=$&before_down
+  let trips[2 * k] = (pos_up - neg_up + pos_up0 - neg_up0) / 2
+  let trips[2 * k + 1] = (pos_down - neg_down + pos_down0 - neg_down0) / 2
   let k = k + 1
 end
 let offset_below = (trips[0] + trips[1]) / 2
@@ -126,111 +158,139 @@ let hysteresis = vector(2)
 let hysteresis[0] = abs(trips[0] - trips[1])
 let hysteresis[1] = abs(trips[2] - trips[3])
 let hysteresis_mv = vecmax(hysteresis) * 1000
-if ramp_ok = 1
+
+* VOUT at each trip point, from the taps and VREFF while VOUT is still held. The ramp itself moves
+* VREFF and the taps through the input capacitance of the preamplifiers, so its own VOUT is no guide.
+let static_at = settle - 2n
+meas tran ref_static find v(vreff) at=$&static_at
+meas tran lo_static find v(fb_lo) at=$&static_at
+meas tran hi_static find v(fb_hi) at=$&static_at
+meas tran vout_static find v(vout) at=$&static_at
+let vout_lo = (ref_static - offset_below) * vout_static / lo_static
+let vout_hi = (ref_static + offset_above) * vout_static / hi_static
+let good = ramp_ok * in_time
+if good[0] = 1
   echo "offset_mv = $&offset_mv"
+end
+if good[1] = 1
   echo "offset_above_mv = $&offset_above_mv"
+end
+if good[0] + good[1] = 2
   echo "hysteresis_mv = $&hysteresis_mv"
 end
 
 * RESOLVE, KICKBACK AND CURRENT
-alterparam ramp = 0
-alterparam step = 1
-set trip_below = $&offset_below
-set trip_above = $&offset_above
-alterparam offset_below = $trip_below
-alterparam offset_above = $trip_above
-reset
-let tstop = settle + 4.4u
-tran 10p $&tstop 0 0.5n
+* The offset row runs the ramp alone, because it alone takes mismatch samples. A late decision in
+* the ramp still gives usable trip points, and the resolve run measures its delay.
+if resolve = 1 and ramp_ok[0] + ramp_ok[1] = 2
+  alterparam ramp = 0
+  alterparam step = 1
+  set trip_below = "$&offset_below"
+  set trip_above = "$&offset_above"
+  set vout_below = "$&vout_lo"
+  set vout_above = "$&vout_hi"
+  alterparam trip_lo = $vout_below
+  alterparam trip_hi = $vout_above
+  reset
+  let tstop = settle + 800n
+  tran 10p $&tstop 0 0.5n
 
-* current over six cycles, and with the clock stopped
-let run_from = settle + 39.8n
-let run_to = settle + 99.8n
-let off_from = settle + 4.2u
-meas tran i_cmp avg vcmp#branch from=$&run_from to=$&run_to
-meas tran i_clk avg vclk#branch from=$&run_from to=$&run_to
-meas tran i_off avg vcmp#branch from=$&off_from to=$&tstop
-meas tran i_off_clk avg vclk#branch from=$&off_from to=$&tstop
-let iq_ua = -(i_cmp + i_clk) * 1e6
-let cmp_iq_ua = -i_cmp / 2 * 1e6
-let clkbuf_iq_ua = -i_clk * 1e6
-let pd_ua = -(i_off + i_off_clk) * 1e6
+  * current over six cycles before the first pause
+  let run_from = settle - 60n
+  let run_to = settle
+  meas tran i_cmp avg vcmp#branch from=$&run_from to=$&run_to
+  meas tran i_clk avg vclk#branch from=$&run_from to=$&run_to
+  let iq_ua = -(i_cmp + i_clk) * 1e6
+  let cmp_iq_ua = -i_cmp / 2 * 1e6
+  let clkbuf_iq_ua = -i_clk * 1e6
 
-* disturbance over one settled cycle
-let kick_from = settle + 99.8n
-let kick_to = settle + 109.8n
-meas tran lo_max max v(fb_lo) from=$&kick_from to=$&kick_to
-meas tran lo_min min v(fb_lo) from=$&kick_from to=$&kick_to
-meas tran hi_max max v(fb_hi) from=$&kick_from to=$&kick_to
-meas tran hi_min min v(fb_hi) from=$&kick_from to=$&kick_to
-meas tran ref_max max v(vreff) from=$&kick_from to=$&kick_to
-meas tran ref_min min v(vreff) from=$&kick_from to=$&kick_to
-let kick = vector(2)
-let kick[0] = lo_max - lo_min
-let kick[1] = hi_max - hi_min
-let kickback_mv = vecmax(kick) * 1000
-let kickback_vreff_mv = (ref_max - ref_min) * 1000
+  * disturbance over the last cycle before the first pause
+  let kick_from = settle - 10n
+  meas tran lo_max max v(fb_lo) from=$&kick_from to=$&run_to
+  meas tran lo_min min v(fb_lo) from=$&kick_from to=$&run_to
+  meas tran hi_max max v(fb_hi) from=$&kick_from to=$&run_to
+  meas tran hi_min min v(fb_hi) from=$&kick_from to=$&run_to
+  meas tran ref_max max v(vreff) from=$&kick_from to=$&run_to
+  meas tran ref_min min v(vreff) from=$&kick_from to=$&run_to
+  let kick = vector(2)
+  let kick[0] = lo_max - lo_min
+  let kick[1] = hi_max - hi_min
+  let kickback_mv = vecmax(kick) * 1000
+  let kickback_vreff_mv = (ref_max - ref_min) * 1000
 
-* delay at +1 mV after the first pause, and at -1 mV after the second
-let rise_from = settle + 205n
-let fall_from = settle + 355n
-meas tran below_low find v(below) at=$&rise_from
-meas tran above_low find v(above) at=$&rise_from
-meas tran below_high find v(below) at=$&fall_from
-meas tran above_high find v(above) at=$&fall_from
-let resolve_ok = 1
-if below_low > half or above_low > half or below_high < half or above_high < half
-  echo "error: an output is wrong before the resolve edge"
-  let resolve_ok = 0
+  * DECISIONS AT 1 mV
+  * Each test edge follows a pause. The lower comparator is tested first, up and then down, and then
+  * the upper one. The delay runs from the gated clock at the buffer
+  * input, which the controller also takes, to the output crossing half the supply.
+  let edges = vector(4)
+  let edges[0] = settle + 120n
+  let edges[1] = settle + 250n
+  let edges[2] = settle + 650n
+  let edges[3] = settle + 780n
+  let senses = vector(4)
+  let senses[1] = -1
+  let senses[3] = -1
+  let senses[0] = 1
+  let senses[2] = 1
+  let delay = vector(4)
+  let overdrive = vector(4)
+  let resolve_ok = 1
+  let k = 0
+  foreach cmp below below above above
+    if k lt 2
+      set pos = vreff
+      set neg = fb_lo
+      set trip = $trip_below
+    else
+      set pos = fb_hi
+      set neg = vreff
+      set trip = $trip_above
+    end
+    let sense = senses[k]
+    let window_from = edges[k] - 5n
+    let probe = edges[k] - 1n
+    let sample = edges[k] - 0.2n
+    meas tran ahead find v($cmp) at=$&probe
+    if (sense gt 0 and ahead gt half_vdd) or (sense lt 0 and ahead lt half_vdd)
+      echo "error: $cmp is already at its new level before test edge $&k"
+      let resolve_ok = 0
+    end
+    let clock_at = 0
+    let out_at = 0
+    meas tran clock_at when v(ckg)=$&half_vdd rise=1 td=$&window_from
+    if sense gt 0
+      meas tran out_at when v($cmp)=$&half_vdd rise=1 td=$&window_from
+    else
+      meas tran out_at when v($cmp)=$&half_vdd fall=1 td=$&window_from
+    end
+    if clock_at lt window_from or out_at lt clock_at
+      echo "error: no clock edge or no decision at test edge $&k"
+      let resolve_ok = 0
+    end
+    let delay[k] = out_at - clock_at
+    meas tran pos_at find v($pos) at=$&sample
+    meas tran neg_at find v($neg) at=$&sample
+    let overdrive[k] = sense * (pos_at - neg_at - ($trip))
+    let k = k + 1
+  end
+  let resolve_ns = vecmax(delay) * 1e9
+  let overdrive_mv = vecmax(overdrive) * 1000
+  let least_overdrive_mv = vecmin(overdrive) * 1000
+  if overdrive_mv gt 1.05
+    echo "error: a test edge saw more than 1 mV past the trip point"
+    let resolve_ok = 0
+  end
+
+  if resolve_ok = 1
+    echo "resolve_ns = $&resolve_ns"
+    echo "overdrive_mv = $&overdrive_mv"
+    echo "least_overdrive_mv = $&least_overdrive_mv"
+  end
+  echo "kickback_mv = $&kickback_mv"
+  echo "kickback_vreff_mv = $&kickback_vreff_mv"
+  echo "iq_ua = $&iq_ua"
+  echo "cmp_iq_ua = $&cmp_iq_ua"
+  echo "clkbuf_iq_ua = $&clkbuf_iq_ua"
 end
-let edge_rise = 0
-let edge_fall = 0
-let below_rise = 1
-let above_rise = 1
-let below_fall = 1
-let above_fall = 1
-meas tran edge_rise when v(ck)=$&half rise=1 td=$&rise_from
-meas tran edge_fall when v(ck)=$&half rise=1 td=$&fall_from
-meas tran below_rise when v(below)=$&half rise=1 td=$&rise_from
-meas tran above_rise when v(above)=$&half rise=1 td=$&rise_from
-meas tran below_fall when v(below)=$&half fall=1 td=$&fall_from
-meas tran above_fall when v(above)=$&half fall=1 td=$&fall_from
-let delay = vector(4)
-let delay[0] = below_rise - edge_rise
-let delay[1] = above_rise - edge_rise
-let delay[2] = below_fall - edge_fall
-let delay[3] = above_fall - edge_fall
-let resolve_ns = vecmax(delay) * 1e9
-if vecmin(delay) < 0 or vecmax(delay) > 9.5n
-  echo "error: no decision in the cycle after the resolve edge"
-  let resolve_ok = 0
-end
-
-* inputs at the resolve edges, against the trip points of the ramp
-let sample_rise = edge_rise - 0.2n
-let sample_fall = edge_fall - 0.2n
-meas tran ref_rise find v(vreff) at=$&sample_rise
-meas tran ref_fall find v(vreff) at=$&sample_fall
-meas tran lo_rise find v(fb_lo) at=$&sample_rise
-meas tran lo_fall find v(fb_lo) at=$&sample_fall
-meas tran hi_rise find v(fb_hi) at=$&sample_rise
-meas tran hi_fall find v(fb_hi) at=$&sample_fall
-let overdrive = vector(4)
-let overdrive[0] = ref_rise - lo_rise - ($trip_below)
-let overdrive[1] = ($trip_below) - ref_fall + lo_fall
-let overdrive[2] = hi_rise - ref_rise - ($trip_above)
-let overdrive[3] = ($trip_above) - hi_fall + ref_fall
-let overdrive_mv = vecmin(overdrive) * 1000
-
-if resolve_ok = 1
-  echo "resolve_ns = $&resolve_ns"
-  echo "overdrive_mv = $&overdrive_mv"
-end
-echo "kickback_mv = $&kickback_mv"
-echo "kickback_vreff_mv = $&kickback_vreff_mv"
-echo "iq_ua = $&iq_ua"
-echo "cmp_iq_ua = $&cmp_iq_ua"
-echo "clkbuf_iq_ua = $&clkbuf_iq_ua"
-echo "pd_ua = $&pd_ua"
 .endc
 .end

@@ -1,5 +1,6 @@
 CODRA error amplifier with its bias, loaded by the array
-.param swing=0.1
+.param swing=0.1 slew=1
+.csparam slew={slew}
 
 * SUPPLIES
 vin_ea vin_ea 0 {vdd}
@@ -102,36 +103,39 @@ let low = $floor_level + 0.1 * (ceiling_v - $floor_level)
 let high = $floor_level + 0.9 * (ceiling_v - $floor_level)
 
 * SLEW
-* With its flag asserted the boost carries VLO from 10% to 90% of the range between the clamps.
-set low = "$&low"
-set high = "$&high"
-tran 2n 7.5u 0 5n
-meas tran t_up_start when v(vlo) = $low rise = 1
-meas tran t_up_end when v(vlo) = $high rise = 1
-meas tran t_down_start when v(vlo) = $high fall = 1
-meas tran t_down_end when v(vlo) = $low fall = 1
-let slew_up_us = (t_up_end - t_up_start) * 1e6
-let slew_down_us = (t_down_end - t_down_start) * 1e6
-echo "slew_up_us = $&slew_up_us"
-echo "slew_down_us = $&slew_down_us"
+* The offset row skips it, because only the offset takes mismatch samples.
+if slew = 1
+  * With its flag asserted the boost carries VLO from 10% to 90% of the range between the clamps.
+  set low = "$&low"
+  set high = "$&high"
+  tran 2n 7.5u 0 5n
+  meas tran t_up_start when v(vlo) = $low rise = 1
+  meas tran t_up_end when v(vlo) = $high rise = 1
+  meas tran t_down_start when v(vlo) = $high fall = 1
+  meas tran t_down_end when v(vlo) = $low fall = 1
+  let slew_up_us = (t_up_end - t_up_start) * 1e6
+  let slew_down_us = (t_down_end - t_down_start) * 1e6
+  echo "slew_up_us = $&slew_up_us"
+  echo "slew_down_us = $&slew_down_us"
 
-* BOOST
-let supply = -i(vin_ea) * 1e6
-meas tran rest_ua avg supply from = 0.5u to = 0.9u
-meas tran up_ua avg supply from = t_up_start to = t_up_end
-meas tran down_ua avg supply from = t_down_start to = t_down_end
-let boost_ua = max(up_ua, down_ua) - rest_ua
-echo "boost_ua = $&boost_ua"
-let half = v(vin_ea) / 2
-meas tran top_v find v(vlo) at = 3.9u
-meas tran top_flag_v find v(at_ceiling) at = 3.9u
-meas tran bottom_v find v(vlo) at = 6.9u
-meas tran bottom_flag_v find v(at_floor) at = 6.9u
-let top_flag = top_flag_v gt half[0]
-let bottom_flag = bottom_flag_v gt half[0]
-echo "top_v = $&top_v"
-echo "top_flag = $&top_flag"
-echo "bottom_v = $&bottom_v"
-echo "bottom_flag = $&bottom_flag"
+  * BOOST
+  let supply = -i(vin_ea) * 1e6
+  meas tran rest_ua avg supply from = 0.5u to = 0.9u
+  meas tran up_ua avg supply from = t_up_start to = t_up_end
+  meas tran down_ua avg supply from = t_down_start to = t_down_end
+  let boost_ua = max(up_ua, down_ua) - rest_ua
+  echo "boost_ua = $&boost_ua"
+  let half = v(vin_ea) / 2
+  meas tran top_v find v(vlo) at = 3.9u
+  meas tran top_flag_v find v(at_ceiling) at = 3.9u
+  meas tran bottom_v find v(vlo) at = 6.9u
+  meas tran bottom_flag_v find v(at_floor) at = 6.9u
+  let top_flag = top_flag_v gt half[0]
+  let bottom_flag = bottom_flag_v gt half[0]
+  echo "top_v = $&top_v"
+  echo "top_flag = $&top_flag"
+  echo "bottom_v = $&bottom_v"
+  echo "bottom_flag = $&bottom_flag"
+end
 .endc
 .end

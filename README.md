@@ -74,11 +74,12 @@ A closed-loop microsecond of the whole circuit costs about 165 to 210 s of CPU a
 | scripts/ | measurement of waveforms (Tcl), controller synthesis (Yosys Tcl), plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement script and the controller testbench |
-| doc/ | design review table, design failures, recorded runs |
+| layout/ | the Magic script that draws codra_array, and its plot |
+| doc/ | design review table, design failures, recorded runs, corner crossings |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (with libvvp for d_cosim), Yosys with read_slang, tclsh 8.6 and gnuplot (plots only). `signoff` judges every row of the specification from the benches; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists each unmet row and each part not built yet with its reason. CI's sign-off run ends today in SIGNOFF OPEN (clean-clone run of commit c476b73), so the macro is not signed off.
+The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (with libvvp for d_cosim), Yosys with read_slang, Magic, netgen and KLayout for the drawn array, tclsh 8.6, and gnuplot and $PYTHON_EXE with its klayout module for the plots. `signoff` judges every row of the specification from the benches; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists each unmet row and each part not built yet with its reason. CI's sign-off run ends today in SIGNOFF OPEN (clean-clone run of commit c476b73), so the macro is not signed off.
 
 ## Running
 
@@ -86,4 +87,4 @@ The test command, which CI runs through `.ci/run`:
 
     make rtl test layout && signoff run signoff/codra_array.toml && signoff run signoff/codra.toml
 
-`make` runs the main job, the regulation bench at the typical corner, and plots VOUT, the code and VLO to doc/img/regulation_typical.png. `make test` runs the controller testbench on the RTL and on the kit-cell netlist, and the tests of the measurement script. One bench at one corner runs with `signoff sim signoff/codra.toml BENCH --corner typical`.
+`make` runs the main job, the regulation bench at the typical corner, and plots VOUT, the code and VLO to doc/img/regulation_typical.png. `make layout` draws codra_array in Magic into build/layout, and `make layout-png` plots it to doc/img/codra_array_layout.png. `make crossings` runs the block benches at the corner crossings (doc/crossings.rst). `make test` runs the controller testbench on the RTL and on the kit-cell netlist, and the tests of the measurement script. One bench at one corner runs with `signoff sim signoff/codra.toml BENCH --corner typical`.
