@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by hand calculation before design work, first against the requirements and then again on the plan alone. This table keeps every fault found, its fix and what now covers it. Rows 1 to 10 are from the first review and rows 11 to 13 from the second. Row 14 was found in simulation after the slew boost was added, and its fix went through the same hand calculation. A covering run named "not built yet" is on signoff/pending.
+The plan was reviewed twice by hand calculation before design work, first against the requirements and then again on the plan alone. This table keeps every fault found, its fix and what now covers it. Rows 1 to 10 are from the first review and rows 11 to 13 from the second. Rows 14 and 15 were found in simulation after the slew boost was added, and their fixes went through the same hand calculation. A covering run named "not built yet" is on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,8 @@ The plan was reviewed twice by hand calculation before design work, first agains
      - blocks function at 0.5 mA and undershoot
      - An 8.2 kOhm resistor in series with the VLO capacitors gives the boost a proportional part (zero near 1.3 MHz).
      - function_typical row (regulation bench); the fixed-code bench with a load kick (``signoff sim benches/records.toml kick``), recorded in doc/failures.rst
+   * - 15
+     - At fast_hot and 10 mA the boost's current passes the damping resistor, whose time constant with the VLO capacitors is 120 ns, so within one decision it only charges the gate load on VLO. A load kick of 3 mA then starts a cycle of 114 mV at 17 MHz with the code parked.
+     - blocks function at fast_hot
+     - Open. A 5 uA boost damps it but lengthens the load step, and a capacitor on VLO brings back the light-load cycle of row 14 (three attempts in the design failures).
+     - function row (regulation bench); the fixed-code bench at code 7 and 10 mA with a 3 mA kick
