@@ -19,36 +19,36 @@ Runs
 
 ``make crossings`` runs every block bench at every crossing from benches/crossings.toml, three runs at a time, each in its own folder under ``CROSSINGS_OUT`` (build/crossings by default). It writes the commit and any uncommitted change of spice/, benches/ and rtl/ to commit.txt, every printed figure to figures.txt, and fails at the end if any run failed. ``CROSSING_CORNERS`` and ``CROSSING_BENCHES`` narrow a rerun.
 
-The figures below come from ``make crossings CROSSINGS_OUT=/work/runs/cross_final`` on commit 3b3090a. The blocks are as committed. The comparator bench is an uncommitted rewrite (blob 535082f) that was in progress at the time, and every other bench is as committed. The 30 runs took 180 s of wall time. The typical column is for comparison and comes from ``signoff sim signoff/codra.toml BENCH --corner typical`` on the same files.
-
-The bias bench stops at every corner, typical too (see Misses), so the bias figures come from a copy of its deck with the amplifier's two new ports tied low. That copy is kept outside the project.
+The figures below come from ``make crossings CROSSINGS_OUT=/work/runs/cross_final2`` on commit 962ae7f, with every block and bench as committed. The 30 runs finished, every one of them printed its figures, and they took 276 s of wall time beside a CI run on the other cores. The typical column is for comparison and comes from ``signoff sim signoff/codra.toml BENCH --corner typical`` on the same files (``--out /work/runs/cross_typical2_BENCH``). The comparator's typical run was made with ``--samples 0``, which leaves out the 20 mismatch samples of its offset row and keeps the nominal run.
 
 Comparator and clock buffer
 ---------------------------
 
-The comparator resolves well inside 4 ns at every crossing and stays under 10 uA. Both comparators have a systematic offset under 0.3 mV. The resolve test steps each input to 1 mV past the trip point that the ramp found. Its four test edges see 0.67 to 1.04 mV (``overdrive_mv`` is the largest and ``least_overdrive_mv`` the smallest), and the bench rejects an edge over 1.05 mV, so the resolve time is that of 1 mV or less.
+The comparator has a two-stage preamplifier ahead of its StrongARM latch, and the bench drives it from the real divider taps and the VREF filter of the bias block. It resolves well inside 4 ns at every crossing, and both comparators have a systematic offset under 0.5 mV. The resolve test steps each input to 1 mV past the trip point that the ramp found. Its four test edges see 0.69 to 0.94 mV (``overdrive_mv`` is the largest and ``least_overdrive_mv`` the smallest), and the bench rejects an edge over 1.05 mV, so the resolve time is that of 1 mV or less. Each comparator draws 5.6 to 8.3 uA, except at fast_cold_high, where it takes 10.5 uA against its 10 uA (see Misses).
 
 .. csv-table::
    :header: "figure", "bears on", "typical", "slow_hot_low", "fast_hot_low", "fast_cold_high", "fast_rc_wcs", "slow_rc_bcs"
 
-   "resolve_ns", "1 mV within 4 ns", "0.739", "1.11", "0.668", "0.465", "0.585", "0.961"
-   "overdrive_mv", "largest test overdrive, 1 mV", "0.965", "0.994", "1.04", "0.943", "0.965", "0.971"
-   "least_overdrive_mv", "smallest test overdrive", "0.772", "0.734", "0.688", "0.784", "0.665", "0.827"
-   "cmp_iq_ua", "at most 10 uA each", "4.46", "3.57", "4.48", "5.99", "4.97", "4.01"
-   "offset_mv", "3 mV at 3 sigma", "0.029", "0.191", "0.271", "0.107", "0.048", "-0.032"
-   "offset_above_mv", "3 mV at 3 sigma", "0.026", "0.064", "0.109", "0.025", "0.152", "0.182"
-   "hysteresis_mv", "", "0.822", "1.34", "1.23", "0.774", "1.20", "0.992"
-   "kickback_mv", "window edges", "0.280", "0.164", "0.327", "0.446", "0.325", "0.178"
-   "kickback_vreff_mv", "", "0.173", "0.143", "0.625", "0.328", "0.277", "0.087"
-   "clkbuf_iq_ua", "clock buffer 20 uA, quiescent", "5.91", "5.52", "5.74", "6.69", "6.03", "5.80"
-   "iq_ua", "both and the buffer, 40 uA, quiescent", "14.8", "12.7", "14.7", "18.7", "16.0", "13.8"
+   "resolve_ns", "1 mV within 4 ns", "0.655", "0.992", "0.624", "0.413", "0.534", "0.834"
+   "overdrive_mv", "largest test overdrive, 1 mV", "0.910", "0.923", "0.924", "0.935", "0.911", "0.924"
+   "least_overdrive_mv", "smallest test overdrive", "0.828", "0.810", "0.881", "0.797", "0.687", "0.882"
+   "cmp_iq_ua", "at most 10 uA each", "7.54", "5.60", "7.12", "**10.5**", "8.30", "6.81"
+   "offset_mv", "3 mV at 3 sigma", "0.153", "0.059", "0.026", "0.199", "0.452", "0.110"
+   "offset_above_mv", "3 mV at 3 sigma", "0.121", "0.177", "0.007", "0.068", "0.021", "-0.114"
+   "hysteresis_mv", "", "4.77", "5.03", "4.35", "4.39", "4.60", "4.48"
+   "kickback_mv", "window edges", "0.057", "0.031", "0.084", "0.267", "0.210", "0.043"
+   "kickback_vreff_mv", "", "0.075", "0.013", "0.114", "0.228", "0.180", "0.019"
+   "clkbuf_iq_ua", "clock buffer 20 uA, quiescent", "5.92", "5.49", "5.72", "6.71", "6.06", "5.82"
+   "iq_ua", "both and the buffer, 40 uA, quiescent", "21.0", "16.7", "20.0", "27.8", "22.7", "19.4"
 
-The rewritten bench no longer prints the current with the clock stopped. The committed bench did, in a first ``make crossings`` on commit ea3f7cf (``CROSSINGS_OUT=/work/runs/cross_run1``), which gave 1.3 to 44 nA against the 1 uA that the power-down budget gives the analog blocks. That run also gave resolve times of 0.33 to 0.79 ns, 3.8 to 6.3 uA for each comparator and offsets under 0.5 mV. Its kick on a tap reached 1.07 mV at fast_hot_low, where the rewritten bench gives 0.33 mV.
+The hysteresis figure is mostly the bench's own ramp, which crosses 16 mV in 240 ns. Each trip point is found about 36 ns late, which is 2.4 mV of ramp to either side. With the ramp twice as slow (``signoff sim signoff/codra.toml cmp --corner typical --samples 0 --at half=480n --at resolve=0``, into /work/runs/cross_hyst_slow) the typical figure falls from 4.77 to 2.30 mV, and the offsets stay under 0.07 mV, so the comparator itself holds almost no hysteresis.
+
+The bench does not measure the current with the clock stopped, so the comparator's share of the 1 uA that the power-down budget gives the analog blocks is not checked at the crossings.
 
 Amplifier
 ---------
 
-The amplifier's bench loads VLO with all 32 units enabled and VOUT held at 1.0 V, which is the largest load that VLO sees. The offset is the input at which VLO sits at 0.45 V, so without mismatch it is the systematic part of the 4 mV budget. The flags are right at every crossing: both low at mid range, only at_floor at the floor, only at_ceiling at the ceiling, and each set again after its slew.
+The amplifier's bench loads VLO with all 32 units enabled and VOUT held at 1.0 V, which is the largest load that VLO sees. The offset is the input at which VLO sits at 0.45 V, so without mismatch it is the systematic part of the 4 mV budget. The flags are right at every crossing: both low at mid range, only at_floor at the floor, only at_ceiling at the ceiling, and each set again after its slew. Every figure equals that of the earlier record on commit 3b3090a, because the amplifier, the array and the measured part of the bench are unchanged. At typical the 20 mismatch samples of the offset row give a mean and 3 sigma of -2.15 to +2.20 mV.
 
 .. csv-table::
    :header: "figure", "bears on", "typical", "slow_hot_low", "fast_hot_low", "fast_cold_high", "fast_rc_wcs", "slow_rc_bcs"
@@ -69,7 +69,7 @@ At typical the falling slew and the boost current are not what they seem. at_cei
 Bias
 ----
 
-From the copy of the bias bench with the amplifier's ``below`` and ``above`` tied low. The supply current, the filter's time constant and the power-down current meet their budgets everywhere. The floor reference is a PMOS mirror current into an rppd resistor, so it spreads most where the two are crossed, from 0.245 V (slow_rc_bcs) to 0.366 V (fast_rc_wcs).
+The bench ties the amplifier's ``below`` and ``above`` low, so the boost stays idle. The supply current, the filter's time constant and the power-down current meet their budgets everywhere. The floor reference is a PMOS mirror current into an rppd resistor, so it spreads most where the two are crossed, from 0.245 V (slow_rc_bcs) to 0.366 V (fast_rc_wcs).
 
 .. csv-table::
    :header: "figure", "bears on", "typical", "slow_hot_low", "fast_hot_low", "fast_cold_high", "fast_rc_wcs", "slow_rc_bcs"
@@ -123,9 +123,9 @@ The controller bench runs the RTL through d_cosim, so only its bridges see the c
 Misses
 ------
 
-Each miss was looked into with a short extra run. The extra decks are copies of the project's benches kept outside the project, and each is described where it is used.
+Each miss was looked into with a short extra run. The amplifier's were made for the earlier record on commit 3b3090a and still apply, because the amplifier, the array and the gain and offset part of its bench have not changed. Their extra decks are copies of the project's benches kept outside the project, and each is described where it is used.
 
-- **Bias bench, every corner.** ngspice stops with "Too few parameters for subcircuit type codra_ea", and the bench prints no figure. The amplifier gained the ports ``below`` and ``above`` for its slew boost, and the bias bench still instantiates it with the older eleven nodes. Its ``xea`` line needs the two flags, held low.
+- **Comparator current at fast_cold_high, 10.5 uA.** Both preamplifier tails are long NMOS devices (L = 9 um) whose gates sit on ``en``, which is at VIN while the clock runs. Their current therefore follows the supply and the transistor corner, not IBIAS. The same bench at fast_cold_high with VIN at 1.2 V (``signoff sim benches/crossings.toml cmp --corner fast_cold_high --at vdd=1.2``, into /work/runs/cross_cmp_fch_1v2) gives 9.20 uA, and fast_rc_wcs (ff, 1.2 V, 25 C) gives 8.30 uA, so the high supply and the cold both take part. The two comparators and the buffer together stay at 27.8 uA, inside their 40 uA.
 - **Amplifier gain at fast_hot_low, 39.0 dB, and offset, -8.96 mV.** With every unit enabled, the array drives 105 nA into VLO, nearly all of it through the 64 NAND pull-ups that are off (subthreshold at ff and 85 C). Its incremental conductance is 93 nS, about 11 MOhm across the output. The output stage must sink the current, which takes about 9 mV at its input (0.1 uA over its 12 uS). With the array's VLO pin moved to its own 0.45 V source, the same bench gives 51.4 dB and 0.33 mV. This is the mechanism already listed for fast_hot, which gives 38.0 dB and -9.60 mV (``signoff sim signoff/codra.toml ea --corner fast_hot``) with 123 nA and 118 nS from the array.
 - **Amplifier gain at fast_rc_wcs, 49.0 dB.** The same load, smaller: 15 nA and 28 nS at ff and 25 C. On the schematic array about 11 nA of it flows through the pull-ups and 4 nA is gate tunnelling of the 32 switches (0.125 nA each). Without the array the bench gives 55.8 dB. At fast_cold_high the array costs 6 dB as well (58.0 to 51.9 dB, 22 nS, mostly gate tunnelling), so that crossing keeps only 1.9 dB of margin.
 - **Amplifier gain at slow_hot_low, 46.9 dB.** This one is the amplifier's own. Without the array it still gives 47.7 dB. At ss and 85 C the input pair's threshold falls, so its common source sits at 0.474 V, 62 mV higher than at slow_cold, while the PMOS diode loads still take 0.58 V of the 1.14 V supply. The pair is left with 87 mV across it against a saturation voltage of 138 mV, so it runs in triode with four times the output conductance of typical (18.4 against 4.8 uS), and the first stage loses 3.4 dB. The same bench gives 51.2 dB at ss, 1.14 V and 25 C and 49.4 dB at ss, 1.20 V and 85 C (``signoff sim benches/crossings.toml ea --corner slow_hot_low`` with ``--at temp=25`` or ``--at vdd=1.2``), so both heat and low supply take part.
@@ -133,4 +133,4 @@ Each miss was looked into with a short extra run. The extra decks are copies of 
 
 The array figures behind these causes come from a deck that enables all 32 units, holds VOUT at 1.0 V and VLO at 0.45 and 0.46 V, and reads the current into VLO. The bench enables every unit, which is the worst case, and in the loop the leakage scales with the code.
 
-What every block meets at all five crossings: the comparator's resolve time, current and systematic offset, the bias current and filter (from the copy of the bench), the array current and leakage, the divider's ratio error, and the controller's sequence.
+What every block meets at all five crossings: the comparator's resolve time and systematic offset, the comparators' and buffer's total current, the bias current and filter, the array current and leakage, the divider's ratio error, and the controller's sequence.
