@@ -85,5 +85,5 @@ The plan was reviewed twice by hand calculation before design work, first agains
    * - 15
      - At fast_hot and 10 mA the boost's current passes the damping resistor, whose time constant with the VLO capacitors is 120 ns, so within one decision it only charges the gate load on VLO. A load kick of 3 mA then starts a cycle of 114 mV at 17 MHz with the code parked.
      - blocks function at fast_hot
-     - Open. A 5 uA boost damps it but lengthens the load step, and a capacitor on VLO brings back the light-load cycle of row 14 (three attempts in the design failures).
-     - function row (regulation bench); the fixed-code bench at code 7 and 10 mA with a 3 mA kick
+     - A 5 uA boost damps it but lengthens the load step, and a capacitor on VLO brings back the light-load cycle of row 14 (three attempts in the design failures). With the two-stage comparator of commit 962ae7f the same kick settles (3.3 mV over the last microsecond), so the boost stays at 10 uA.
+     - function row (regulation bench); ``signoff sim benches/records.toml kick --corner fast_hot --at code=7 --at iload=0.01 --at kick=3e-3``

@@ -202,7 +202,7 @@ Attempts, each on a copy of one block, with ``signoff sim`` on build configurati
      - 11.9 and 4.6 mV at fast_hot and typical, settles
      - load step at typical 65.2 mV; regulation at fast_hot stopped with a time step too small at the controller's output bridge at 7.19 us
 
-A weaker boost damps the cycle at 10 mA but slows the load step, and the capacitor on VLO brings back the light-load cycle that the resistor removed. The function row stays on signoff/pending with these three attempts.
+A weaker boost damps the cycle at 10 mA but slows the load step, and the capacitor on VLO brings back the light-load cycle that the resistor removed. After the comparator got its two-stage preamplifier (commit 962ae7f), the committed kick bench at code 7, 10 mA and a 3 mA kick (``signoff sim benches/records.toml kick --corner fast_hot --at code=7 --at iload=0.01 --at kick=3e-3``) settles, with 3.3 mV over the last microsecond, so the boost stays at 10 uA.
 
 Supply rejection held by the loop's DC gain
 -------------------------------------------

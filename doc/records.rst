@@ -1,7 +1,7 @@
 Recorded runs
 =============
 
-Runs made outside CI, with the command that made each figure. All are on the schematic with estimated wire loads, on 2026-12-22 and 2026-12-23.
+Runs made outside CI, with the command that made each figure, on 2026-12-22 and 2026-12-23. Runs up to commit 5c9c167 are on the schematic array with estimated wire loads, and later runs on the array's extraction.
 
 Array current at the VLO floor
 ------------------------------
@@ -59,7 +59,9 @@ One unit near the amplifier's ceiling
 Load step with 3-sigma offsets
 ------------------------------
 
-``make offsets`` copies the blocks to build/offsets, plants 3 mV in each comparator and 4 mV in the amplifier (each in the direction that deepens the undershoot) and runs the load step at typical. The run gave an undershoot of 61.9 mV and settled at 1.0028 V, against 52.7 mV and 1.0001 V without offsets (``signoff sim signoff/codra.toml load_step --corner typical``). Both miss the 50 mV limit, so the row stays on signoff/pending. The runs at slow_cold and fast_hot are not made yet.
+``make offsets`` copies the blocks to build/offsets, plants 3 mV in each comparator and 4 mV in the amplifier (each in the direction that deepens the undershoot) and runs the load step at typical. The run gave an undershoot of 61.9 mV and settled at 1.0028 V, against 52.7 mV and 1.0001 V without offsets (``signoff sim signoff/codra.toml load_step --corner typical``). Both miss the 50 mV limit, so the row stays on signoff/pending.
+
+On commit 962ae7f (two-stage comparator, extracted array) the same load step with the offsets planted was started at slow_cold and fast_hot (``signoff sim build/offsets/offsets.toml load_step --corner CORNER`` after ``tclsh scripts/plant_offsets.tcl 3 4``). Neither run finished within the bench's 30 minutes, because eleven other ngspice runs, among them a CI run, shared the 8 cores, so both gave no figure. They are to be run again on a quiet machine.
 
 Load steps down to 0.5 and 0 mA
 -------------------------------
@@ -78,12 +80,12 @@ Load steps down to 0.5 and 0 mA
    * - peak-to-peak VOUT at 0 mA (14 to 16 us)
      - 380 mV (0.803 to 1.182 V)
 
-The overshoot and the 0 mA swing are failures of the 0 mA behaviour (no binding row), listed as zero_load_hunting in signoff/pending. The run took more than an hour of wall time beside the sign-off runs, so its time limit in benches/records.toml is 120 minutes. The runs at slow_cold and fast_hot are not made yet.
+The overshoot and the 0 mA swing are failures of the 0 mA behaviour (no binding row), listed as zero_load_hunting in signoff/pending. The run took more than an hour of wall time beside the sign-off runs, so its time limit in benches/records.toml is 120 minutes. The runs at slow_cold and fast_hot (``signoff sim benches/records.toml step_down --corner CORNER``) were started on commit 962ae7f and stopped after 28 minutes, unfinished, to give the cores to the CI run, so they have no figure yet.
 
 Fixed code with a load kick
 ---------------------------
 
-``signoff sim benches/records.toml kick --corner CORNER`` holds the code fixed with the comparators, the clock and the slew boost live, and kicks the load by 1 mA for 100 ns. It showed that the light-load cycle needs no controller; the runs of each damping attempt are in doc/failures.rst. With the 8.2 kOhm damping resistor, code 3 and 0.5 mA, VOUT over the last microsecond (2 to 3 us) spans 0.32 mV at typical and 5.8 mV at fast_hot (0.995 to 1.001 V, still settling), with no cycle.
+``signoff sim benches/records.toml kick --corner CORNER`` holds the code fixed with the comparators, the clock and the slew boost live, and kicks the load by 1 mA for 100 ns. It showed that the light-load cycle needs no controller; the runs of each damping attempt are in doc/failures.rst. With the 8.2 kOhm damping resistor, code 3 and 0.5 mA, VOUT over the last microsecond (2 to 3 us) spans 0.32 mV at typical and 5.8 mV at fast_hot (0.995 to 1.001 V, still settling), with no cycle. At fast_hot, code 7 and 10 mA with a 3 mA kick (``--at code=7 --at iload=0.01 --at kick=3e-3``) on commit 962ae7f, VOUT spans 3.3 mV (0.998 to 1.001 V), with no cycle. Copies of the bench with the first comparator cycled there (doc/failures.rst, relay cycle at fast_hot).
 
 CPU time of a closed-loop microsecond
 -------------------------------------
