@@ -87,3 +87,72 @@ The plan was reviewed twice by hand calculation before design work, first agains
      - blocks function at fast_hot
      - A 5 uA boost damps it but lengthens the load step, and a capacitor on VLO brings back the light-load cycle of row 14 (three attempts in the design failures). With the two-stage comparator of commit 962ae7f the same kick settles (3.3 mV over the last microsecond), so the boost stays at 10 uA.
      - function row (regulation bench); ``signoff sim benches/records.toml kick --corner fast_hot --at code=7 --at iload=0.01 --at kick=3e-3``
+
+Figures of the covering rows
+----------------------------
+
+Every figure is from CI's clean-clone run of commit 673e278 (``.ci/run``), on the extracted array. A row listed on signoff/pending is not met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - row or run
+     - typical
+     - slow_cold
+     - fast_hot
+   * - 1
+     - array_current (array_dc.iout_ma); floor_current on the extracted array
+     - 31.7 mA; 31.7 mA
+     - 17.0 mA; 17.0 mA
+     - 68.2 mA; 68.2 mA
+   * - 2, 5
+     - psrr_1k at 5 mA (pending)
+     - 29.1 dB
+     - 26.5 dB
+     - 26.6 dB
+   * - 2, 5
+     - phase_margin at 0.5 and 10 mA
+     - 84.6 and 92.1 deg
+     - 87.8 and 93.4 deg
+     - 52.6 and 91.6 deg
+   * - 3
+     - pd_current
+     - 1.24 uA
+     - no value (operating point failed)
+     - 5.54 uA
+   * - 4
+     - undershoot (pending); 3-sigma offsets at typical 61.9 mV (``make offsets``, commit 5130ea4)
+     - 135.1 mV
+     - 84.3 mV
+     - 201.2 mV
+   * - 6, 11, 15
+     - function (pending) and park_exits
+     - 54.1 mV; 0
+     - 12.4 mV; 0
+     - 125.7 mV; 0
+   * - 7
+     - accuracy, 20 samples
+     - 0.50 to 3.74 mV
+     - 0.24 to 4.03 mV (19 of 20 samples)
+     - 2.23 to 7.09 mV
+   * - 8, 11, 13
+     - ``make step-down`` (typical only, commit 48eb780): 187 mV overshoot, 12.0 mV at 0.5 mA, 380 mV swing at 0 mA; iq
+     - see the README table
+     - not run
+     - not run
+   * - 9, 12
+     - wakeup (pending)
+     - 1.24 us
+     - 2.14 us
+     - see the README table
+   * - 10
+     - CI wall time
+     - see the README
+     -
+     -
+   * - 14
+     - function_typical
+     - 54.1 mV (pending)
+     -
+     -

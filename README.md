@@ -32,33 +32,19 @@ CODRA is a hybrid digital LDO hard macro in IHP SG13G2. It holds VOUT at 1.0 V w
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, made by `signoff run signoff/codra.toml` on commit 5130ea4 (2026-12-23) unless another run is named. Rows that are not met are listed, with their reasons, in signoff/pending.
+The table below is printed by `python3 scripts/results_table.py` from the two reports of CI's clean-clone run of commit 673e278 (`.ci/run`, 2026-12-23). Every closed-loop and parked-code bench simulates the array's Magic extraction, so their netlist reads "extracted". The other blocks are schematics with estimated wire loads. Rows with samples show the range of the samples, and the verdict is the row's. Rows that are not met are listed, with their reasons, in signoff/pending.
 
-| row | limit | typical | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| function_typical (regulation.error_mv) | at most 15 mV | 13.7 mV, no PARK exit | | | met |
-| function (regulation.error_mv) | at most 15 mV | 13.7 mV | 31.5 mV | 59.2 mV | not met |
-| accuracy (accuracy.error_mv, 20 mismatch samples) (2) | at most 15 mV | 0.46 to 4.60 mV | 0.43 to 4.82 mV | 2.13 to 7.58 mV | met |
-| psrr_1k (psrr.psrr_1k_db) | at least 30 dB | 29.1 dB | 26.5 dB | 26.6 dB | not met |
-| phase_margin (loopgain.pm_deg, 0.5 and 10 mA) | at least 45 deg | 85.0 deg | 88.1 deg | 55.0 deg | met |
-| undershoot (load_step.undershoot_mv) | at most 50 mV | 52.7 mV | 38.3 mV | run stopped (time step too small) | not met |
-| wakeup (wakeup.settle_us) | at most 2 us | 1.75 us | 2.77 us | 1.29 us | not met |
-| pd_current (powerdown.ivin_ua) | at most 10 uA | 1.24 uA | 1.10 uA (1) | 5.54 uA | met |
-| iq (quiescent.iq_ua) | at most 300 uA | 103.7 uA | | | met |
-| array_current (array_dc.iout_ma, own row) | at least 15 mA | 31.7 mA | 17.0 mA | 68.2 mA | met |
-| psrr_100k (stretch) | at least 20 dB | 3.4 dB | 3.1 dB | 3.8 dB | not met |
-| ripple (stretch, regulation.ripple_mv at 5 mA) | at most 5 mV | 3.8 mV | 6.3 mV | 6.5 mV | not met |
-| model_agreement, controller rows | | | | | not built |
+RESULTS_TABLE
+
+The drawn array (signoff/codra_array.toml in the same run) passes DRC, LVS and extraction, and its planted missing-via fault is caught by LVS. It covers 6352.1 um2 and holds 848.2 fF of extracted wiring capacitance, and it carries 31.7, 17.0 and 68.2 mA with VLO at the floor (typical, slow_cold, fast_hot).
+
+![codra_array in Magic](doc/img/codra_array_layout.png)
 
 ![VOUT, code and VLO in the regulation run at typical](doc/img/regulation_typical.png)
 
-The plot is made by `make` (scripts/plot_regulation.gp); the committed copy is from the regulation run at typical of the sign-off run on commit 5130ea4. It shows the wake-up into 0.5 mA, then the 5 and 10 mA plateaus, each reached through a 100 ns load edge.
+The regulation plot is made by `make` (scripts/plot_regulation.gp). The committed copy is from the regulation run at typical of the sign-off run on commit 5130ea4, on the schematic array, and shows the wake-up into 0.5 mA and then the 5 and 10 mA plateaus, each reached through a 100 ns load edge. The layout plot is made by `make layout-png`.
 
-(1) In the sign-off run the slow_cold operating point of the powerdown bench failed. The figure is from `signoff sim signoff/codra.toml powerdown --corner slow_cold` once the bench gave the operating point a starting guess (doc/failures.rst); the same deck gave 1.24 uA at typical and 5.54 uA at fast_hot.
-
-(2) In the sign-off run 10 of the 60 samples ran out of time in failing operating points. The figures are from `signoff sim signoff/codra.toml accuracy` on all 60 samples once the bench gave the operating point a starting guess and a 1 TOhm shunt on every node (doc/failures.rst).
-
-The phase-margin, supply-rejection and accuracy figures come from the parked-code bench with both comparator decisions held low. The array at ss, 1.14 V and 85 C carries 16.6 mA (`make array-slow-hot`). Recorded runs outside CI are in doc/records.rst, and the design's failures with their causes in doc/failures.rst.
+The phase-margin, supply-rejection and accuracy figures come from the parked-code bench with both comparator decisions held low. Recorded runs outside CI are in doc/records.rst, the corner crossings in doc/crossings.rst, the design review's faults with the rows that cover them in doc/design_review.rst, and the design's failures with their causes in doc/failures.rst.
 
 ## Simulation cost
 
