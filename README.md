@@ -32,9 +32,21 @@ CODRA is a hybrid digital LDO hard macro in IHP SG13G2. It holds VOUT at 1.0 V w
 
 ## Results
 
-The table below is printed by `python3 scripts/results_table.py` from the two reports of CI's clean-clone run of commit 673e278 (`.ci/run`, 2026-12-23). Every closed-loop and parked-code bench simulates the array's Magic extraction, so their netlist reads "extracted". The other blocks are schematics with estimated wire loads. Rows with samples show the range of the samples, and the verdict is the row's. Rows that are not met are listed, with their reasons, in signoff/pending.
+The table below holds the figures read from the run folders of CI's clean-clone run of commit 673e278 (`.ci/run`, 2026-12-23) while it was still running; `python3 scripts/results_table.py RUN_FOLDER...` prints the whole table from a finished run's reports. Every closed-loop and parked-code bench simulates the array's Magic extraction, so their netlist reads "extracted". The other blocks are schematics with estimated wire loads. Rows with samples show the range of the samples, and the verdict is the row's. Rows that are not met are listed, with their reasons, in signoff/pending.
 
-RESULTS_TABLE
+| row | limit | typical | slow_cold | fast_hot | verdict |
+|---|---|---|---|---|---|
+| function_typical | at most 15 mV | 54.1 mV | | | not met |
+| function | at most 15 mV | 54.1 mV | 12.4 mV | 125.7 mV | not met |
+| park_exits (own) | at most 0 | 0 | 0 | 0 | met |
+| accuracy (20 samples) | at most 15 mV | 0.50 to 3.74 mV | 0.24 to 4.03 mV, sample 4 no value | 2.23 to 7.09 mV | not met (one sample) |
+| psrr_1k | at least 30 dB | 29.1 dB | 26.5 dB | 26.6 dB | not met |
+| phase_margin (0.5 and 10 mA) | at least 45 deg | 84.6, 92.1 deg | 87.8, 93.4 deg | 52.6, 91.6 deg | met |
+| undershoot | at most 50 mV | 135.1 mV | 84.3 mV | 201.2 mV | not met |
+| wakeup | at most 2 us | 1.24 us | 2.14 us | see the run | not met |
+| pd_current | at most 10 uA | 1.24 uA | no value | 5.54 uA | not met (no value) |
+| floor_current (codra_array, extracted alone) | at least 15 mA | 31.7 mA | 17.0 mA | 68.2 mA | met |
+| comparator_offset, comparator_resolve, amplifier_gain, amplifier_offset, iq, array_current | | | | | see the run's report |
 
 The drawn array (signoff/codra_array.toml in the same run) passes DRC, LVS and extraction, and its planted missing-via fault is caught by LVS. It covers 6352.1 um2 and holds 848.2 fF of extracted wiring capacitance, and it carries 31.7, 17.0 and 68.2 mA with VLO at the floor (typical, slow_cold, fast_hot).
 
@@ -65,7 +77,7 @@ A closed-loop microsecond of the whole circuit costs about 165 to 210 s of CPU a
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (with libvvp for d_cosim), Yosys with read_slang, Magic, netgen and KLayout for the drawn array, tclsh 8.6, and gnuplot and $PYTHON_EXE with its klayout module for the plots. `signoff` judges every row of the specification from the benches; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists each unmet row and each part not built yet with its reason. CI's sign-off run ends today in SIGNOFF OPEN (clean-clone run of commit c476b73), so the macro is not signed off.
+The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (with libvvp for d_cosim), Yosys with read_slang, Magic, netgen and KLayout for the drawn array, tclsh 8.6, and gnuplot and $PYTHON_EXE with its klayout module for the plots. `signoff` judges every row of the specification from the benches; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists each unmet row and each part not built yet with its reason. The last clean-clone CI run that finished ended in SIGNOFF OPEN (commit ea3f7cf). The run of commit 673e278 is the first on the extracted array and the two-stage comparator, and the pending list was brought in line with what it showed, so the macro is not signed off.
 
 ## Running
 
