@@ -43,10 +43,13 @@ The table below holds the figures read from the run folders of CI's clean-clone 
 | psrr_1k | at least 30 dB | 29.1 dB | 26.5 dB | 26.6 dB | not met |
 | phase_margin (0.5 and 10 mA) | at least 45 deg | 84.6, 92.1 deg | 87.8, 93.4 deg | 52.6, 91.6 deg | met |
 | undershoot | at most 50 mV | 135.1 mV | 84.3 mV | 201.2 mV | not met |
-| wakeup | at most 2 us | 1.24 us | 2.14 us | see the run | not met |
+| wakeup | at most 2 us | 1.24 us | 2.14 us | no value (VOUT ends outside the 2% band) | not met |
 | pd_current | at most 10 uA | 1.24 uA | no value | 5.54 uA | not met (no value) |
 | floor_current (codra_array, extracted alone) | at least 15 mA | 31.7 mA | 17.0 mA | 68.2 mA | met |
-| comparator_offset, comparator_resolve, amplifier_gain, amplifier_offset, iq, array_current | | | | | see the run's report |
+| comparator_offset (own, mean and 3 sigma of 20 samples) | within 3 mV | -2.42 to +1.68 mV | -2.16 to +1.54 mV | -2.94 to +2.09 mV | met |
+| comparator_resolve (own) | at most 4 ns | | | worst 0.91 ns | met |
+| amplifier_gain, amplifier_offset (own) | 50 dB, 4 mV | 52.7 dB | 52.3 dB | 38.3 dB, -11.9 to -7.0 mV (helper's run on 962ae7f) | not met |
+| iq, array_current | | | | | not read before this commit |
 
 The drawn array (signoff/codra_array.toml in the same run) passes DRC, LVS and extraction, and its planted missing-via fault is caught by LVS. It covers 6352.1 um2 and holds 848.2 fF of extracted wiring capacitance, and it carries 31.7, 17.0 and 68.2 mA with VLO at the floor (typical, slow_cold, fast_hot).
 
