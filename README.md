@@ -32,7 +32,7 @@ CODRA is a hybrid digital LDO hard macro in IHP SG13G2. It holds VOUT at 1.0 V w
 
 ## Results
 
-The table below holds the figures read from the run folders of CI's clean-clone run of commit 673e278 (`.ci/run`, 2026-12-23) while it was still running; `python3 scripts/results_table.py RUN_FOLDER...` prints the whole table from a finished run's reports. Every closed-loop and parked-code bench simulates the array's Magic extraction, so their netlist reads "extracted". The other blocks are schematics with estimated wire loads. Rows with samples show the range of the samples, and the verdict is the row's. Rows that are not met are listed, with their reasons, in signoff/pending.
+The table below holds the figures of CI's clean-clone run of commit 673e278 (`.ci/run`, 2026-12-23, 3724 s of wall time), which ended in SIGNOFF FAIL because function_typical and pd_current were missed without a pending row and park_exits was met with one. The pending list was then changed to match (commit a470612), and that has not been run again; `python3 scripts/results_table.py RUN_FOLDER...` prints the whole table from a finished run's reports. Every closed-loop and parked-code bench simulates the array's Magic extraction, so their netlist reads "extracted". The other blocks are schematics with estimated wire loads. Rows with samples show the range of the samples, and the verdict is the row's. Rows that are not met are listed, with their reasons, in signoff/pending.
 
 | row | limit | typical | slow_cold | fast_hot | verdict |
 |---|---|---|---|---|---|
@@ -49,7 +49,8 @@ The table below holds the figures read from the run folders of CI's clean-clone 
 | comparator_offset (own, mean and 3 sigma of 20 samples) | within 3 mV | -2.42 to +1.68 mV | -2.16 to +1.54 mV | -2.94 to +2.09 mV | met |
 | comparator_resolve (own) | at most 4 ns | | | worst 0.91 ns | met |
 | amplifier_gain, amplifier_offset (own) | 50 dB, 4 mV | 52.7 dB | 52.3 dB | 38.3 dB, -11.9 to -7.0 mV (helper's run on 962ae7f) | not met |
-| iq, array_current | | | | | not read before this commit |
+| iq | at most 300 uA | 239.4 uA | | | met |
+| array_current (array_dc, own) | at least 15 mA | 31.7 mA | 17.0 mA | 68.2 mA | met |
 
 The drawn array (signoff/codra_array.toml in the same run) passes DRC, LVS and extraction, and its planted missing-via fault is caught by LVS. It covers 6352.1 um2 and holds 848.2 fF of extracted wiring capacitance, and it carries 31.7, 17.0 and 68.2 mA with VLO at the floor (typical, slow_cold, fast_hot).
 
@@ -80,7 +81,7 @@ A closed-loop microsecond of the whole circuit costs about 165 to 210 s of CPU a
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (with libvvp for d_cosim), Yosys with read_slang, Magic, netgen and KLayout for the drawn array, tclsh 8.6, and gnuplot and $PYTHON_EXE with its klayout module for the plots. `signoff` judges every row of the specification from the benches; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists each unmet row and each part not built yet with its reason. The last clean-clone CI run that finished ended in SIGNOFF OPEN (commit ea3f7cf). The run of commit 673e278 is the first on the extracted array and the two-stage comparator, and the pending list was brought in line with what it showed, so the macro is not signed off.
+The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (with libvvp for d_cosim), Yosys with read_slang, Magic, netgen and KLayout for the drawn array, tclsh 8.6, and gnuplot and $PYTHON_EXE with its klayout module for the plots. `signoff` judges every row of the specification from the benches; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists each unmet row and each part not built yet with its reason. The last clean-clone CI run that ended in SIGNOFF OPEN was on commit ea3f7cf. The run on commit 673e278 ended in SIGNOFF FAIL, and the pending list now matches it, so the macro is not signed off.
 
 ## Running
 
