@@ -138,17 +138,17 @@ Every figure is from CI's clean-clone run of commit 673e278 (``.ci/run``), on th
      - 2.23 to 7.09 mV
    * - 8, 11, 13
      - ``make step-down`` (typical only, commit 48eb780): 187 mV overshoot, 12.0 mV at 0.5 mA, 380 mV swing at 0 mA; iq
-     - see the README table
+     - 239.4 uA
      - not run
      - not run
    * - 9, 12
      - wakeup (pending)
      - 1.24 us
      - 2.14 us
-     - see the README table
+     - no value (VOUT ends outside the 2% band)
    * - 10
      - CI wall time
-     - see the README
+     - 3724 s (SIGNOFF FAIL on the pending list, mended in commit a470612)
      -
      -
    * - 14

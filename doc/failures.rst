@@ -384,3 +384,13 @@ The comparator bench no longer prints its idle current
 ------------------------------------------------------
 
 The rewritten comparator bench (uncommitted, blob 535082f) has no ``pd_ua``, so the final crossing runs have no comparator figure for the power-down budget. The first run, on the committed bench, has it for every crossing, and the note quotes that run for it.
+
+Closed loop after the two-stage comparator and the extraction
+-------------------------------------------------------------
+
+Open. CI's clean-clone run of commit 673e278, the first with both the two-stage comparator and the extracted array, gave a regulation error of 54.1 mV at typical (13.7 mV on commit 5130ea4), 12.4 mV at slow_cold and 125.7 mV at fast_hot, and undershoots of 135.1, 84.3 and 201.2 mV. The wake-up run at fast_hot ended outside the 2% band. The waveforms have not been read yet, so the cause is not known. The two-stage preamplifier adds about 35 ns to every decision, which lengthens the delay around the slew-boost relay. The first step is a regulation run with the first comparator on the extracted array, which separates the two changes.
+
+Operating points lost with the two-stage comparator
+---------------------------------------------------
+
+Open. In the same run the powerdown bench at slow_cold failed its operating point (transient operating point, time step too small), and accuracy sample 4 at slow_cold failed the operating point at 5 mA after the 0.5 mA search had parked at code 2. Both converged on commit 5130ea4, with the first comparator and the schematic array. The powerdown bench has no 1 TOhm shunt yet, unlike the closed-loop benches, so the shunt is the first thing to try there.
