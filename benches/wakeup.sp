@@ -24,9 +24,7 @@ bload vout 0 i = v(profile) * min(1, max(v(vout), 0) / 0.8)
 cvco vout 0 5p
 
 * OPERATING POINT
-* In power-down the divider string is open and its taps float, so the operating point met a
-* singular matrix at slow_cold. 1 TOhm on every node (1 pA at 1 V) gives each tap a DC path.
-.option rshunt=1e12
+.include $ROOT/benches/shunt.inc
 
 .control
 save v(vin_source) v(vout)
