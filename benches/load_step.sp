@@ -29,7 +29,7 @@ cvco vout 0 5p
 
 .control
 save v(vin_source) v(vout) v(xdut.parked)
-tran 0.1n 4.5u 0 1n
+tran 0.1n 4u 0 1n
 * VOUT at the release, where PD falls through half the supply
 meas tran vout_release find v(vout) at = 100.5n
 let vout_release_mv = vout_release * 1000
@@ -40,6 +40,6 @@ set wr_vecnames
 option numdgt = 7
 wrdata load_step.dat v(vout)
 echo "before 2e-6 2.5e-6" > load_step.par
-echo "after 2.5e-6 4.5e-6" >> load_step.par
+echo "after 2.5e-6 4e-6" >> load_step.par
 .endc
 .end

@@ -43,7 +43,9 @@ vabove above 0 0
 * VCO LOAD
 * The search starts at code 0, where nothing drives VOUT. An ideal sink then pulls VOUT far below
 * 0 V and the operating point fails at slow_cold, so the load falls linearly with VOUT below 0.8 V.
-bload vout 0 i = {iload > 0 ? iload : 0.5m} * min(1, max(v(vout), 0) / 0.8)
+vload_set load_set 0 {iload > 0 ? iload : 0.5m}
+rload_set load_set 0 1meg
+bload vout 0 i = v(load_set) * min(1, max(v(vout), 0) / 0.8)
 cvco vout 0 5p
 vprobe probe 0 {iload}
 rprobe probe 0 1meg
@@ -54,6 +56,8 @@ rprobe probe 0 1meg
 * through the lighter loads, but only that load is reported.
 op
 let given = v(probe)
+let supply = v(vin_source)
+set supply_v = "$&supply"
 set given_load = "$&given"
 set fixed_load = 0
 if given > 0
@@ -75,24 +79,32 @@ foreach load $loads
   * Each load starts from the code parked at the lighter one before it, as the controller does after
   * a load step. From code 0 at 10 mA VOUT sits near 0.2 V, and at slow_cold the operating points of
   * those first codes failed.
-  alterparam iload = $load
+  alter vload_set dc = $load
   set parked = 0
+  set went_up = 0
   set done = 0
   set steps = 0
 
   * PARK SEARCH
   * up while below, park on entering the window, then up on below or at_floor and down on
   * above with at_ceiling, as the controller does in PARK; comparator offsets are left out
+  * The code and the load change through their sources, without a reset, so that each operating
+  * point starts from the one before it. Started afresh, every point needed gmin stepping, and one
+  * slow_cold sample failed at 5 mA through every fallback.
   while $done = 0
-    alterparam code = $code
-    reset
+    foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+      let level = ($code gt $k) * $supply_v
+      alter ven$k dc = $&level
+    end
     op
     let below = v(xdut.vreff) gt v(xdut.fb_lo)
     let above = v(xdut.fb_hi) gt v(xdut.vreff)
     let floor = v(at_floor) gt v(vin) / 2
     let ceiling = v(at_ceiling) gt v(vin) / 2
+    * TRACK parks on the first sample past "below", even one that reads "above", and never
+    * reverses; both states keep one unit
     let up = below
-    let down = above * (below eq 0)
+    let down = above * (below eq 0) * ($went_up eq 0)
     if $parked = 1
       let up = (below + floor) gt 0
       let down = above * ceiling * (up eq 0)
@@ -101,16 +113,20 @@ foreach load $loads
     if next > 32
       let next = 32
     end
-    if next < 0
-      let next = 0
+    if next < 1
+      let next = 1
     end
     if next = $code
       if $parked = 1
         set done = 1
       end
       set parked = 1
+      set went_up = 0
     else
       set parked = 0
+      if up > 0
+        set went_up = 1
+      end
     end
     if next = 32
       if up > 0

@@ -20,6 +20,7 @@ rpd pd_source pd 1k
 * At slow_cold the operating point failed through gmin stepping, source stepping and the transient
 * fallback, at the clock gate's enable. Power-down holds these nodes low, so they start there.
 .nodeset v(xdut.run)=0 v(vout)=0 v(xdut.xcore.vlo)=0
+.include $ROOT/benches/shunt.inc
 
 * OUTPUT HELD AT 0 V
 vforce vout_force 0 0

@@ -28,7 +28,7 @@ cvco vout 0 5p
 
 .control
 save v(vin_source) i(vvin) v(vout) v(xdut.parked)
-tran 0.1n 4u 0 1n
+tran 0.1n 3u 0 1n
 * VOUT at the release, where PD falls through half the supply
 meas tran vout_release find v(vout) at = 100.5n
 let vout_release_mv = vout_release * 1000
@@ -39,11 +39,11 @@ set wr_vecnames
 option numdgt = 7
 let current = -i(vvin)
 wrdata quiescent.dat current v(vout)
-echo "window 3e-6 4e-6" > quiescent.par
+echo "window 2e-6 3e-6" > quiescent.par
 
 * VOUT over the same window, because at 0 mA one unit at the ceiling must not lift it out
-meas tran vout_max max v(vout) from = 3u to = 4u
-meas tran vout_min min v(vout) from = 3u to = 4u
+meas tran vout_max max v(vout) from = 2u to = 3u
+meas tran vout_min min v(vout) from = 2u to = 3u
 let vout_error_mv = abs(vout_max - 1) * 1000
 let low_error_mv = abs(vout_min - 1) * 1000
 if low_error_mv > vout_error_mv

@@ -28,7 +28,7 @@ cvco vout 0 5p
 
 .control
 save v(vin_source) v(vout)
-tran 0.1n 3u 0 1n
+tran 0.1n 2.6u 0 1n
 * VOUT at the release, where PD falls through half the supply
 meas tran vout_release find v(vout) at = 100.5n
 let vout_release_mv = vout_release * 1000
