@@ -39,6 +39,9 @@ vabove above 0 0
 * them converge.
 .nodeset v(vout)=1 v(xdut.vlo)=0.35
 .option rshunt=1e12
+* Every operating point of the search needed gmin stepping, so the first Newton pass is skipped.
+* Two typical samples gave the same figures with and without it, in 145 s of CPU against 175 s.
+.option noopiter
 
 * VCO LOAD
 * The search starts at code 0, where nothing drives VOUT. An ideal sink then pulls VOUT far below
