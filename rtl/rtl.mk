@@ -5,7 +5,7 @@ RTL_TB       := tests/rtl/codra_ctrl_tb.sv
 RTL_CELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 RTL_IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
-.PHONY: rtl test-rtl
+.PHONY: rtl test-rtl controller flow
 
 rtl: $(RTL_BUILD)/codra_ctrl.vvp $(RTL_BUILD)/codra_ctrl_cells.spice
 
@@ -31,3 +31,13 @@ test-rtl: $(RTL_BUILD)/codra_ctrl_cells.v
 	  $(RTL_BUILD)/codra_ctrl_cells.v $(RTL_CELL_LIB)/sg13g2_stdcell.v $(RTL_CELL_LIB)/sg13g2_udp.v \
 	  2> $(RTL_BUILD)/codra_ctrl_cells_tb.log || { cat $(RTL_BUILD)/codra_ctrl_cells_tb.log; exit 1; }
 	vvp -n $(RTL_BUILD)/codra_ctrl_cells_tb.vvp
+
+# CONTROLLER BENCHES AND FLOW
+# The rules bench in Icarus and Verilator and the reset test print failures
+# and reset_unknowns. The flow places and routes the netlist above, so the
+# powerdown bench and the routed design share one synthesis.
+controller: $(RTL_BUILD)/codra_ctrl_cells.v
+	tclsh tests/ctrl/controller.tcl
+
+flow: $(RTL_BUILD)/codra_ctrl_cells.v
+	tclsh flow/flow.tcl

@@ -95,5 +95,7 @@ xbleed_sw bleed aen vss vss sg13_lv_nmos w=2u l=0.13u ; W: its own switch, so th
 xcfb_lo fb_lo vss cap_cmim w=14.1u l=14.1u ; 0.3 pF holds a comparator kick under 1 mV
 xcfb fb vss cap_cmim w=14.1u l=14.1u      ; same as xcfb_lo
 xcfb_hi fb_hi vss cap_cmim w=14.1u l=14.1u ; same as xcfb_lo
-xcff vout fb cap_cmim w=37.4u l=37.4u      ; 2.1 pF, 70/30 of the tap capacitance, so the divider stays compensated
+* The comparator and amplifier gates add about 0.6 pF to the 0.9 pF of tap capacitors. The gates do
+* not follow the MIM corners, so the taps lead at slow_cold and lag at fast_hot by about 1% at 10 ns.
+xcff vout fb cap_cmim w=48.7u l=48.7u      ; 3.56 pF, 7/3 of the tap load, so a VOUT step reaches the taps in the resistive ratio
 .ends codra_divider

@@ -195,17 +195,18 @@ module codra_ctrl_tb;
     check(parked, "no PARK on re-entering the window from below");
     cycles(3, 1'b0, 1'b0);
 
-    // at_floor for 8 cycles
+    // the floor timer waits while VOUT is above the window
     @(posedge clk);
     #3 at_floor = 1'b1;
-    @(negedge clk);
-    #1;
-    edges++;
+    cycles(40, 1'b0, 1'b1);
+    check(parked && code_of(en) == 9, "floor timer stepped up with VOUT above the window");
+
+    // at_floor for 32 cycles inside the window
     start = edges;
-    while (code_of(en) == 9 && edges < start + 20)
+    while (code_of(en) == 9 && edges < start + 50)
       cycle(1'b0, 1'b0);
-    check(edges - start == 9,
-          $sformatf("at_floor stepped %0d edges after the first sampling edge, expected 9", edges - start));
+    check(edges - start == 32,
+          $sformatf("at_floor stepped %0d edges after the last sample above, expected 32", edges - start));
     check(code_of(en) == 10 && !parked, "at_floor did not step up and leave PARK");
     at_floor = 1'b0;
 
@@ -230,23 +231,24 @@ module codra_ctrl_tb;
           $sformatf("stuck-ceiling down-step %0d edges after the first sampling edge, expected 17", delay));
     check(code_of(en) == 9 && !parked, "a long at_ceiling inside the window did not step down");
     at_ceiling = 1'b0;
+
+    // a downward TRACK parks on below without stepping up
     cycles(2, 1'b0, 1'b0);
     cycle(1'b1, 1'b0);
-    cycle(1'b0, 1'b0);
-    check(parked && code_of(en) == 10, "no PARK at code 10 after the stuck-ceiling step");
+    check(parked && code_of(en) == 9, "downward TRACK did not park on below");
     cycles(4, 1'b0, 1'b0);
 
     // above and at_ceiling for 4 cycles
-    ceiling_run(10, 1'b1, 20, delay);
+    ceiling_run(9, 1'b1, 20, delay);
     check(delay == 5,
           $sformatf("down-step %0d edges after the first sampling edge, expected 5", delay));
-    check(code_of(en) == 9 && !parked, "above with at_ceiling did not step down and leave PARK");
+    check(code_of(en) == 8 && !parked, "above with at_ceiling did not step down and leave PARK");
     at_ceiling = 1'b0;
 
-    // spacing on the way down and saturation at 0
+    // spacing on the way down, and TRACK keeps one unit
     last_step = edges;
     code_before = code_of(en);
-    while (code_of(en) > 0 && edges < last_step + 60) begin
+    while (code_of(en) > 1 && edges < last_step + 60) begin
       cycle(1'b0, 1'b1);
       if (code_of(en) != code_before) begin
         check(edges - last_step == 3, "down-steps not 3 edges apart");
@@ -254,19 +256,29 @@ module codra_ctrl_tb;
         code_before = code_of(en);
       end
     end
-    check(code_of(en) == 0, "code did not reach 0");
+    check(code_of(en) == 1, "code did not reach 1");
     cycles(6, 1'b0, 1'b1);
-    check(en == '0 && on, "code left 0 while above");
-
-    // saturation at 32, first step at once because no step was taken at 0
+    check(code_of(en) == 1 && on && !parked, "TRACK left code 1 while above");
     cycle(1'b1, 1'b0);
-    check(code_of(en) == 1, "saturation at 0 delayed the next up-step");
+    check(parked && code_of(en) == 1, "downward TRACK did not park at code 1 on below");
+
+    // below with at_floor leaves code 1 at once
+    @(posedge clk);
+    #3 at_floor = 1'b1;
+    cycle(1'b1, 1'b0);
+    check(code_of(en) == 1, "up-step before at_floor was synchronised");
+    cycle(1'b1, 1'b0);
+    check(code_of(en) == 2 && !parked, "no up-step from code 1 on below with at_floor");
+
+    // saturation at 32
     cycles(110, 1'b1, 1'b0);
     check(en == '1, $sformatf("code %0d after a long ramp, expected 32", code_of(en)));
     cycle(1'b0, 1'b0);
     check(parked && en == '1, "no PARK at 32");
     cycles(10, 1'b1, 1'b0);
     check(parked && en == '1, "code 32 left PARK or changed on below");
+    at_floor = 1'b0;
+    cycles(3, 1'b0, 1'b0);
 
     // pd in the middle of TRACK
     @(posedge clk);
@@ -284,19 +296,34 @@ module codra_ctrl_tb;
     cycle(1'b1, 1'b0);
     check(code_of(en) == 1, "no step after the second wake-up");
 
-    // at_floor held before PARK counts from PARK entry
+    // below then above at the hand-off parks without a step
+    repeat (2) begin
+      cycles(2, 1'b1, 1'b0);
+      cycle(1'b1, 1'b0);
+    end
+    check(code_of(en) == 3 && !parked, "no code 3 on the second ramp");
+    cycle(1'b0, 1'b1);
+    check(parked && code_of(en) == 3, "below then above did not park at code 3");
+
+    // at_floor held from the ramp, VOUT above the window
+    cycles(40, 1'b0, 1'b1);
+    check(parked && code_of(en) == 3, "at_floor from the ramp stepped up with VOUT above");
+    cycles(31, 1'b0, 1'b0);
+    check(parked && code_of(en) == 3, "floor timer did not restart after the samples above");
     cycle(1'b0, 1'b0);
-    check(parked && code_of(en) == 1, "no PARK after the second wake-up");
-    cycles(7, 1'b0, 1'b0);
-    check(parked && code_of(en) == 1, "at_floor held in TRACK shortened the PARK count");
-    cycle(1'b0, 1'b0);
-    check(!parked && code_of(en) == 2, "no up-step 8 cycles after PARK entry with at_floor high");
+    check(!parked && code_of(en) == 4, "no up-step 32 cycles after the last sample above");
     at_floor = 1'b0;
 
-    // PARK never steps down from code 1
-    cycles(2, 1'b0, 1'b0);
+    // an upward TRACK parks on above without stepping down
     cycle(1'b0, 1'b1);
-    check(code_of(en) == 1 && !parked, "no TRACK down-step to code 1");
+    check(parked && code_of(en) == 4, "upward TRACK did not park on above");
+
+    // PARK never steps down from code 1
+    ceiling_run(4, 1'b1, 20, delay);
+    check(delay == 5 && code_of(en) == 3, "no down-step from code 4 with above and at_ceiling");
+    at_ceiling = 1'b0;
+    cycles(8, 1'b0, 1'b1);
+    check(code_of(en) == 1 && !parked, "no TRACK down-steps to code 1");
     cycles(4, 1'b0, 1'b0);
     check(parked && code_of(en) == 1, "no PARK at code 1");
     @(posedge clk);
@@ -306,7 +333,7 @@ module codra_ctrl_tb;
     at_ceiling = 1'b0;
 
     // park exits match the steps taken in PARK
-    check(exits == 6, $sformatf("%0d PARK exits, expected 6", exits));
+    check(exits == 8, $sformatf("%0d PARK exits, expected 8", exits));
 
     $display("parks = %0d", parks);
     $display("failures = %0d", failures);
