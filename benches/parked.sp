@@ -91,9 +91,8 @@ foreach load $loads
   * PARK SEARCH
   * up while below, park on entering the window, then up on below or at_floor and down on
   * above with at_ceiling, as the controller does in PARK; comparator offsets are left out
-  * The code and the load change through their sources, without a reset, so that each operating
-  * point starts from the one before it. Started afresh, every point needed gmin stepping, and one
-  * slow_cold sample failed at 5 mA through every fallback.
+  * The code and the load change through their sources with alter, without a reset. With
+  * alterparam and a reset, slow_cold sample 4 failed at 5 mA through every fallback.
   while $done = 0
     foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
       let level = ($code gt $k) * $supply_v

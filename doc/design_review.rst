@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by hand calculation before design work, first against the requirements and then again on the plan alone. This table keeps every fault found, its fix and what now covers it. Rows 1 to 10 are from the first review and rows 11 to 13 from the second. Rows 14 and 15 were found in simulation after the slew boost was added, and their fixes went through the same hand calculation. A covering run named "not built yet" is on signoff/pending.
+The plan was reviewed twice by hand calculation before design work, first against the requirements and then again on the plan alone. This table keeps every fault found, its fix and what now covers it. Rows 1 to 10 are from the first review and rows 11 to 13 from the second. Rows 14 and 15 were found in simulation after the slew boost was added, and their fixes went through the same hand calculation. Rows 16 to 20 are from a review of the loop dynamics after the array was drawn, and rows 21 to 24 from a review of the landing that followed it. A covering run named "not built yet" is on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,51 @@ The plan was reviewed twice by hand calculation before design work, first agains
      - blocks function at fast_hot
      - A 5 uA boost damps it but lengthens the load step, and a capacitor on VLO brings back the light-load cycle of row 14 (three attempts in the design failures). With the two-stage comparator of commit 962ae7f the same kick settles (3.3 mV over the last microsecond), so the boost stays at 10 uA.
      - function row (regulation bench); ``signoff sim benches/records.toml kick --corner fast_hot --at code=7 --at iload=0.01 --at kick=3e-3``
+   * - 16
+     - The undershoot budgets leave out delays that the circuit has. The step lands on the falling edge, half a cycle after the decision, and the divider's 2.1 pF feed-forward capacitor was sized for the tap capacitors alone, while the preamplifier and amplifier pairs add their gates to the taps. The taps first follow a VOUT step with a ratio near 0.5 and settle in about 90 ns, so the comparator trips near 32 mV.
+     - blocks undershoot
+     - The feed-forward capacitor is 3.56 pF, sized for every load on the taps. The rest of the time budget (the up-step rule, the boost's idle bias) is open, with the loop's rules.
+     - divider_tap_step row (divider_step bench) at every corner; undershoot row; the model bench's times of the first "below" and the first step
+   * - 17
+     - The boost drives VLO through the 8.2 kOhm damping resistor, so its first effect is a step of about 82 mV on VLO, and the current that step moves grows with the array's gm (0.3 mA at 1 mA, 2.2 mA at 10 mA, 5 mA after a release). A decision stays set for its latency after VOUT returns, so the kick can leave the window.
+     - blocks function, wakeup and the 0 mA behaviour
+     - Open, with the loop's rules (a fixed fast current independent of the code, and the kick bounded on the model at 0.5, 1, 5 and 10 mA from both sides).
+     - function and wakeup rows; ``make step-down``; the model at four loads
+   * - 18
+     - TRACK stepped down on "above" alone and parked only on a sample inside the window, so a full-drive unit that crosses the window between two samples made the code hunt between N and N+1. At wake-up VLO sits on the sink's rail with at_floor set, so PARK added a unit after 8 cycles with VOUT above the window. TRACK could step down to code 0.
+     - blocks function and wakeup
+     - TRACK parks on the first sample past "below", even one that reads "above", and never reverses. The floor timer needs VOUT not above the window, restarts after each step and runs 32 cycles. TRACK keeps one unit.
+     - controller_bench row (hand-off cases); park_exits row; wakeup row
+   * - 19
+     - At fast_hot the 32 enabled drivers' pull-ups leak into VLO (0.13 uS against the output stage's 12 to 13 uS), which holds the amplifier's gain to 38.3 dB and PSRR at 1 kHz under 35 dB whatever the floor.
+     - blocks psrr_1k at fast_hot
+     - Open, with the loop's rules (the leakage is mended at its cause before the floor is chosen).
+     - amplifier_gain and psrr_1k rows at fast_hot
+   * - 20
+     - Near 45 mV of undershoot each cycle of latency is worth 10 to 13 mV, so a 20% agreement needs the model to put every decision on the same clock edge as the transistors.
+     - blocks model_agreement
+     - The model carries the preamplifier's poles with clipping, the boost's start-up, the VLO network, the divider's lag and a fine current table, each from its own block simulation, and starts from the transistor run's state before the step.
+     - model_agreement row and the model bench's timing figures
+   * - 21
+     - The regulation error at typical rose from 13.7 to 54.1 mV when the two-stage comparator and the extracted array came in together, and the row was put on the pending list instead of being mended.
+     - blocks function_typical
+     - The waveform at 0.5 mA shows the boost's relay cycle of row 14, with the comparator reacting 60 to 70 ns after VOUT passes a window edge. The comparator's latency is cut (row 23) and the row is off the pending list.
+     - function_typical row; comparator_latency row
+   * - 22
+     - The rows for VOUT at the power-down release were made stretch rows, because a bench that stopped later voided them.
+     - eases a gate
+     - They are gates again. A bench that stops before its figure puts its rows on the pending list with that reason.
+     - release_regulation, release_load_step, release_wakeup and release_quiescent rows
+   * - 23
+     - The comparator's resolve row starts with the input already past its trip point, so the preamplifier's settling never reaches a figure.
+     - hides a latency of 60 to 70 ns
+     - A latency row on the comparator bench, from the input passing 2 mV beyond its trip point to the decision, rising and falling, worst over the clock phase.
+     - comparator_latency row at every corner
+   * - 24
+     - CI's closed-loop runs reached their time-outs on a loaded machine (768 CPU-minutes and 6661 s on commit cb5a7c1), so met rows had no value.
+     - blocks every closed-loop row
+     - Time-outs at twice the longest run seen, shorter load-step, wake-up and quiescent runs, a parked-code search that continues from the previous operating point, and CI's CPU total written in the README.
+     - CI's CPU and wall time in the README
 
 Figures of the covering rows
 ----------------------------

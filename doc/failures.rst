@@ -388,9 +388,58 @@ The rewritten comparator bench (uncommitted, blob 535082f) has no ``pd_ua``, so 
 Closed loop after the two-stage comparator and the extraction
 -------------------------------------------------------------
 
-Open. CI's clean-clone run of commit 673e278, the first with both the two-stage comparator and the extracted array, gave a regulation error of 54.1 mV at typical (13.7 mV on commit 5130ea4), 12.4 mV at slow_cold and 125.7 mV at fast_hot, and undershoots of 135.1, 84.3 and 201.2 mV. The wake-up run at fast_hot ended outside the 2% band. The waveforms have not been read yet, so the cause is not known. The two-stage preamplifier adds about 35 ns to every decision, which lengthens the delay around the slew-boost relay. The first step is a regulation run with the first comparator on the extracted array, which separates the two changes.
+CI's clean-clone run of commit 673e278, the first with both the two-stage comparator and the extracted array, gave a regulation error of 54.1 mV at typical (13.7 mV on commit 5130ea4), 12.4 mV at slow_cold and 125.7 mV at fast_hot, and undershoots of 135.1, 84.3 and 201.2 mV. The wake-up run at fast_hot ended outside the 2% band. The waveforms have not been read yet, so the cause is not known. The two-stage preamplifier adds about 35 ns to every decision, which lengthens the delay around the slew-boost relay. The first step is a regulation run with the first comparator on the extracted array, which separates the two changes.
+
+We read the waveform of the regulation run at typical at 0.5 mA. The code stays parked at 3, and VOUT falls 25 to 40 mV under the window before the sink boost acts. Each decision comes 60 to 70 ns after VOUT passes a window edge, because the preamplifier's first pole (about 44 ns) lags a slow input by about its time constant. The boost then moves the array current by about 0.5 mA at once, which carries VOUT through the window in under 20 ns, and the relay cycle of the hunting at light load is back with that delay in the loop. The divider's lag is not the cause. The light-load bench (``signoff sim benches/records.toml light_load --corner typical``, 3 us into 0.5 mA, error and code over the last microsecond) on build configurations that replace one block gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit (working tree on top of commit cb5a7c1)
+     - error
+     - peak to peak
+     - code
+   * - as landed
+     - 54.1 mV
+     - 104.0 mV
+     - 3
+   * - feed-forward capacitor 6.6 pF
+     - 51.2 mV
+     - 100.6 mV
+     - 3
+   * - as landed, reltol 1e-3 instead of 1e-4
+     - 76.4 mV
+     - 147.5 mV
+     - 4
+   * - new TRACK exit and divider with 3.56 pF
+     - 66.5 mV
+     - 129.1 mV
+     - 4
+   * - the same with a preamplifier of a third of the load resistance and three times the tail current
+     - 0.5 mV
+     - 0.9 mV
+     - 3
+
+The fix is the faster preamplifier, held by the comparator's latency row. The run with reltol 1e-3 took half the CPU but parked at another code, so the closed-loop benches keep 1e-4.
 
 Operating points lost with the two-stage comparator
 ---------------------------------------------------
 
-Open. In the same run the powerdown bench at slow_cold failed its operating point (transient operating point, time step too small), and accuracy sample 4 at slow_cold failed the operating point at 5 mA after the 0.5 mA search had parked at code 2. Both converged on commit 5130ea4, with the first comparator and the schematic array. The powerdown bench has no 1 TOhm shunt yet, unlike the closed-loop benches, so the shunt is the first thing to try there.
+In the same run the powerdown bench at slow_cold failed its operating point (transient operating point, time step too small), and accuracy sample 4 at slow_cold failed the operating point at 5 mA after the 0.5 mA search had parked at code 2. Both converged on commit 5130ea4, with the first comparator and the schematic array. The powerdown bench has no 1 TOhm shunt yet, unlike the closed-loop benches, so the shunt is the first thing to try there.
+
+The powerdown bench now includes the 1 TOhm shunt of the closed-loop benches, and its slow_cold run reads 1.10 uA (``signoff sim signoff/codra.toml powerdown --corner slow_cold``, 584 s of CPU). The parked-code search now changes the code and the load through their sources with ``alter`` and no ``reset`` (each point still starts with gmin stepping). With it, slow_cold samples 1 to 4 finish (worst 3.28 mV, sample 4 at 1.44 mV) in 604 s of CPU for the four.
+
+Divider taps lagging a VOUT step
+--------------------------------
+
+The feed-forward capacitor (2.1 pF) was sized for the 0.9 pF of tap capacitors alone. The comparator preamplifier pairs and the amplifier pair add their gates to the taps, so the first divider step bench (benches/divider_step.sp, ``signoff sim signoff/codra.toml divider_step --corner typical``) found every tap 14.5 to 15.4% short of its resistive share 10 ns after a 20 mV VOUT step. The capacitor is now 3.56 pF, which puts the taps within 1.22% at every corner (doc/records.rst).
+
+Controller decisions late for the falling edge
+----------------------------------------------
+
+The first routed controller (ORFS ``make finish`` with flow/config.mk on the working tree on top of commit cb5a7c1, the comparator decisions arriving 4 ns after the rising edge) missed setup by 0.78 ns in the flow's own report at the kit's slow corner. The path ran from ``above`` through an input buffer and eight gates to a code register, because the decision was one block of logic with the comparator readings at its start. Each register's next value is now worked out from the registers for each reading (below, above, inside the window), and the reading selects one at the end, and the flow buffers only the output ports. ``make flow`` then gave -0.21 ns with the 5% derate, because synthesis still shares one select across the 32 enables and puts three gates ahead of its fan-out (a tighter ``abc -D 1000`` gave the same netlist). The comparators now get 3.5 ns of the half cycle, which the comparator_budget row holds (they resolve in 0.41 to 0.99 ns at every corner and crossing), and the slack is +0.30 ns.
+
+Controller clock root over its fanout limit
+-------------------------------------------
+
+With 100 um between clock buffers, the tree of the routed controller had no buffer between its root and 16 leaf buffers, against the kit's fanout limit of 8. At 50 um the tree gets a middle level, and the limit checks at the slow and fast corners are clean.

@@ -1,0 +1,69 @@
+CODRA closed loop: wake into 0.5 mA and hold it
+.include $ROOT/spice/codra.spice
+.include $ROOT/spice/codra_ctrl.spice
+
+xdut vin 0 vout vref ibias clk pd codra
+
+* SUPPLY AND INPUTS
+vvin vin_source 0 {vdd}
+rvin vin_source vin 0.1
+vvref vref_source 0 {vref}
+rvref vref_source vref 500
+iibias 0 ibias {ibias}
+ribias ibias 0 10meg
+vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+rclk clk_source clk 50
+vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+rpd pd_source pd 1k
+
+* VCO LOAD
+* 0.5 mA from the release to the end
+vprofile profile 0 pwl(0 0.5m 3u 0.5m)
+* The VCO draws its current only while it has a supply: the load falls linearly with VOUT
+* below 0.8 V, so VOUT has a DC path in power-down and is never pulled below 0 V.
+bload vout 0 i = v(profile) * min(1, max(v(vout), 0) / 0.8)
+cvco vout 0 5p
+
+* OPERATING POINT
+.include $ROOT/benches/shunt.inc
+
+.control
+save v(vin_source) v(vout) v(xdut.xcore.vlo) v(xdut.parked) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3)
++ v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.en8) v(xdut.en9) v(xdut.en10)
++ v(xdut.en11) v(xdut.en12) v(xdut.en13) v(xdut.en14) v(xdut.en15) v(xdut.en16) v(xdut.en17)
++ v(xdut.en18) v(xdut.en19) v(xdut.en20) v(xdut.en21) v(xdut.en22) v(xdut.en23) v(xdut.en24)
++ v(xdut.en25) v(xdut.en26) v(xdut.en27) v(xdut.en28) v(xdut.en29) v(xdut.en30) v(xdut.en31)
+tran 0.1n 3u 0 1n
+* VOUT at the release, where PD falls through half the supply
+meas tran vout_release find v(vout) at = 100.5n
+let vout_release_mv = vout_release * 1000
+echo "vout_release_mv = $&vout_release_mv"
+
+* CODE
+let code = 0 * time
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let code = code + (v(xdut.en$k) gt 0.6)
+end
+let parked = v(xdut.parked)
+
+* ERROR OVER THE LAST MICROSECOND
+meas tran vout_max max v(vout) from = 2u to = 3u
+meas tran vout_min min v(vout) from = 2u to = 3u
+let swing_mv = (vout_max - vout_min) * 1000
+let error_mv = abs(vout_max - 1) * 1000
+let low_error_mv = abs(vout_min - 1) * 1000
+if low_error_mv > error_mv
+  let error_mv = low_error_mv
+end
+echo "error_mv = $&error_mv"
+echo "swing_mv = $&swing_mv"
+
+* WAVEFORM
+let supply = v(vin_source)[0]
+set wr_singlescale
+set wr_vecnames
+option numdgt = 7
+let vlo = v(xdut.xcore.vlo)
+wrdata light_load.dat v(vout) vlo code parked
+.endc
+.end
