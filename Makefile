@@ -6,6 +6,7 @@ RUNS := build/signoff
 include rtl/rtl.mk
 include layout/layout.mk
 include scripts/crossings.mk
+include model/model.mk
 
 .PHONY: all regulation test signoff array-slow-hot step-down offsets cpu clean
 
@@ -18,7 +19,7 @@ regulation: rtl
 	gnuplot -e "data='$(RUNS)/codra.sim.regulation/spec/regulation/typical/regulation.dat'; out='doc/img/regulation_typical.png'" scripts/plot_regulation.gp
 
 # TESTS
-test: test-rtl
+test: test-rtl test-model
 	tclsh tests/measure.test
 
 # SIGN-OFF

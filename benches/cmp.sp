@@ -1,15 +1,24 @@
 CODRA comparators and clock buffer on the divider taps and the reference filter
 .include $ROOT/spice/wire_loads.spice
 .param ramp=1 step=0 trip_lo=0 trip_hi=0 resolve=1
+.param latency=0 phase=0 lead=100n slope={0.6m/0.7/1n} excursion=150m beyond=40m hold=50n
 .param settle=100n half=240n gap=400n span=8m overdrive=1m
 .param lo_ratio={57/80} hi_ratio={55/80}
 .csparam settle={settle}
 .csparam half={half}
 .csparam gap={gap}
 .csparam resolve={resolve}
+.csparam lead={lead}
+.csparam slope={slope}
+.csparam excursion={excursion}
+.csparam beyond={beyond}
+.csparam hold={hold}
+.csparam lo_ratio={lo_ratio}
+.csparam hi_ratio={hi_ratio}
 
 * SUPPLIES
 vcmp vin_cmp 0 {vdd}
+vcmp_hi vin_cmp_hi 0 {vdd}
 vclk vin_clk 0 {vdd}
 vblock vin 0 {vdd}
 
@@ -45,17 +54,27 @@ vout_ramp vout_1 0 pwl(0 {ramp*(vref/lo_ratio+span/lo_ratio)} {settle} {ramp*(vr
 + {settle+half} {ramp*(vref/lo_ratio-span/lo_ratio)} {settle+2*half} {ramp*(vref/lo_ratio+span/lo_ratio)}
 + {settle+2*half+1n} {ramp*(vref/hi_ratio-span/hi_ratio)} {settle+2*half+gap} {ramp*(vref/hi_ratio-span/hi_ratio)}
 + {settle+3*half+gap} {ramp*(vref/hi_ratio+span/hi_ratio)} {settle+4*half+gap} {ramp*(vref/hi_ratio-span/hi_ratio)})
-vout_step vout vout_1 pwl(0 {step*(trip_lo+overdrive/lo_ratio)}
+vout_step vout_2 vout_1 pwl(0 {step*(trip_lo+overdrive/lo_ratio)}
 + {settle+25n} {step*(trip_lo+overdrive/lo_ratio)} {settle+25.1n} {step*(trip_lo-overdrive/lo_ratio)}
 + {settle+155n} {step*(trip_lo-overdrive/lo_ratio)} {settle+155.1n} {step*(trip_lo+overdrive/lo_ratio)}
 + {settle+285n} {step*(trip_lo+overdrive/lo_ratio)} {settle+285.1n} {step*(trip_hi-overdrive/hi_ratio)}
 + {settle+555n} {step*(trip_hi-overdrive/hi_ratio)} {settle+555.1n} {step*(trip_hi+overdrive/hi_ratio)}
 + {settle+685n} {step*(trip_hi+overdrive/hi_ratio)} {settle+685.1n} {step*(trip_hi-overdrive/hi_ratio)})
+
+* The latency run ramps VOUT down from 150 mV (at the comparator inputs) over the upper trip point to
+* 40 mV under the lower one, jumps to 150 mV under the lower one, and ramps back up past the upper one.
+vout_late vout vout_2 pwl(0 {latency*(trip_hi+excursion/hi_ratio)}
++ {lead+phase} {latency*(trip_hi+excursion/hi_ratio)}
++ {lead+phase+(trip_hi-trip_lo+excursion/hi_ratio+beyond/lo_ratio)/slope} {latency*(trip_lo-beyond/lo_ratio)}
++ {lead+phase+(trip_hi-trip_lo+excursion/hi_ratio+beyond/lo_ratio)/slope+1n} {latency*(trip_lo-excursion/lo_ratio)}
++ {lead+phase+(trip_hi-trip_lo+excursion/hi_ratio+beyond/lo_ratio)/slope+hold} {latency*(trip_lo-excursion/lo_ratio)}
++ {lead+phase+(trip_hi-trip_lo+excursion/hi_ratio+beyond/lo_ratio)/slope+hold+(trip_hi-trip_lo+excursion/lo_ratio+beyond/hi_ratio)/slope}
++ {latency*(trip_hi+beyond/hi_ratio)})
 xdiv vout fb fb_lo fb_hi aen 0 codra_divider
 
 * COMPARATORS
 xbelow vreff fb_lo ck below vin_cmp 0 codra_cmp
-xabove fb_hi vreff ck above vin_cmp 0 codra_cmp
+xabove fb_hi vreff ck above vin_cmp_hi 0 codra_cmp
 
 * The clock detectors start discharged, as after a running clock. Started idle, the preamplifiers
 * turn on with the first edge and kick VREFF and the taps by 6 to 9 mV, which takes 300 ns to decay.
@@ -72,7 +91,7 @@ xwires 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 aen ckg ck below above 0 0 0 fb fb_lo fb_hi vreff nbias pbias vfloor 0 codra_wires
 
 .control
-save ckg below above vreff fb_lo fb_hi vout vcmp#branch vclk#branch
+save ckg below above vreff fb_lo fb_hi vout vcmp#branch vcmp_hi#branch vclk#branch
 let period = 10n
 let half_vdd = @vcmp[dc] / 2
 
@@ -199,9 +218,12 @@ if resolve = 1 and ramp_ok[0] + ramp_ok[1] = 2
   let run_from = settle - 60n
   let run_to = settle
   meas tran i_cmp avg vcmp#branch from=$&run_from to=$&run_to
+  meas tran i_cmp_hi avg vcmp_hi#branch from=$&run_from to=$&run_to
   meas tran i_clk avg vclk#branch from=$&run_from to=$&run_to
-  let iq_ua = -(i_cmp + i_clk) * 1e6
-  let cmp_iq_ua = -i_cmp / 2 * 1e6
+  let iq_ua = -(i_cmp + i_cmp_hi + i_clk) * 1e6
+  let cmp_iq_ua = -(i_cmp + i_cmp_hi) / 2 * 1e6
+  let below_iq_ua = -i_cmp * 1e6
+  let above_iq_ua = -i_cmp_hi * 1e6
   let clkbuf_iq_ua = -i_clk * 1e6
 
   * disturbance over the last cycle before the first pause
@@ -290,7 +312,124 @@ if resolve = 1 and ramp_ok[0] + ramp_ok[1] = 2
   echo "kickback_vreff_mv = $&kickback_vreff_mv"
   echo "iq_ua = $&iq_ua"
   echo "cmp_iq_ua = $&cmp_iq_ua"
+  echo "below_iq_ua = $&below_iq_ua"
+  echo "above_iq_ua = $&above_iq_ua"
   echo "clkbuf_iq_ua = $&clkbuf_iq_ua"
+
+  * LATENCY
+  * Time from the input passing 2 mV beyond the trip point found by the ramp to the decision, on a
+  * 0.6 mV/ns ramp that starts 150 mV away. The ramps move by a quarter of a clock period from run to
+  * run, so that the crossing falls early and late in the cycle.
+  alterparam step = 0
+  alterparam latency = 1
+  let down_for = ($vout_above - $vout_below + excursion / hi_ratio + beyond / lo_ratio) / slope
+  let up_at = lead + down_for + hold
+  let up_for = ($vout_above - $vout_below + excursion / lo_ratio + beyond / hi_ratio) / slope
+  let tstop = up_at + up_for + period + 10n
+  set up_at = "$&up_at"
+  set tstop = "$&tstop"
+  set latency_ok = 1
+  set worst_below = -1
+  set worst_above = -1
+  set best_1 = 1e9
+  set best_2 = 1e9
+  set best_3 = 1e9
+  set best_4 = 1e9
+  foreach phase 0 2.5n 5n 7.5n
+    alterparam phase = $phase
+    reset
+    tran 10p $tstop 0 0.5n
+    let down_from = lead + $phase
+    let up_from = $up_at + $phase
+    let down_probe = down_from - 2n
+    let up_probe = up_from - 2n
+    meas tran below_0 find v(below) at=$&down_probe
+    meas tran above_0 find v(above) at=$&down_probe
+    meas tran below_1 find v(below) at=$&up_probe
+    meas tran above_1 find v(above) at=$&up_probe
+    if below_0 gt half_vdd or above_0 lt half_vdd or below_1 lt half_vdd or above_1 gt half_vdd
+      echo "latency: a decision is not where the ramp should leave it at phase $phase"
+      set latency_ok = 0
+    end
+
+    * tests 1 to 4: above falling, below rising, below falling, above rising
+    foreach test 1 2 3 4
+      if $test lt 3
+        let from = down_from
+      else
+        let from = up_from
+      end
+      if $test = 1 or $test = 4
+        set cmp = above
+        set pos = fb_hi
+        set neg = vreff
+        set trip = $trip_above
+      else
+        set cmp = below
+        set pos = vreff
+        set neg = fb_lo
+        set trip = $trip_below
+      end
+      let crossing = -1
+      let decision = -1
+      let input = v($pos) - v($neg)
+      if $test = 2 or $test = 4
+        let level = $trip + 2m
+        meas tran crossing when input=$&level rise=1 td=$&from
+        meas tran decision when v($cmp)=$&half_vdd rise=1 td=$&from
+      else
+        let level = $trip - 2m
+        meas tran crossing when input=$&level fall=1 td=$&from
+        meas tran decision when v($cmp)=$&half_vdd fall=1 td=$&from
+      end
+      if crossing lt from or decision lt from
+        echo "latency: no crossing or no decision in $test at phase $phase"
+        set latency_ok = 0
+      end
+      let delay_ns = (decision - crossing) * 1e9
+      echo "latency of test $test at phase $phase: $&delay_ns ns"
+      if $test = 1 and delay_ns lt $best_1
+        set best_1 = "$&delay_ns"
+      end
+      if $test = 2 and delay_ns lt $best_2
+        set best_2 = "$&delay_ns"
+      end
+      if $test = 3 and delay_ns lt $best_3
+        set best_3 = "$&delay_ns"
+      end
+      if $test = 4 and delay_ns lt $best_4
+        set best_4 = "$&delay_ns"
+      end
+      if $test = 2 or $test = 3
+        if delay_ns gt $worst_below
+          set worst_below = "$&delay_ns"
+        end
+      else
+        if delay_ns gt $worst_above
+          set worst_above = "$&delay_ns"
+        end
+      end
+    end
+  end
+  if $latency_ok = 1
+    echo "below_latency_ns = $worst_below"
+    echo "above_latency_ns = $worst_above"
+    if $worst_below gt $worst_above
+      echo "latency_ns = $worst_below"
+    else
+      echo "latency_ns = $worst_above"
+    end
+
+    * The latency of a test falls by the phase step from run to run and jumps by a period where the
+    * crossing just misses an edge, so its quickest decision plus one period bounds the phases between runs.
+    let quickest = vector(4)
+    let quickest[0] = $best_1
+    let quickest[1] = $best_2
+    let quickest[2] = $best_3
+    let quickest[3] = $best_4
+    let latency_bound_ns = vecmax(quickest) + period * 1e9
+    echo "latency_bound_ns = $&latency_bound_ns"
+  end
 end
 .endc
 .end

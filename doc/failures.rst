@@ -443,3 +443,21 @@ Controller clock root over its fanout limit
 -------------------------------------------
 
 With 100 um between clock buffers, the tree of the routed controller had no buffer between its root and 16 leaf buffers, against the kit's fanout limit of 8. At 50 um the tree gets a middle level, and the limit checks at the slow and fast corners are clean.
+
+Comparator latency of the two-stage preamplifier
+------------------------------------------------
+
+Open. The latency row of the comparator bench asks for a decision within 15 ns of the input passing 2 mV beyond its trip point on a 0.6 mV/ns ramp. The committed comparator takes about 50 ns at typical, because its first stage puts 230 kOhm against the 16 um2 gates of the second stage (first pole near 44 ns) and the second stage's triode loads add about 8 ns. A ramp tracks each pole with a delay of its time constant, and the wait for the next clock edge uses up to 10 of the 15 ns, so the two stages together must stay near 7 ns. Three copies of the comparator were run on the bench (doc/records.rst):
+
+- Three times the first-stage current into a third of the load, and twice the second-stage current, gave 25 ns at about 15 uA a comparator. The doubled triode loads kept their channel capacitance on the latch inputs.
+- A 4/1 second-stage pair cut the first stage's load to about a third and gave 15.7 and 16.7 ns (typical, slow_cold).
+- One 0.3/3.5 load a side in the second stage gave 13.2, 14.3 and 12.5 ns on the four-phase sweep, but 15.8, 16.8 and 15.1 ns once the phases between are counted, and the offset row missed at fast_hot with -4.11 to 3.45 mV. The smaller second-stage pair is divided by a first-stage gain that fell with the lower load.
+
+The committed comparator is unchanged. At a given latency the second stage's share of the offset falls only with the first stage's transconductance, so the next step is more first-stage current with a larger input pair, within 20 uA a comparator, and the divider's feed-forward capacitor sized again for the larger gates.
+
+Model agreement refused
+-----------------------
+
+The model bench (``signoff sim signoff/codra.toml model --corner CORNER``, run through model/model_bench.tcl on the working tree on top of commit cb5a7c1) refuses the comparison at typical and fast_hot, so model_agreement has no value there. Parked at 1 mA with the rules as built, the transistors cycle in PARK at a fixed code before the step: 0.931 to 1.071 V at code 4 (typical) and 0.872 to 1.132 V at code 3 (fast_hot), with "below" and "above" decided in every few hundred nanoseconds and the boost driving VLO through the 8.2 kOhm resistor. This is the kick of design review fault 17: the resistor's step on VLO times the array's gm, held for the comparator's latency of about 30 ns, carries VOUT across the 36 mV window. The model, with the same parameters from its block simulations, shows the same cycle at typical (0.930 to 1.072 V). Since the two-stage comparator went in, the 8.2 kOhm damping no longer holds the light-load loop, and the undershoot of a step started from such a cycle depends on its phase.
+
+The model's undershoot started from the transistors' state at 2.2 us, compared although the bench refuses it, differs by 18.1% at typical; this figure is not the row's and depends on the cycle's phase. At slow_cold the transistors park quietly (1.003 to 1.010 V), so the comparison can run there, but its block simulations stopped in the array sweep (a grid-size slip in the script, since mended) and no figure was made. The fix is in the loop (the fixed fast help of Loop dynamics, candidate d, or a smaller kick), not in the bench.

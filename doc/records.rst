@@ -91,3 +91,125 @@ CPU time of a closed-loop microsecond
 -------------------------------------
 
 ``make cpu`` runs the whole circuit for 1.1 us from the release at 5 mA, which holds the operating point, the start-up and about a microsecond of closed loop. It took 210 s of CPU at typical while eleven other ngspice runs shared the 8 cores, so the figure is an upper bound for one closed-loop microsecond.
+
+Divider taps after a VOUT step
+------------------------------
+
+``signoff sim signoff/codra.toml divider_step --corner CORNER`` steps VOUT by 20 mV (0.99 to 1.01 V and back, 1 ns edges through 10 Ohm) with the divider loaded by both comparators, clocked through the clock gate and codra_clkbuf, and by the amplifier with its bias. Each tap is read at the step and one clock period later, and its change is compared with its resistive share (the tap over VOUT before the step). The figure is the worst of the three taps in both directions. The runs below are on the working tree on top of commit cb5a7c1. The feed-forward capacitor was swept on a copy of the divider with its side as a parameter, and the last column is the committed divider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - xcff side (capacitance)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - 37.4 um (2.1 pF, before)
+     - -15.4%
+     - not run
+     - not run
+   * - 48 um
+     - -0.79%
+     - 0.41%
+     - -1.92%
+   * - 50 um
+     - 1.60%
+     - 2.66%
+     - 0.39%
+   * - 48.7 um (3.56 pF, committed)
+     - 0.15%
+     - 1.22%
+     - -1.12%
+
+The gates on the taps do not follow the MIM corners, so the error moves by about 2.3% between slow_cold and fast_hot for any one capacitor, and 48.7 um centres it. The committed run took 84 s of CPU for the three corners (about 28 s a corner).
+
+Comparator latency
+------------------
+
+The nominal run of the comparator bench (``signoff sim signoff/codra.toml cmp --corner CORNER --samples 0``) measures the latency after the resolve run. VOUT ramps so that each comparator input moves at 0.6 mV/ns, starting 150 mV on the far side of its trip point, down over both trip points and then up again after a jump. The latency is the time from the input passing 2 mV beyond the trip point found by the bench's own ramp to the output crossing half the supply, for both comparators rising and falling, at four ramp phases a quarter period apart. The worst of these is ``latency_ns``, the row's figure. The latency of one test falls by the phase step from phase to phase and jumps by one period where the crossing just misses an edge, so the coarse sweep can read up to 2.5 ns low. ``latency_bound_ns`` (each test's quickest decision plus one period, worst test) covers the phases between.
+
+Attempts on copies of the comparator, each with the divider of 3.56 pF, on the working tree on top of commit cb5a7c1. The bench in the first three rows gave only ``latency_ns``; the bound is worked out from the printed latencies of each test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - comparator
+     - latency_ns (typical / slow_cold / fast_hot)
+     - bound
+     - current of one comparator
+     - offset row at fast_hot (20 samples)
+   * - committed (first stage 3 uA into 230 kOhm, second stage 8/2 pair)
+     - 50.4 / 53.7 / 50.0
+     - 52.9 / 56.6 / 52.4
+     - 7.6 / 6.8 / 9.1 uA
+     - -2.94 to 2.09 mV (CI on commit 673e278)
+   * - 1: first-stage tail three times (about 9 uA) into 77 kOhm, second-stage tail and loads doubled
+     - 25.0 / 24.7 / not run
+     - not worked out
+     - 15.5 / 14.1 uA
+     - not run
+   * - 2: as 1, second-stage pair 4/1 instead of 8/2
+     - 15.7 / 16.7 / not run
+     - not worked out
+     - 15.4 / 14.0 uA
+     - not run
+   * - 3: as 2, one second-stage load of 0.3/3.5 per side instead of two of 0.3/7
+     - 13.2 / 14.3 / 12.5
+     - 15.8 / 16.8 / 15.1
+     - 15.4 / 13.9 / 17.4 uA
+     - -4.11 to 3.45 mV, missed
+
+The committed comparator's figures come from ``signoff sim signoff/codra.toml cmp --corner typical,slow_cold,fast_hot --samples 0``, which took 652 s of CPU for the three nominal runs. Its resolve figures are unchanged (0.65, 0.91 and 0.49 ns). Attempt 3 meets the 4 ns resolve row (0.68, 0.95 and 0.50 ns). Its own nominal runs took 511 s of CPU for typical and slow_cold together, and the whole bench at fast_hot (20 offset samples and the nominal run) 1353 s. The latency runs add about 180 s of CPU to each corner's nominal run, and the offset samples do not run them.
+
+Real-number model
+-----------------
+
+model/codra_model.sv is the real-number model of both loops around the controller RTL, with its parameters from the model bench's block simulations at each corner (model/model_bench.tcl). The runs below are on the working tree on top of commit cb5a7c1, with the block simulations run through the model bench's own scripts (``MODEL_BENCH_ONLY=blocks``) and the transistor load steps through the same script (``MODEL_BENCH_ONLY=transistor``). The transistor run wakes into 1 mA, steps the load from 1 to 5 mA over 1 us from 2.2 us and stops at 3.3 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - transistors at 1 mA, 1.7 to 2.2 us
+     - cycle, 0.931 to 1.071 V, code 4
+     - parked, 1.003 to 1.010 V
+     - cycle, 0.872 to 1.132 V, code 3
+   * - model at 1 mA, 1.2 to 2.2 us (typical parameters)
+     - cycle, 0.930 to 1.072 V, code 5
+     - not run
+     - not run
+   * - CPU of the transistor run
+     - 1262 s
+     - 1330 s
+     - 1274 s
+   * - CPU of the block simulations
+     - 148 s
+     - stopped in the array sweep
+     - 153 s
+
+The bench refuses the comparison at typical and fast_hot, because the transistors already cycle before the step (doc/failures.rst, model agreement refused). The model shows the same relay cycle at typical with the same amplitude within 1 mV, one code higher, and with "below" onsets every 148 ns against 172 ns. With the damping resistor removed from the typical parameters, the model at code 3 and 0.5 mA with a 1 mA kick of 100 ns cycles between 0.888 and 1.102 V, where the transistors cycled between 0.904 and 1.088 V (Hunting at light load). With the resistor it settles within 2 mV. The model's wake-up at 5 mA and typical is inside 2% 1.02 us after the release.
+
+``make test-model`` runs a 7 us profile (wake-up into 0.5 mA, 1 to 5 mA, back to 0.5 mA, 40 mV of 100 MHz ripple) in Icarus and in Verilator and found no difference in VOUT at any of the 7001 trace points. It takes about 6 s of CPU in Icarus and 10 s to build the Verilator image.
+
+``make model-profile`` runs the 1 ms random profile (seed 20261223, 0.5 to 10 mA, 1 us edges, 5 to 40 us plateaus, 40 mV of 100 MHz ripple on VIN) in Verilator, about 22 s a corner. The worst error is taken from 2 us after each edge, and the limit cycle is the largest peak-to-peak VOUT on one plateau.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst error
+     - limit cycle
+   * - typical
+     - 152.4 mV (at 861 us)
+     - 282.9 mV peak-to-peak (plateau from 852.8 us)
+   * - fast_hot
+     - 180.4 mV (at 420 us)
+     - 324.2 mV peak-to-peak (plateau from 206.7 us)
+   * - slow_cold
+     - not run (the block simulations stopped)
+     - not run
+
+Both recorded corners fail the 15 mV regulation limit on the model: the light-load relay cycle of the transistors at 1 mA appears on the model's lighter plateaus too.
