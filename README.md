@@ -72,7 +72,13 @@ The phase-margin, supply-rejection and accuracy figures come from the parked-cod
 
 ## Simulation cost
 
-A closed-loop microsecond of the whole circuit costs about 165 to 210 s of CPU at typical with ngspice-45 on this machine. `make cpu` (1.1 us from the release at 5 mA) took 210 s with eleven other runs on the 8 cores, and the bench runs of 2026-12-22 gave 165 to 185 s a microsecond. The longest CI run is the 8 us regulation bench, about 25 minutes at typical and 34 minutes at slow_cold. The bench lengths were cut to these values from it (regulation 8 us, load step 4.5 us, wake-up 3 us, quiescent 4 us). The whole sign-off run does not stay under the 30 minutes aimed at. The clean-clone CI run of commit def6c64 took 2886 s. The clean-clone run of commit 0f40379 spent 2165 s in the sign-off's simulations, where the three regulation runs (about 34 minutes each beside the other benches) set the length. That run failed on one loop-gain run, which the next commit mended (doc/failures.rst).
+A closed-loop microsecond of the whole circuit with the extracted array costs 360 to 450 s of CPU at typical with ngspice-45 on this machine when four to nine runs share the 8 cores (the 3 us light-load runs of 2026-12-23 took 1078 to 1337 s). The regulation bench (8 us) is the longest run of CI, and `make`, which runs it at typical, takes about an hour on one core. The bench time-outs are twice the longest run seen, as guards against a hang, and the load-step, wake-up and quiescent runs were cut to 4, 2.6 and 3 us. The powerdown bench holds the controller as kit-cell transistors and costs about 10 CPU-minutes a corner (584 s at slow_cold). The model bench's transistor load step costs about 21 CPU-minutes a corner and its block simulations about 2.5. The parked-code search no longer resets the circuit between operating points and skips the first Newton pass, which its operating points always failed: a typical mismatch sample now takes about 75 s of CPU instead of about 3.5 minutes.
+
+| CI run (`.ci/run`, clean clone, empty HOME) | wall time | CPU time (user and system) | verdict |
+|---|---|---|---|
+CI_ROWS
+
+CI's CPU total is over the 200 CPU-minutes of the plan (Budgets, CPU), which is listed in signoff/pending with what holds it. A run with reltol 1e-3 instead of 1e-4 took half the CPU, but parked the light-load run at another code, so the closed-loop benches keep 1e-4 (design failures, Closed loop after the two-stage comparator and the extraction).
 
 ## Layout of the project
 
@@ -83,13 +89,15 @@ A closed-loop microsecond of the whole circuit costs about 165 to 210 s of CPU a
 | benches/ | plain ngspice decks, one a figure family |
 | scripts/ | measurement of waveforms (Tcl), controller synthesis (Yosys Tcl), plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement script and the controller testbench |
+| tests/ | tests of the measurement script, the controller testbench (tests/rtl), the controller's rules bench and reset test (tests/ctrl), and the planted faults and inputs (tests/cases) |
+| model/ | the real-number model of both loops around the controller RTL, its command bench, the parameter extraction and the load profile |
+| flow/ | the controller through the kit's stock OpenROAD flow (`make flow`) |
 | layout/ | the Magic script that draws codra_array, and its plot |
 | doc/ | design review table, design failures, recorded runs, corner crossings |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (with libvvp for d_cosim), Yosys with read_slang, Magic, netgen and KLayout for the drawn array, tclsh 8.6, and gnuplot and $PYTHON_EXE with its klayout module for the plots. `signoff` judges every row of the specification from the benches; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists each unmet row and each part not built yet with its reason. The last clean-clone CI run that ended in SIGNOFF OPEN was on commit ea3f7cf. The run on commit 673e278 ended in SIGNOFF FAIL, and the pending list now matches it, so the macro is not signed off.
+The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (with libvvp for d_cosim), Verilator 5 for the model and the controller bench, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the controller's routed flow, Magic, netgen and KLayout for the drawn array, tclsh 8.6, and gnuplot and $PYTHON_EXE with its klayout module for the plots. `signoff` judges every row of the specification from the benches; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists each unmet row and each part not built yet with its reason. The last clean-clone CI run that ended in SIGNOFF OPEN was on commit ea3f7cf. The run on commit 673e278 ended in SIGNOFF FAIL, and the pending list now matches it, so the macro is not signed off.
 
 ## Running
 
@@ -97,4 +105,4 @@ The test command, which CI runs through `.ci/run`:
 
     make rtl test layout && signoff run signoff/codra_array.toml && signoff run signoff/codra.toml
 
-`make` runs the main job, the regulation bench at the typical corner, and plots VOUT, the code and VLO to doc/img/regulation_typical.png. `make layout` draws codra_array in Magic into build/layout, and `make layout-png` plots it to doc/img/codra_array_layout.png. `make crossings` runs the block benches at the corner crossings (doc/crossings.rst). `make test` runs the controller testbench on the RTL and on the kit-cell netlist, and the tests of the measurement script. One bench at one corner runs with `signoff sim signoff/codra.toml BENCH --corner typical`.
+`make` runs the main job, the regulation bench at the typical corner, and plots VOUT, the code and VLO to doc/img/regulation_typical.png. `make layout` draws codra_array in Magic into build/layout, and `make layout-png` plots it to doc/img/codra_array_layout.png. `make crossings` runs the block benches at the corner crossings (doc/crossings.rst). `make test` runs the controller testbench on the RTL and on the kit-cell netlist, the model's comparison of Icarus and Verilator on one load profile, and the tests of the measurement script. `make controller` runs the controller's rules bench (Icarus and Verilator, around the model) and its reset test, and `make flow` routes the controller. `make model-params` refreshes tests/cases/model_params_typical.txt from the model bench's block simulations at typical, and `make model-profile` runs the millisecond load profile on the model. One bench at one corner runs with `signoff sim signoff/codra.toml BENCH --corner typical`.
