@@ -115,7 +115,7 @@ The plan was reviewed twice by hand calculation before design work, first agains
    * - 21
      - The regulation error at typical rose from 13.7 to 54.1 mV when the two-stage comparator and the extracted array came in together, and the row was put on the pending list instead of being mended.
      - blocks function_typical
-     - The waveform at 0.5 mA shows the boost's relay cycle of row 14, with the comparator reacting 60 to 70 ns after VOUT passes a window edge. The comparator's latency is cut (row 23) and the row is off the pending list.
+     - The waveform at 0.5 mA shows the boost's relay cycle of row 14, with the comparator reacting 60 to 70 ns after VOUT passes a window edge. The preamplifier now has three times the current into a third of the load (latency 15.7, 16.7 and 15.0 ns from about 50 ns), the regulation plateaus are held until the floor timer has added the last units, and the row is off the pending list.
      - function_typical row; comparator_latency row
    * - 22
      - The rows for VOUT at the power-down release were made stretch rows, because a bench that stopped later voided them.

@@ -447,13 +447,13 @@ With 100 um between clock buffers, the tree of the routed controller had no buff
 Comparator latency of the two-stage preamplifier
 ------------------------------------------------
 
-Open. The latency row of the comparator bench asks for a decision within 15 ns of the input passing 2 mV beyond its trip point on a 0.6 mV/ns ramp. The committed comparator takes about 50 ns at typical, because its first stage puts 230 kOhm against the 16 um2 gates of the second stage (first pole near 44 ns) and the second stage's triode loads add about 8 ns. A ramp tracks each pole with a delay of its time constant, and the wait for the next clock edge uses up to 10 of the 15 ns, so the two stages together must stay near 7 ns. Three copies of the comparator were run on the bench (doc/records.rst):
+The latency row of the comparator bench asks for a decision within 15 ns of the input passing 2 mV beyond its trip point on a 0.6 mV/ns ramp. The committed comparator takes about 50 ns at typical, because its first stage puts 230 kOhm against the 16 um2 gates of the second stage (first pole near 44 ns) and the second stage's triode loads add about 8 ns. A ramp tracks each pole with a delay of its time constant, and the wait for the next clock edge uses up to 10 of the 15 ns, so the two stages together must stay near 7 ns. Three copies of the comparator were run on the bench (doc/records.rst):
 
 - Three times the first-stage current into a third of the load, and twice the second-stage current, gave 25 ns at about 15 uA a comparator. The doubled triode loads kept their channel capacitance on the latch inputs.
 - A 4/1 second-stage pair cut the first stage's load to about a third and gave 15.7 and 16.7 ns (typical, slow_cold).
 - One 0.3/3.5 load a side in the second stage gave 13.2, 14.3 and 12.5 ns on the four-phase sweep, but 15.8, 16.8 and 15.1 ns once the phases between are counted, and the offset row missed at fast_hot with -4.11 to 3.45 mV. The smaller second-stage pair is divided by a first-stage gain that fell with the lower load.
 
-The committed comparator is unchanged. At a given latency the second stage's share of the offset falls only with the first stage's transconductance, so the next step is more first-stage current with a larger input pair, within 20 uA a comparator, and the divider's feed-forward capacitor sized again for the larger gates.
+The second attempt is the committed comparator. Its bench (``signoff sim CONFIG cmp --corner CORNER`` on a build configuration with the copy, working tree on top of commit c33b601) meets the offset row at every corner (-2.79 to 2.29, -2.59 to 2.05 and -2.91 to 2.74 mV at typical, slow_cold and fast_hot, 20 samples each), the 4 ns resolve row (0.66, 0.92 and 0.47 ns) and the 3.5 ns budget, and gives 15.7, 16.7 and 15.0 ns of latency, so the latency row stays listed. The third attempt's closed loop at 0.5 mA (light-load bench at typical) settled within 0.5 mV. The next step for the latency is more first-stage current with a larger input pair, within 20 uA a comparator, which adds gate load on the taps.
 
 Model agreement refused
 -----------------------
@@ -461,3 +461,8 @@ Model agreement refused
 The model bench (``signoff sim signoff/codra.toml model --corner CORNER``, run through model/model_bench.tcl on the working tree on top of commit cb5a7c1) refuses the comparison at typical and fast_hot, so model_agreement has no value there. Parked at 1 mA with the rules as built, the transistors cycle in PARK at a fixed code before the step: 0.931 to 1.071 V at code 4 (typical) and 0.872 to 1.132 V at code 3 (fast_hot), with "below" and "above" decided in every few hundred nanoseconds and the boost driving VLO through the 8.2 kOhm resistor. This is the kick of design review fault 17: the resistor's step on VLO times the array's gm, held for the comparator's latency of about 30 ns, carries VOUT across the 36 mV window. The model, with the same parameters from its block simulations, shows the same cycle at typical (0.930 to 1.072 V). Since the two-stage comparator went in, the 8.2 kOhm damping no longer holds the light-load loop, and the undershoot of a step started from such a cycle depends on its phase.
 
 The model's undershoot started from the transistors' state at 2.2 us, compared although the bench refuses it, differs by 18.1% at typical; this figure is not the row's and depends on the cycle's phase. At slow_cold the transistors park quietly (1.003 to 1.010 V), so the comparison can run there, but its block simulations stopped in the array sweep (a grid-size slip in the script, since mended) and no figure was made. The fix is in the loop (the fixed fast help of Loop dynamics, candidate d, or a smaller kick), not in the bench.
+
+Regulation plateaus too short for the floor timer
+-------------------------------------------------
+
+With the faster preamplifier of the third comparator attempt and the controller's 32-cycle floor timer, the regulation bench (``signoff sim CONFIG regulation --corner CORNER`` on a build configuration with that comparator, working tree on top of commit c33b601, 8 us runs of 3203 to 3323 s of CPU) held 0.5 mA within 0.5 mV at typical and slow_cold, and gave 11.1 mV at fast_hot (125.7 mV in CI on commit 673e278). At typical it gave 70.8 mV and at slow_cold 31.7 mV with 4 PARK exits. In both the 100 ns load edge leaves TRACK parked a few units short, and PARK adds the rest one at a time on the floor timer, at least 32 cycles apart. At slow_cold the code climbed from 18 to 25 over the 2.5 us after the 10 mA edge, so the settled windows 1.5 us after each edge caught the climb. At typical the climb at 10 mA passed through a relay cycle between 0.93 and 1.05 V that ended about 2 us after the edge. The bench now holds the 5 and 10 mA plateaus 3 us before their windows (10.6 us in all). The closed loop with the committed comparator, which is about 3 ns slower than that attempt, was not run at 5 and 10 mA before CI.

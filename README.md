@@ -76,7 +76,9 @@ A closed-loop microsecond of the whole circuit with the extracted array costs 36
 
 | CI run (`.ci/run`, clean clone, empty HOME) | wall time | CPU time (user and system) | verdict |
 |---|---|---|---|
-CI_ROWS
+| commit 673e278 | 3724 s | not measured | SIGNOFF FAIL |
+| commit cb5a7c1 | 6661 s | 768 min, ten closed-loop runs stopped at their time-outs | SIGNOFF FAIL |
+| commit 347585f | CI347_WALL | CI347_CPU | CI347_VERDICT |
 
 CI's CPU total is over the 200 CPU-minutes of the plan (Budgets, CPU), which is listed in signoff/pending with what holds it. A run with reltol 1e-3 instead of 1e-4 took half the CPU, but parked the light-load run at another code, so the closed-loop benches keep 1e-4 (design failures, Closed loop after the two-stage comparator and the extraction).
 
