@@ -466,3 +466,8 @@ Regulation plateaus too short for the floor timer
 -------------------------------------------------
 
 With the faster preamplifier of the third comparator attempt and the controller's 32-cycle floor timer, the regulation bench (``signoff sim CONFIG regulation --corner CORNER`` on a build configuration with that comparator, working tree on top of commit c33b601, 8 us runs of 3203 to 3323 s of CPU) held 0.5 mA within 0.5 mV at typical and slow_cold, and gave 11.1 mV at fast_hot (125.7 mV in CI on commit 673e278). At typical it gave 70.8 mV and at slow_cold 31.7 mV with 4 PARK exits. In both the 100 ns load edge leaves TRACK parked a few units short, and PARK adds the rest one at a time on the floor timer, at least 32 cycles apart. At slow_cold the code climbed from 18 to 25 over the 2.5 us after the 10 mA edge, so the settled windows 1.5 us after each edge caught the climb. At typical the climb at 10 mA passed through a relay cycle between 0.93 and 1.05 V that ended about 2 us after the edge. The bench now holds the 5 and 10 mA plateaus 3 us before their windows (10.6 us in all). The closed loop with the committed comparator, which is about 3 ns slower than that attempt, was not run at 5 and 10 mA before CI.
+
+Model bench's tap deck at slow_cold
+-----------------------------------
+
+Open. In the clean-clone CI run of commit 347585f the model bench at slow_cold stopped in its tap-step block simulation: the transient operating point failed with a time step too small at the clock node, so the bench printed no figure there. The closed-loop benches met the same failure at slow_cold before they got the 1 TOhm node shunt and a starting guess, and the tap deck has neither. Not mended in this session.

@@ -213,3 +213,42 @@ The bench refuses the comparison at typical and fast_hot, because the transistor
      - not run
 
 Both recorded corners fail the 15 mV regulation limit on the model: the light-load relay cycle of the transistors at 1 mA appears on the model's lighter plateaus too.
+
+Clean-clone CI run of commit 347585f (partial)
+----------------------------------------------
+
+``.ci/run`` on a clean clone with an empty HOME started at 18:22 on 2026-12-23. The array's configuration passed (SIGNOFF PASS). These figures were read from the run folders at 19:40, while the regulation, quiescent, comparator and model runs were still going, so they have no verdict:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - typical
+     - slow_cold
+     - fast_hot
+   * - undershoot (mV)
+     - 59.3
+     - 53.1
+     - 50.07
+   * - wakeup (us)
+     - 1.58
+     - 2.47
+     - 1.36
+   * - pd_current (uA)
+     - 1.25
+     - 1.10
+     - 5.72
+   * - accuracy, 20 samples (mV)
+     - 0.50 to 3.74
+     - 0.24 to 4.03
+     - 2.27 to 7.12
+   * - phase margin, 0.5 and 10 mA (deg)
+     - 85.0 and 92.5
+     - 88.6 and 93.9
+     - 53.7 and 92.0
+   * - psrr_1k (dB)
+     - 29.1
+     - 26.5
+     - 26.6
+
+The controller bench gave 0 failures and 0 unknown outputs after reset, and the flow gave 0.296 ns of setup slack, 0.068 ns of hold slack, no violation and 767 uW. The model bench stopped at slow_cold in its tap-step block simulation (design failures, Model bench's tap deck at slow_cold).
