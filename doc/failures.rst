@@ -470,4 +470,4 @@ With the faster preamplifier of the third comparator attempt and the controller'
 Model bench's tap deck at slow_cold
 -----------------------------------
 
-Open. In the clean-clone CI run of commit 347585f the model bench at slow_cold stopped in its tap-step block simulation: the transient operating point failed with a time step too small at the clock node, so the bench printed no figure there. The closed-loop benches met the same failure at slow_cold before they got the 1 TOhm node shunt and a starting guess, and the tap deck has neither. Not mended in this session.
+In the clean-clone CI run of commit 347585f the model bench at slow_cold stopped in its tap-step block simulation: the transient operating point failed with a time step too small at the clock node, so the bench printed no figure there. The closed-loop benches met the same failure at slow_cold before they got the 1 TOhm node shunt, which the tap deck lacked. The deck that CI wrote, rerun by hand with ``.option rshunt=1e12`` added (ngspice with the kit's start-up file), finished without an error, so model/extract.tcl now writes the shunt into it. The whole model bench has not been rerun with it.

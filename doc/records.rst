@@ -217,7 +217,7 @@ Both recorded corners fail the 15 mV regulation limit on the model: the light-lo
 Clean-clone CI run of commit 347585f (partial)
 ----------------------------------------------
 
-``.ci/run`` on a clean clone with an empty HOME started at 18:22 on 2026-12-23. The array's configuration passed (SIGNOFF PASS). These figures were read from the run folders at 19:40, while the regulation, quiescent, comparator and model runs were still going, so they have no verdict:
+``.ci/run`` on a clean clone with an empty HOME started at 18:22 on 2026-12-23. The array's configuration passed (SIGNOFF PASS). These figures were read from the run folders at 19:30, while the regulation, quiescent, comparator and model runs were still going, so they have no verdict:
 
 .. list-table::
    :header-rows: 1

@@ -694,6 +694,8 @@ cvlo vlo 0 1p
 cfloor at_floor 0 3f
 cceiling at_ceiling 0 3f
 .ic v(xbelow.run)=0 v(xabove.run)=0
+* Without 1 TOhm on every node the operating point failed at slow_cold at the clock node.
+.option rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
