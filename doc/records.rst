@@ -251,4 +251,4 @@ Clean-clone CI run of commit 347585f (partial)
      - 26.5
      - 26.6
 
-The controller bench gave 0 failures and 0 unknown outputs after reset, and the flow gave 0.296 ns of setup slack, 0.068 ns of hold slack, no violation and 767 uW. The model bench stopped at slow_cold in its tap-step block simulation (design failures, Model bench's tap deck at slow_cold).
+The quiescent run at typical gave 168.2 uA (239.4 uA on commit 673e278) with VOUT within 21.7 mV of 1.0 V at 0 mA. The controller bench gave 0 failures and 0 unknown outputs after reset, and the flow gave 0.296 ns of setup slack, 0.068 ns of hold slack, no violation and 767 uW. The model bench stopped at slow_cold in its tap-step block simulation (design failures, Model bench's tap deck at slow_cold).
