@@ -4,7 +4,6 @@
 module codra_ctrl_loop_tb;
 
   logic clk_source = 1'b0;
-  logic gate_open  = 1'b0;
   logic clk;
   logic pd;
   real  iload_ma   = 0.0;
@@ -32,11 +31,7 @@ module codra_ctrl_loop_tb;
   // CLOCK AND GATE
   always #5 clk_source = !clk_source;
 
-  always @(clk_source or pd)
-    if (!clk_source)
-      gate_open = !pd;
-
-  assign clk = clk_source && gate_open;
+  codra_clock_gate gate (.clk_source, .pd, .clk);
 
   // HAND-OFF RECORDS
   // What the controller saw on each sample of the wake-up, for the cases of

@@ -4,7 +4,6 @@
 module codra_ctrl_reset_tb;
 
   logic        clk_source = 1'b0;
-  logic        gate_open  = 1'b0;
   logic        clk;
   logic        pd;
   logic        below;
@@ -25,11 +24,7 @@ module codra_ctrl_reset_tb;
   // CLOCK AND GATE
   always #5 clk_source = !clk_source;
 
-  always @(clk_source or pd)
-    if (!clk_source)
-      gate_open = !pd;
-
-  assign clk = clk_source && gate_open;
+  codra_clock_gate gate (.clk_source, .pd, .clk);
 
   // HELPERS
   function automatic int random_below(int limit);

@@ -4,7 +4,6 @@
 module codra_ctrl_rules_tb;
 
   logic        clk_source = 1'b0;
-  logic        gate_open  = 1'b0;
   logic        clk;
   logic        pd;
   logic        below      = 1'b0;
@@ -27,15 +26,9 @@ module codra_ctrl_rules_tb;
   codra_ctrl_monitor monitor (.*);
 
   // CLOCK AND GATE
-  // Latch-based like the kit's clock-gate cell, so the gated clock stops low
-  // and restarts with a whole high phase.
   always #5 clk_source = !clk_source;
 
-  always @(clk_source or pd)
-    if (!clk_source)
-      gate_open = !pd;
-
-  assign clk = clk_source && gate_open;
+  codra_clock_gate gate (.clk_source, .pd, .clk);
 
   // HELPERS
   function automatic int code_of(logic [31:0] value);

@@ -41,7 +41,8 @@ if {![file exists $cells]} {
 }
 
 # RULES BENCH
-set sources [list $benches/codra_ctrl_rules_tb.sv $benches/codra_ctrl_monitor.sv $rtl]
+set sources [list $benches/codra_ctrl_rules_tb.sv $benches/codra_ctrl_monitor.sv \
+  $benches/codra_clock_gate.sv $rtl]
 run icarus_rules_build iverilog -g2012 -Wall -Wno-timescale -o $out/rules.vvp {*}$sources
 set failures [figure [run icarus_rules vvp -n $out/rules.vvp] failures "Icarus rules bench"]
 
@@ -51,31 +52,33 @@ incr failures [figure [run verilator_rules $out/verilator_rules/Vcodra_ctrl_rule
   "Verilator rules bench"]
 
 # CLOSED LOOP AROUND THE MODEL
-if {[file exists $model]} {
-  set params $root/tests/cases/model_params_typical.txt
-  if {![file exists $params]} {
-    stop "$params is missing (make model-params)"
-  }
-  set sources [list $benches/codra_ctrl_loop_tb.sv $benches/codra_ctrl_monitor.sv $model $rtl]
-  run icarus_loop_build iverilog -g2012 -Wall -Wno-timescale -o $out/loop.vvp {*}$sources
-  incr failures [figure [run icarus_loop vvp -n $out/loop.vvp +model_params=$params] failures \
-    "Icarus closed-loop bench"]
-
-  run verilator_loop_build verilator --binary --timing -Wno-LATCH -Wno-ZERODLY -Wno-REALCVT -j 2 \
-    --top-module codra_ctrl_loop_tb -Mdir $out/verilator_loop {*}$sources
-  incr failures [figure [run verilator_loop $out/verilator_loop/Vcodra_ctrl_loop_tb \
-    +model_params=$params] failures "Verilator closed-loop bench"]
+if {![file exists $model]} {
+  stop "$model is missing"
 }
+set params $root/tests/cases/model_params_typical.txt
+if {![file exists $params]} {
+  stop "$params is missing (make model-params)"
+}
+set sources [list $benches/codra_ctrl_loop_tb.sv $benches/codra_ctrl_monitor.sv \
+  $benches/codra_clock_gate.sv $model $rtl]
+run icarus_loop_build iverilog -g2012 -Wall -Wno-timescale -o $out/loop.vvp {*}$sources
+incr failures [figure [run icarus_loop vvp -n $out/loop.vvp +model_params=$params] failures \
+  "Icarus closed-loop bench"]
+
+run verilator_loop_build verilator --binary --timing -Wno-LATCH -Wno-ZERODLY -Wno-REALCVT -j 2 \
+  --top-module codra_ctrl_loop_tb -Mdir $out/verilator_loop {*}$sources
+incr failures [figure [run verilator_loop $out/verilator_loop/Vcodra_ctrl_loop_tb \
+  +model_params=$params] failures "Verilator closed-loop bench"]
 
 # RESET TEST
 # On the RTL and on the kit-cell netlist, whose cell models carry unknowns
 # further than the RTL does.
 run reset_build iverilog -g2012 -Wall -Wno-timescale -o $out/reset.vvp \
-  $benches/codra_ctrl_reset_tb.sv $rtl
+  $benches/codra_ctrl_reset_tb.sv $benches/codra_clock_gate.sv $rtl
 set unknowns [figure [run reset vvp -n $out/reset.vvp] reset_unknowns "reset test"]
 
 run reset_cells_build iverilog -g2012 -gno-specify -DFUNCTIONAL -o $out/reset_cells.vvp \
-  $benches/codra_ctrl_reset_tb.sv $cells $kit/sg13g2_stdcell.v $kit/sg13g2_udp.v
+  $benches/codra_ctrl_reset_tb.sv $benches/codra_clock_gate.sv $cells $kit/sg13g2_stdcell.v $kit/sg13g2_udp.v
 incr unknowns [figure [run reset_cells vvp -n $out/reset_cells.vvp] reset_unknowns \
   "reset test on the cell netlist"]
 
