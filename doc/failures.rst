@@ -434,6 +434,8 @@ Divider taps lagging a VOUT step
 
 The feed-forward capacitor (2.1 pF) was sized for the 0.9 pF of tap capacitors alone. The comparator preamplifier pairs and the amplifier pair add their gates to the taps, so the first divider step bench (benches/divider_step.sp, ``signoff sim signoff/codra.toml divider_step --corner typical``) found every tap 14.5 to 15.4% short of its resistive share 10 ns after a 20 mV VOUT step. The capacitor is now 3.56 pF, which puts the taps within 1.22% at every corner (doc/records.rst).
 
+The two-stage comparator (three first-stage tails, a 4/1 second pair) added gate load on the taps again, and the clean-clone CI run of commit 347585f read 3.72% at fast_hot against the 2% of the divider_tap_step row. The capacitor was not resized when the comparator changed. It is now 3.87 pF (50.8 um), which gives 0.37%, 1.33% and -1.33% at typical, slow_cold and fast_hot in the divider step bench (doc/records.rst). Whenever a block that loads the taps changes, the divider step bench is rerun with it.
+
 Controller decisions late for the falling edge
 ----------------------------------------------
 

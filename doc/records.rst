@@ -123,6 +123,34 @@ Divider taps after a VOUT step
 
 The gates on the taps do not follow the MIM corners, so the error moves by about 2.3% between slow_cold and fast_hot for any one capacitor, and 48.7 um centres it. The committed run took 84 s of CPU for the three corners (about 28 s a corner).
 
+With the two-stage comparator (three first-stage tails and the 4/1 second pair) the taps carry more gate load, and the committed 48.7 um gave -2.37%, -1.12% and -3.72% (typical, slow_cold, fast_hot; the same bench on commit f683567, and 3.72% in the clean-clone CI run of commit 347585f). The sweep was rerun on a copy of the divider on top of commit f683567:
+
+.. list-table::
+   :header-rows: 1
+
+   * - xcff side (capacitance)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - 48.7 um (3.56 pF, before)
+     - -2.37%
+     - -1.12%
+     - -3.72%
+   * - 52 um
+     - 1.59%
+     - 2.62%
+     - 0.17%
+   * - 56 um
+     - 5.50%
+     - 6.58%
+     - 4.08%
+   * - 50.8 um (3.87 pF, committed)
+     - 0.37%
+     - 1.33%
+     - -1.33%
+
+The three corners took 90 s of CPU for each capacitor.
+
 Comparator latency
 ------------------
 

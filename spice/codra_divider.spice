@@ -95,7 +95,7 @@ xbleed_sw bleed aen vss vss sg13_lv_nmos w=2u l=0.13u ; W: its own switch, so th
 xcfb_lo fb_lo vss cap_cmim w=14.1u l=14.1u ; 0.3 pF holds a comparator kick under 1 mV
 xcfb fb vss cap_cmim w=14.1u l=14.1u      ; same as xcfb_lo
 xcfb_hi fb_hi vss cap_cmim w=14.1u l=14.1u ; same as xcfb_lo
-* The comparator and amplifier gates add about 0.6 pF to the 0.9 pF of tap capacitors. The gates do
-* not follow the MIM corners, so the taps lead at slow_cold and lag at fast_hot by about 1% at 10 ns.
-xcff vout fb cap_cmim w=48.7u l=48.7u      ; 3.56 pF, 7/3 of the tap load, so a VOUT step reaches the taps in the resistive ratio
+* The comparator and amplifier gates add to the 0.9 pF of tap capacitors. The gates do not follow
+* the MIM corners, so the taps lead at slow_cold and lag at fast_hot by about 1.3% at 10 ns.
+xcff vout fb cap_cmim w=50.8u l=50.8u      ; 3.87 pF: centres the tap error of the divider step bench between slow_cold (taps lead) and fast_hot (taps lag) with the two-stage comparators' gates
 .ends codra_divider
