@@ -13,7 +13,7 @@ include model/model.mk
 # MAIN JOB
 all: regulation
 
-regulation: rtl
+regulation: rtl layout
 	$(SIGNOFF) sim $(CONFIG) regulation --corner typical
 	mkdir -p doc/img
 	gnuplot -e "data='$(RUNS)/codra.sim.regulation/spec/regulation/typical/regulation.dat'; out='doc/img/regulation_typical.png'" scripts/plot_regulation.gp
@@ -23,7 +23,7 @@ test: test-rtl test-model
 	tclsh tests/measure.test
 
 # SIGN-OFF
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
 # RECORDED RUNS OUTSIDE CI
@@ -33,15 +33,15 @@ CORNER ?= typical
 array-slow-hot:
 	$(SIGNOFF) sim $(CONFIG) array_dc --corner slow_cold --at temp=85
 
-step-down: rtl
+step-down: rtl layout
 	$(SIGNOFF) sim $(RECORDS) step_down --corner $(CORNER)
 
 # CPU time of one closed-loop microsecond (the run also holds the start-up and the wake-up)
-cpu: rtl
+cpu: rtl layout
 	/usr/bin/time -f "cpu_s = %U" $(SIGNOFF) sim $(RECORDS) cpu --corner typical
 
 # load step with 3-sigma offsets: 3 mV in each comparator, 4 mV in the amplifier
-offsets: rtl
+offsets: rtl layout
 	tclsh scripts/plant_offsets.tcl 3 4
 	$(SIGNOFF) sim build/offsets/offsets.toml load_step --corner $(CORNER)
 
