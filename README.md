@@ -79,6 +79,7 @@ A closed-loop microsecond of the whole circuit with the extracted array costs 36
 | commit 673e278 | 3724 s | not measured | SIGNOFF FAIL |
 | commit cb5a7c1 | 6661 s | 768 min, ten closed-loop runs stopped at their time-outs | SIGNOFF FAIL |
 | commit 347585f | 6095 s | 782 min (46732 s user, 182 s system) | SIGNOFF FAIL: function at fast_hot (63.7 mV) and divider_tap_step at fast_hot (3.72%) failed without a pending row; both are listed since |
+| commit f683567 | 5872 s | 754 min (45105 s user, 166 s system) | SIGNOFF FAIL: nothing failed under the pending row of model_agreement, so the row had to go; every other failure was on the pending list |
 
 CI's CPU total is over the 200 CPU-minutes of the plan (Budgets, CPU), which is listed in signoff/pending with what holds it. A run with reltol 1e-3 instead of 1e-4 took half the CPU, but parked the light-load run at another code, so the closed-loop benches keep 1e-4 (design failures, Closed loop after the two-stage comparator and the extraction).
 
