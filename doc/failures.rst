@@ -464,6 +464,8 @@ The model bench (``signoff sim signoff/codra.toml model --corner CORNER``, run t
 
 The model's undershoot started from the transistors' state at 2.2 us, compared although the bench refuses it, differs by 18.1% at typical; this figure is not the row's and depends on the cycle's phase. At slow_cold the transistors park quietly (1.003 to 1.010 V), so the comparison can run there, but its block simulations stopped in the array sweep (a grid-size slip in the script, since mended) and no figure was made. The fix is in the loop (the fixed fast help of Loop dynamics, candidate d, or a smaller kick), not in the bench.
 
+With the two-stage comparator the transistors park quietly at 1 mA before the step at every corner, and the bench on commit f683567 compares all three (5.84, 1.90 and 3.82% at typical, slow_cold and fast_hot, doc/records.rst).
+
 Regulation plateaus too short for the floor timer
 -------------------------------------------------
 

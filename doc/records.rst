@@ -242,6 +242,45 @@ The bench refuses the comparison at typical and fast_hot, because the transistor
 
 Both recorded corners fail the 15 mV regulation limit on the model: the light-load relay cycle of the transistors at 1 mA appears on the model's lighter plateaus too.
 
+Model agreement at the three corners
+------------------------------------
+
+``signoff sim signoff/codra.toml model --corner typical,slow_cold,fast_hot -j 3`` on commit f683567 (divider of 3.56 pF, tap deck with the 1 TOhm shunt) ran the block simulations, the model's 1 to 5 mA step and the transistors' step at each corner. The transistors sat parked before the step at every corner, so no comparison was refused. The three corners took about 40 minutes of wall time together with five other runs sharing the 8 cores. The clean-clone CI run of commit f683567 found model_agreement met at every corner as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - undershoot, model
+     - 55.2 mV
+     - 51.2 mV
+     - 50.2 mV
+   * - undershoot, transistors
+     - 58.6 mV
+     - 52.2 mV
+     - 52.2 mV
+   * - undershoot_error_pct (at most 20)
+     - 5.84
+     - 1.90
+     - 3.82
+   * - first "below", model / transistors
+     - 75.5 / 75.8 ns
+     - 85.7 / 86.1 ns
+     - 65.4 / 65.6 ns
+   * - first step, model / transistors
+     - 360.0 / 400.6 ns
+     - 200.0 / 240.6 ns
+     - 610.0 / 700.5 ns
+   * - code and VLO before the step
+     - 3, 477.6 mV
+     - 4, 350.6 mV
+     - 2, 656.3 mV
+
+The model takes its first step one to nine clock cycles before the transistors, so it reads the undershoot 1 to 3.4 mV low.
+
 Clean-clone CI run of commit 347585f (partial)
 ----------------------------------------------
 
