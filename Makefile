@@ -7,6 +7,7 @@ include rtl/rtl.mk
 include layout/layout.mk
 include scripts/crossings.mk
 include model/model.mk
+include scripts/datasheet.mk
 
 .PHONY: all regulation test signoff array-slow-hot step-down offsets cpu clean
 

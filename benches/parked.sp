@@ -71,6 +71,10 @@ set loads = ( 0.0005 0.005 0.01 )
 set worst_error = 0
 set worst_pm = 1000
 set code = 0
+set wr_singlescale
+set wr_vecnames
+option numdgt = 7
+echo "load code v(vout) vlo" > parked.dat
 foreach load $loads
   if $fixed_load = 1
     let beyond = $load gt $given_load * 1.001
@@ -152,6 +156,8 @@ foreach load $loads
     let error = 1000
   end
   echo "load $load A: code $code, VOUT error $&error mV, VLO $&vlo V"
+  let vout_now = v(vout)
+  echo "$load $code $&vout_now $vlo_now" >> parked.dat
   if $fixed_load = 1
     let lighter = $load lt $given_load * 0.999
     if lighter
@@ -189,6 +195,7 @@ foreach load $loads
   alter @vvin[acmag] = 1
   ac dec 20 10 100meg
   let rejection = -db(v(vout) / v(vin))
+  wrdata psrr_{$load}.dat rejection
   meas ac psrr_1k find rejection at = 1k
   meas ac psrr_100k find rejection at = 100k
   if $load = 0.005

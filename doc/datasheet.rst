@@ -1,0 +1,376 @@
+CODRA datasheet
+===============
+
+CODRA is a hybrid digital LDO hard macro in IHP SG13G2. It supplies 1.0 V to the VCO and the LO divider of a radio transceiver that sits beside switching digital logic, from a VIN of 1.14 to 1.32 V. A digital integral loop turns on as many of 32 PMOS unit switches as the load needs and then parks in a dead zone. An analog error amplifier then regulates alone, through VLO, the low rail of the NAND2 drivers of the enabled switches. Both loops sense VOUT through one rppd divider of ratio 0.7. The output capacitor (250 pF of cap_cmim) is inside the macro.
+
+The macro is not signed off. The rows that it misses are listed with their reasons in signoff/pending and in the table of electrical characteristics below.
+
+Block diagram
+-------------
+
+::
+
+    VIN ──────────┬───────────────┬──────────────────────────────┐
+                  │               │                              │
+    IBIAS ─► codra_bias ─ nbias, vfloor                  codra_array (32 units)
+    VREF  ─►  RC filter ─ vreff ─────────────┐           PMOS switch + NAND2 driver
+    CLK ─► clock gate (PD) ─ ck ─► codra_clkbuf ─► comparators                  │
+                  │                          │                   ├────────► VOUT
+                  │      codra_cmp x2 ◄── fb_lo, fb_hi ──┐       │  Cout 250 pF
+                  │      (StrongARM + SR)                │       │  cap_cmim
+                  │         │ below, above         codra_divider ◄┤
+    PD ──► codra_ctrl (SV, d_cosim) ◄─ at_floor, at_ceiling ─┐  fb │
+                  │     en[31:0], on ──► array               │    ▼
+                  │     aen ──► bias, divider, amplifier   codra_ea ── VLO ──► array
+    VSS ──────────┴───────────────────────────────────────────────────────────────┘
+
+The controller is SystemVerilog, and in simulation it runs in the loop through d_cosim. The comparators fire on the rising edge of the gated clock and the controller registers their decisions on the falling edge.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - range
+     - notes
+   * - VIN
+     - supply
+     - 1.14 to 1.32 V
+     - feeds the array, every analog block and the controller
+   * - VSS
+     - ground
+     - 0 V
+     -
+   * - VOUT
+     - output
+     - 1.0 V, 0 to 10 mA
+     - Cout is inside the macro
+   * - VREF
+     - input
+     - 0.7 V
+     - filtered inside to VREFF
+   * - IBIAS
+     - input
+     - 10 uA sunk
+     - mirrored in codra_bias
+   * - CLK
+     - input
+     - 100 MHz
+     - gated by PD with a kit clock-gate cell
+   * - PD
+     - input
+     - high = off
+     - asynchronous reset of the controller
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - typical
+     - slow_cold
+     - fast_hot
+   * - transistors
+     - tt
+     - ss
+     - ff
+   * - resistors and capacitors
+     - typical
+     - wcs
+     - bcs
+   * - VIN
+     - 1.20 V
+     - 1.14 V
+     - 1.32 V
+   * - temperature
+     - 25 C
+     - -20 C
+     - 85 C
+
+VREF is 0.7 V, IBIAS 10 uA and CLK 100 MHz at every corner. The testbenches drive VREF through 500 Ohm, CLK through 50 Ohm with 100 ps edges and PD through 1 kOhm, and VIN has 0.1 Ohm of source resistance. The load is a VCO model of 5 pF with a current that falls linearly with VOUT below 0.8 V, so that it draws nothing without a supply. VOUT is regulated from 0.5 to 10 mA, and 0 mA is described in its own section below.
+
+Operation
+---------
+
+When PD falls, the release is synchronised in two stages. The controller then spends 8 cycles in BIAS, where the bias, the divider, the amplifier and the comparators start, and enters TRACK:
+
+- TRACK adds a unit while VOUT is below the window (0.9825 to 1.0182 V) and removes one while it is above, at most one step every 3 cycles and never below code 1. It parks on the first sample after "below" that no longer reads "below", or after 4 samples inside the window.
+- PARK freezes the code, and the amplifier alone holds VOUT at 1.0 V. A unit is added when VOUT is below the window with at_floor, or when at_floor has held for 32 cycles with VOUT not above the window. A unit is removed when VOUT is above the window and at_ceiling has held for 4 cycles, or when at_ceiling holds for 16 cycles. Every step returns the controller to TRACK.
+- PD high resets the controller, gates CLK, opens the divider and discharges VREFF and VLO.
+
+Electrical characteristics
+--------------------------
+
+Every figure below is from transistors in ngspice 45, unless it is marked "model". "Schematic" marks a run of the whole circuit or of a block with the array from its Magic extraction and every other block from its schematic with estimated wire loads, which is how sign-off runs it. "Extracted" marks a bench of the array alone, on its extraction. A range is the spread of 20 fixed-seed mismatch samples, or of mean and 3 sigma where the row says so. The runs are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - what
+   * - CI 347585f
+     - the clean-clone CI run of commit 347585f (``.ci/run``), figures as read in doc/records.rst and signoff/pending
+   * - CI 673e278
+     - the clean-clone CI run of commit 673e278, the results table in README.md
+   * - datasheet
+     - ``signoff sim signoff/codra.toml BENCH --corner typical`` (psrr, accuracy, loopgain, array_dc) and the flow bench on the working tree on top of commit b23968a, for this datasheet. The only change to a bench is that the parked-code deck writes its data files.
+   * - model f683567
+     - the model bench (``signoff sim signoff/codra.toml model --corner typical,slow_cold,fast_hot``) on commit f683567, with the divider's earlier 3.56 pF feed-forward capacitor, in doc/records.rst
+   * - records
+     - the recorded runs of doc/records.rst and doc/failures.rst, each on a copy named there
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 12 12 12 10 22
+
+   * - characteristic
+     - limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - netlist
+     - run
+   * - VOUT error, closed loop, settled at 0.5, 5 and 10 mA
+     - 15 mV
+     - 5.2 mV
+     - not measured yet
+     - 63.7 mV (missed)
+     - schematic
+     - CI 347585f
+   * - VOUT error at the parked code, 0.5 to 10 mA, 20 samples
+     - 15 mV
+     - 0.50 to 3.74 mV
+     - 0.24 to 4.03 mV
+     - 2.27 to 7.12 mV
+     - schematic
+     - CI 347585f, and datasheet at typical (0.50 to 3.74 mV)
+   * - PSRR at 1 kHz, 5 mA, code frozen
+     - at least 30 dB
+     - 29.1 dB (missed)
+     - 26.5 dB (missed)
+     - 26.6 dB (missed)
+     - schematic
+     - CI 347585f, and datasheet at typical (29.1 dB)
+   * - PSRR at 100 kHz, 5 mA, code frozen (stretch)
+     - at least 20 dB
+     - 3.4 dB (missed)
+     - not measured yet
+     - not measured yet
+     - schematic
+     - datasheet
+   * - phase margin of the analog loop at 0.5 and 10 mA
+     - at least 45 deg
+     - 85.0 and 92.5 deg
+     - 88.6 and 93.9 deg
+     - 53.7 and 92.0 deg
+     - schematic
+     - CI 347585f, and datasheet at typical (85.2 and 92.6 deg)
+   * - undershoot for 1 to 5 mA in 1 us
+     - 50 mV
+     - 59.3 mV (missed)
+     - 53.1 mV (missed)
+     - 50.07 mV (missed)
+     - schematic
+     - CI 347585f
+   * - model's undershoot against the transistors'
+     - 20%
+     - 5.84% (55.2 against 58.6 mV)
+     - 1.90% (51.2 against 52.2 mV)
+     - 3.82% (50.2 against 52.2 mV)
+     - model and schematic
+     - model f683567
+   * - wake-up from the PD release to within 2% of 1.0 V, 5 mA
+     - 2 us
+     - 1.58 us
+     - 2.47 us (missed)
+     - 1.36 us
+     - schematic
+     - CI 347585f
+   * - steady-state ripple at 5 mA (stretch)
+     - 5 mV peak-to-peak
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     -
+     -
+   * - VOUT at the PD release
+     - within 10 mV
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     -
+     -
+   * - quiescent current at 0 mA (analog blocks, divider and drivers)
+     - 300 uA
+     - 168.2 uA
+     - not run
+     - not run
+     - schematic
+     - CI 347585f
+   * - supply current in power-down, VOUT at 0 V, CLK running
+     - 10 uA
+     - 1.25 uA
+     - 1.10 uA
+     - 5.72 uA
+     - schematic, controller as kit-cell transistors
+     - CI 347585f
+   * - array current, 32 units, VLO at the 0.2 V floor, VOUT at 1.0 V
+     - at least 15 mA
+     - 31.74 mA
+     - 16.97 mA
+     - 68.18 mA
+     - extracted
+     - records, and datasheet at typical (31.74 mA)
+   * - array leakage, every unit off, VOUT at 0 V
+     -
+     - 0.019 uA
+     - 0.0002 uA
+     - not measured yet
+     - extracted
+     - records
+   * - comparator offset, mean and 3 sigma
+     - 3 mV
+     - -2.79 to 2.29 mV
+     - -2.59 to 2.05 mV
+     - -2.91 to 2.74 mV
+     - schematic
+     - records (design failures, comparator latency)
+   * - comparator resolve time, 1 mV past the trip point
+     - 4 ns
+     - 0.66 ns
+     - 0.92 ns
+     - 0.47 ns
+     - schematic
+     - records (design failures, comparator latency)
+   * - comparator latency on a 0.6 mV/ns ramp, 2 mV past the trip point
+     - 15 ns
+     - 15.7 ns (missed)
+     - 16.7 ns (missed)
+     - 15.0 ns (missed)
+     - schematic
+     - signoff/pending
+   * - amplifier DC gain to VLO
+     - at least 50 dB
+     - 52.7 dB
+     - 52.3 dB
+     - 38.3 dB (missed)
+     - schematic
+     - CI 673e278
+   * - amplifier input offset, mean and 3 sigma
+     - 4 mV
+     - -2.15 to 2.20 mV
+     - -2.01 to 2.17 mV
+     - -11.9 to -7.0 mV (missed)
+     - schematic
+     - CI 673e278
+   * - divider tap error 10 ns after a 20 mV VOUT step
+     - 2%
+     - 0.37%
+     - 1.33%
+     - -1.33%
+     - schematic
+     - records (3.87 pF feed-forward capacitor)
+
+Cells marked "not measured yet" have no recorded figure. The clean-clone CI runs of commits 347585f and f683567 ran every row, but only the figures above were read from them. The CI run of commit f683567 also met the model agreement row at every corner. The quiescent current is a row at typical alone, as the specification states it.
+
+The undershoot, the comparator latency, the amplifier at fast_hot, the supply rejection at 1 kHz and the wake-up at slow_cold are the open work of the loop dynamics and the amplifier, which signoff/pending describes. The supply rejection stays under 3 dB from about 110 kHz to 10 MHz at 5 mA and to 22 MHz at 10 mA (see the curve below), so the stretch row at 100 kHz is far from met.
+
+Controller
+----------
+
+The controller goes through the kit's stock OpenROAD flow (``make flow``, or ``signoff sim signoff/codra.toml flow``), which times the routed design at the kit's slow and fast Liberty corners with a 5% derate and reports its power at typical. The figures are from the flow run made for this datasheet on top of commit b23968a (371 s of CPU), and they match the CI run of commit 347585f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - die
+     - 157.0 x 157.0 um (24647 um²), core 14230 um²
+   * - cells
+     - 385 instances of 6730 um² (47% of the core), 63 of them flip-flops, and 2137 fill cells
+   * - setup slack, slow_1p08V_125C
+     - 0.296 ns
+   * - hold slack, fast_1p32V_m40C
+     - 0.068 ns
+   * - route and layout DRC, antenna and electrical violations
+     - 0
+   * - power at typical (typ_1p20V_25C), 100 MHz
+     - 767 uW (sequential 398 uW, clock 283 uW, combinational 87 uW)
+
+The power is OpenROAD's estimate with its default switching activity. It comes from VIN on top of the quiescent current, which leaves the controller out, so at typical the controller draws about 0.64 mA and the macro about 0.81 mA with no load.
+
+Behaviour at 0 mA
+-----------------
+
+The 15 mV window of the specification applies from 0.5 mA, but the macro delivers 0 to 10 mA, so VOUT at 0 mA matters too. An enabled unit near the amplifier's ceiling still conducts tens of microamps, so the divider carries a minimum load of about 86 uA that keeps one unit in regulation. This is not yet enough:
+
+- With no load after the wake-up, VOUT strays up to 21.7 mV from 1.0 V over the quiescent bench's averaging window at typical (CI 347585f), outside the comparator window of -17.5 to +18.2 mV.
+- After a step from 10 to 0.5 mA, VOUT overshot by 187 mV, and after the following step to 0 mA it swung between 0.80 and 1.18 V (``make step-down`` at typical on commit 48eb780, not rerun since).
+
+No row binds this behaviour, and it is listed as zero_load_hunting in signoff/pending.
+
+Curves
+------
+
+``make datasheet`` makes the plots below with gnuplot and $PYTHON_EXE from the typical runs of their benches. Each plot reads its bench's run folder under build/signoff, or the one that ``PSRR_OUT``, ``ACCURACY_OUT``, ``MODEL_OUT`` or ``WAKEUP_OUT`` names, and the bench is run first only when that folder holds no data. Every plot names the folder it was made from. The committed plots were made from the runs named under each one, and the load step from a copy of the model run's two data files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - plot
+     - bench and data
+   * - ``make vout-load-png``
+     - doc/img/vout_load_typical.png
+     - psrr and accuracy (benches/parked.sp), parked.dat
+   * - ``make psrr-png``
+     - doc/img/psrr_typical.png
+     - psrr (benches/parked.sp), psrr_0.0005.dat, psrr_0.005.dat, psrr_0.01.dat
+   * - ``make load-step-png``
+     - doc/img/load_step_typical.png
+     - model (model/model_bench.tcl), transistor_step.dat and model_step_trace.txt
+   * - ``make wakeup-png``
+     - doc/img/wakeup_typical.png
+     - wakeup (benches/wakeup.sp), wakeup.dat and wakeup.par
+   * - ``make layout-png``
+     - doc/img/codra_array_layout.png
+     - build/layout/codra_array.gds
+
+VOUT against load
+~~~~~~~~~~~~~~~~~
+
+.. image:: img/vout_load_typical.png
+
+VOUT at the code that the controller parks at, found by the parked-code search of benches/parked.sp at 0.5, 5 and 10 mA. The nominal points are from the psrr run and the 20 mismatch samples from the accuracy run, both datasheet runs at typical (56.8 and 1034 s of CPU), schematic. Each load starts from the code parked at the lighter one, as the controller does after a load step. The array DC bench holds VOUT at 1.0 V and gives no curve over load.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+.. image:: img/psrr_typical.png
+
+Rejection of VIN ripple with the code parked and frozen at 0.5, 5 and 10 mA, from the psrr run at typical (datasheet run, 56.8 s of CPU), schematic. The specification's 30 dB at 1 kHz applies at 5 mA, where VLO parks at 0.32 V and the loop gain at 1 kHz is about 52. At 0.5 mA VLO parks at 0.38 V and the loop gain at 1 kHz is about 133.
+
+Load step
+~~~~~~~~~
+
+.. image:: img/load_step_typical.png
+
+The 1 to 5 mA load step with a 1 us edge on the transistors and on the real-number model, from the model bench at typical (model f683567). The divider's feed-forward capacitor was 3.56 pF in that run, and it is 3.87 pF since. The transistor run wakes into 1 mA and parks at code 3, and the model starts from its state 2.2 us into the run. VOUT leaves the window 76 ns into the ramp in both, and falls by 58.6 mV on the transistors and by 55.2 mV on the model. Until VLO reaches its floor, PARK leaves "below" to the amplifier's slew boost, so VOUT swings around the lower edge of the window. The first unit is added 401 ns into the ramp on the transistors and 360 ns on the model.
+
+Wake-up
+~~~~~~~
+
+``make wakeup-png`` plots VOUT from the PD release at 5 mA, with the 2% band and the 2 us limit, from wakeup.dat and wakeup.par of the wakeup run. No wakeup run has been plotted yet, so the datasheet has no wake-up curve. The generator was checked only on a short synthetic file in the deck's format.
+
+Array layout
+~~~~~~~~~~~~
+
+.. image:: img/codra_array_layout.png
+
+codra_array as drawn by layout/codra_array.tcl in Magic, plotted by ``make layout-png`` with diffusion, poly, the well and Metal1 to Metal3. It covers 6352.1 um² and holds 848.2 fF of extracted wiring capacitance.

@@ -96,7 +96,7 @@ CI's CPU total is over the 200 CPU-minutes of the plan (Budgets, CPU), which is 
 | model/ | the real-number model of both loops around the controller RTL, its command bench, the parameter extraction and the load profile |
 | flow/ | the controller through the kit's stock OpenROAD flow (`make flow`) |
 | layout/ | the Magic script that draws codra_array, and its plot |
-| doc/ | design review table, design failures, recorded runs, corner crossings |
+| doc/ | datasheet, design review table, design failures, recorded runs, corner crossings |
 
 ## Tools
 
@@ -108,4 +108,4 @@ The test command, which CI runs through `.ci/run`:
 
     make rtl test layout && signoff run signoff/codra_array.toml && signoff run signoff/codra.toml
 
-`make` runs the main job, the regulation bench at the typical corner, and plots VOUT, the code and VLO to doc/img/regulation_typical.png. `make layout` draws codra_array in Magic into build/layout, and `make layout-png` plots it to doc/img/codra_array_layout.png. `make crossings` runs the block benches at the corner crossings (doc/crossings.rst). `make test` runs the controller testbench on the RTL and on the kit-cell netlist, the model's comparison of Icarus and Verilator on one load profile, and the tests of the measurement script. `make controller` runs the controller's rules bench (Icarus and Verilator, around the model) and its reset test, and `make flow` routes the controller. `make model-params` refreshes tests/cases/model_params_typical.txt from the model bench's block simulations at typical, and `make model-profile` runs the millisecond load profile on the model. One bench at one corner runs with `signoff sim signoff/codra.toml BENCH --corner typical`.
+`make` runs the main job, the regulation bench at the typical corner, and plots VOUT, the code and VLO to doc/img/regulation_typical.png. `make layout` draws codra_array in Magic into build/layout, and `make layout-png` plots it to doc/img/codra_array_layout.png. `make datasheet` plots the curves of doc/datasheet.rst from the typical runs of their benches. `make crossings` runs the block benches at the corner crossings (doc/crossings.rst). `make test` runs the controller testbench on the RTL and on the kit-cell netlist, the model's comparison of Icarus and Verilator on one load profile, and the tests of the measurement script. `make controller` runs the controller's rules bench (Icarus and Verilator, around the model) and its reset test, and `make flow` routes the controller. `make model-params` refreshes tests/cases/model_params_typical.txt from the model bench's block simulations at typical, and `make model-profile` runs the millisecond load profile on the model. One bench at one corner runs with `signoff sim signoff/codra.toml BENCH --corner typical`.
