@@ -105,7 +105,7 @@ The plan was reviewed twice by hand calculation before design work, first agains
    * - 19
      - At fast_hot the 32 enabled drivers' pull-ups leak into VLO (0.13 uS against the output stage's 12 to 13 uS), which holds the amplifier's gain to 38.3 dB and PSRR at 1 kHz under 35 dB whatever the floor.
      - blocks psrr_1k at fast_hot
-     - Open, with the loop's rules (the leakage is mended at its cause before the floor is chosen).
+     - The pull-ups are 0.64 um long, which takes the array's load on VLO at fast_hot from 118 to 36 nS and the gain to 45.7 dB. What is left is gate tunnelling of the switches and pull-downs, so the gain stays open, and the floor is chosen after it.
      - amplifier_gain and psrr_1k rows at fast_hot
    * - 20
      - Near 45 mV of undershoot each cycle of latency is worth 10 to 13 mV, so a 20% agreement needs the model to put every decision on the same clock edge as the transistors.

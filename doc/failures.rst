@@ -298,6 +298,16 @@ The enabled array leaks about 0.12 uA into VLO at fast_hot, with a slope of abou
      - 6.6 / 6.5 / 7.6 mV
      - 55.1 / 50.7 / 52.8 dB
      - the source side was not what limited the gain
+   * - first amplifier, NAND pull-ups 0.64 um long in the array
+     - -0.12 / -1.18 / -0.15 mV
+     - 52.9 / 45.7 / 52.3 dB
+     - kept: the offset row is met at every corner (-3.27 to 1.26 mV at fast_hot), the gain is still short
+
+A schematic unit held at VLO = 0.45 V gives the split at fast_hot. Its two pull-ups carry 3.58 of the unit's 3.88 nA but only 2.59 of its 3.86 nS. The rest is gate tunnelling, 0.25 nA and 0.98 nS in the switch and 0.04 nA and 0.30 nS in the pull-down stack, and it rises steeply with the oxide voltage. A longer pull-up takes off most of its current and nearly all of its slope (0.16 nA and 0.008 nS a device at 0.64 um against 1.79 nA and 1.29 nS), and at 0.64 um its contacts fall on every second switch column. The drawn array then drives 18.1 nA and 35.6 nS into VLO at fast_hot instead of 122.5 nA and 117.6 nS. The gate covers 90% of its swing to VIN 0.87 to 1.06 ns after EN or ON falls (0.16 to 0.32 ns at 0.13 um), and the array current at the floor has not moved.
+
+The gate tunnelling stays, and with the output stage's own 29 nS it holds the gain near 46 dB. For 50 dB at fast_hot the output stage needs about seven times less conductance, or 1.6 times the transconductance with the 14.7 pF scaled alike to keep the crossover.
+
+The psrr bench gives 23.2 dB at fast_hot and 5 mA with the long pull-ups against 26.6 dB before, at the same code and VLO (29.0 and 26.5 dB at typical and slow_cold, as before). The bench holds EN and ON on sources to ground, so VIN's ripple reached VLO through the transconductance of the short pull-ups (about 36 nS each at fast_hot), which the controller's drivers on VIN would not give. With EN and ON following VIN in a copy of the bench, the short and the long pull-ups give 22.7 and 22.9 dB.
 
 Late decisions voided the run
 -----------------------------
@@ -475,3 +485,15 @@ Model bench's tap deck at slow_cold
 -----------------------------------
 
 In the clean-clone CI run of commit 347585f the model bench at slow_cold stopped in its tap-step block simulation: the transient operating point failed with a time step too small at the clock node, so the bench printed no figure there. The closed-loop benches met the same failure at slow_cold before they got the 1 TOhm node shunt, which the tap deck lacked. The deck that CI wrote, rerun by hand with ``.option rshunt=1e12`` added (ngspice with the kit's start-up file), finished without an error, so model/extract.tcl now writes the shunt into it. The whole model bench has not been rerun with it.
+
+Relay cycle at 10 mA and fast_hot
+---------------------------------
+
+The clean-clone CI run of commit 347585f gave 63.7 mV of regulation error at fast_hot. The regulation bench at fast_hot on commit b23968a (``signoff sim signoff/codra.toml regulation --corner fast_hot``, 10.6 us, about 80 minutes of CPU) gave 63.6 mV, and its waveform shows where it comes from:
+
+- At 0.5 mA the code parks at 2, VLO sits at 0.755 V, above the 0.735 V ceiling flag, and VOUT stays within 0.9855 to 1.0031 V.
+- At 5 mA the code parks at 4 and VOUT holds within 0.9984 to 0.9996 V.
+- At 10 mA the code climbs from 4 to 7 within 200 ns of the edge and parks there. From then to the end of the run, 4 us later, VOUT cycles between 0.937 and 1.054 V with a period of 60 ns, and VLO between 0.309 and 0.464 V, with the code fixed.
+
+The 10 mA cycle is the relay cycle of design review rows 14 and 17 at heavy load. At fast_hot seven units carry about 1.4 mA each, so the boost's step on VLO through the damping resistor moves the array current by more than the window holds within a comparator latency. The damping and the boost are chosen with the loop's rules on the model, which must show no cycle at 10 mA at every corner.
+

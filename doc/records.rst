@@ -281,6 +281,16 @@ Model agreement at the three corners
 
 The model takes its first step one to nine clock cycles before the transistors, so it reads the undershoot 1 to 3.4 mV low.
 
+Planted circuit fault
+---------------------
+
+tests/cases/fault_array_switch_narrow.patch draws every unit's switch 1.5 um a finger instead of 2 um in layout/codra_array.tcl. On a copy with the patch on top of commit 0ed2932 (divider of 3.87 pF):
+
+- ``signoff sim signoff/codra.toml array_dc --corner typical,slow_cold,fast_hot`` gave 12.79 mA at slow_cold against the 15 mA of the array_current row (17.0 mA without the patch), and 51.6 mA at fast_hot.
+- ``signoff sim signoff/codra.toml model --corner typical`` took the model's unit-current table from the narrower array (2059 uA instead of 2726 uA at VLO = 0 and VOUT = 0.6 V). The model's undershoot of the 1 to 5 mA step was 48.0 mV and the transistors' 47.4 mV (1.25% apart), with the step starting from code 4 instead of 3. The run without the patch (55.2 and 58.6 mV, Model agreement at the three corners) was on commit f683567 with the 3.56 pF divider, so the two differ in the divider too.
+
+The fault is listed in signoff/codra.toml and is expected to fail array_current.
+
 Clean-clone CI run of commit 347585f (partial)
 ----------------------------------------------
 

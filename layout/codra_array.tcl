@@ -101,7 +101,7 @@ proc place {device x y} {
 # every via is left off and drawn by hand.
 set bare {l 0.13 viasrc 0 viadrn 0 viagate 0 doports 0 guard 0}
 set switch [device codra_switch sg13_lv_pmos p [dict merge $bare {w 2 nf 8 conn_gates 1 topc 0 botc 1}]]
-set pullup [device codra_pullup sg13_lv_pmos p [dict merge $bare {w 0.5 nf 2 conn_gates 0 topc 0 botc 0}]]
+set pullup [device codra_pullup sg13_lv_pmos p [dict merge $bare {l 0.64 w 0.5 nf 2 conn_gates 0 topc 0 botc 0}]]
 set pulldown [device codra_pulldown sg13_lv_nmos n [dict merge $bare {w 1 nf 2 conn_gates 0 topc 0 botc 1}]]
 
 set step [expr {[lindex [dict get $switch columns] 1] - [lindex [dict get $switch columns] 0]}]
@@ -112,8 +112,10 @@ proc column {j} {
 
 # UNIT CELL
 # Columns are counted on the switch. The NAND's first column sits on switch
-# column 1, so its VIN contacts line up with switch sources 1 and 3 and its
-# output with drain 2. Both NAND devices have ON at column 1.5 and EN at 2.5.
+# column 1. The pull-up's 0.64 um gates put its contacts two switch columns
+# apart, so its VIN contacts line up with switch sources 1 and 5 and its
+# output sits on column 3. The pull-down has ON at column 1.5 and EN at 2.5,
+# the pull-up ON at 2 and EN at 4.
 proc unit {cell dummy} {
     global switch pullup pulldown pulldown_y pullup_y switch_y
     global tap_y vout_y vin_y vlo_y enable_end spine_half on_half via2_band
@@ -133,14 +135,19 @@ proc unit {cell dummy} {
     set pad_y [expr {$pulldown_y - 0.30}]
 
     # NAND gates: poly joins NMOS and PMOS fingers
-    foreach j {1.5 2.5} {
-        set x [column $j]
-        paint_box poly [expr {$x - 0.065}] [expr {$pulldown_y + 1.10}] [expr {$x + 0.065}] [expr {$pullup_y - 0.10}]
-    }
+    # ON rises straight into the long pull-up gate, which covers column 1.5.
+    # EN jogs to column 4 below the nwell, 0.27 um under the ON gate's end.
+    set x [column 1.5]
+    paint_box poly [expr {$x - 0.065}] [expr {$pulldown_y + 1.10}] [expr {$x + 0.065}] [expr {$pullup_y - 0.10}]
+    set x1 [column 2.5]
+    set x2 [column 4]
+    set jog_top [expr {$pulldown_y + 1.25}]
+    paint_box poly [expr {$x1 - 0.065}] [expr {$pulldown_y + 1.10}] [expr {$x2 + 0.065}] $jog_top
+    paint_box poly [expr {$x2 - 0.065}] $jog_top [expr {$x2 + 0.065}] [expr {$pullup_y - 0.10}]
 
     # NAND output to the switch gate bar
     set x1 [column 1]
-    set x2 [column 2]
+    set x2 [column 3]
     paint_box metal1 [expr {$x1 - 0.13}] [expr {$pulldown_y + 0.90}] [expr {$x1 + 0.13}] [expr {$pulldown_y + 1.35}]
     paint_box metal1 [expr {$x1 - 0.13}] [expr {$pulldown_y + 1.15}] [expr {$x2 + 0.13}] [expr {$pulldown_y + 1.35}]
     paint_box metal1 [expr {$x2 - 0.13}] [expr {$pulldown_y + 1.15}] [expr {$x2 + 0.13}] $bar_top
@@ -150,10 +157,10 @@ proc unit {cell dummy} {
         set x [column $j]
         via via1 [expr {$x - 0.10}] [expr {$contact_bottom + 0.05}] [expr {$x + 0.10}] [expr {$contact_top - 0.05}]
         set source [expr {$j % 2 == 1}]
-        if {!$dummy && $j in {1 3}} {
-            set start [expr {$pullup_y + 0.10}]
-        } elseif {$dummy && $j in {1 2 3}} {
+        if {$dummy && $j in {1 2 3}} {
             set start [expr {$pulldown_y + 0.10}]
+        } elseif {$j in {1 5}} {
+            set start [expr {$pullup_y + 0.10}]
         } else {
             set start $contact_bottom
         }
@@ -171,7 +178,7 @@ proc unit {cell dummy} {
     }
 
     # NAND pull-up sources to the VIN stripes
-    foreach j {1 3} {
+    foreach j {1 5} {
         set x [column $j]
         via via1 [expr {$x - 0.10}] [expr {[lindex $pullup_contact 0] + 0.08}] [expr {$x + 0.10}] [expr {[lindex $pullup_contact 1] - 0.08}]
     }

@@ -1,7 +1,7 @@
 .subckt codra_unit en on vlo vin vout vss
 * NAND2 driver, pull-down stack to VLO
-xpu_en gate en vin vin sg13_lv_pmos w=0.5u l=0.13u ; W: 40 fF gate pulled to VIN in under 1 ns
-xpu_on gate on vin vin sg13_lv_pmos w=0.5u l=0.13u ; W: same as xpu_en
+xpu_en gate en vin vin sg13_lv_pmos w=0.5u l=0.64u ; L: 11 times less off-current into VLO than 0.13 um at fast_hot, contacts on every second switch column; W: 40 fF gate pulled to VIN in about 1 ns
+xpu_on gate on vin vin sg13_lv_pmos w=0.5u l=0.64u ; W, L: same as xpu_en
 xpd_on gate on mid vss sg13_lv_nmos w=1u l=0.13u   ; W: stack under 5 kOhm at VLO = 0.6 V, slow_cold
 xpd_en mid en vlo vss sg13_lv_nmos w=1u l=0.13u    ; W: same as xpd_on
 
