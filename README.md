@@ -66,13 +66,13 @@ The drawn array (signoff/codra_array.toml in the same run) passes DRC, LVS and e
 
 ![VOUT, code and VLO in the regulation run at typical](doc/img/regulation_typical.png)
 
-The regulation plot is made by `make` (scripts/plot_regulation.gp). The committed copy is from the regulation run at typical of the sign-off run on commit 5130ea4, on the schematic array, and shows the wake-up into 0.5 mA and then the 5 and 10 mA plateaus, each reached through a 100 ns load edge. The layout plot is made by `make layout-png`.
+The regulation plot is made by `make` (scripts/plot_regulation.gp). The committed copy is from that `make` run on commit b23968a, with the extracted array, and shows the wake-up into 0.5 mA and then the 5 and 10 mA plateaus, each reached through a 100 ns load edge. The layout plot is made by `make layout-png`.
 
 The phase-margin, supply-rejection and accuracy figures come from the parked-code bench with both comparator decisions held low. Recorded runs outside CI are in doc/records.rst, the corner crossings in doc/crossings.rst, the design review's faults with the rows that cover them in doc/design_review.rst, and the design's failures with their causes in doc/failures.rst.
 
 ## Simulation cost
 
-A closed-loop microsecond of the whole circuit with the extracted array costs 360 to 450 s of CPU at typical with ngspice-45 on this machine when four to nine runs share the 8 cores (the 3 us light-load runs of 2026-12-23 took 1078 to 1337 s). The regulation bench (10.6 us) is the longest run of CI. `make`, which runs it at typical, has not been timed alone on one core since it grew to 10.6 us: at the 360 to 450 s a microsecond of a lightly shared machine that is 64 to 80 minutes, inside its 200-minute time-out. In the clean-clone CI run of commit 347585f the 4 us load-step runs took about 55 minutes each with eight runs sharing the cores. The bench time-outs are twice the longest run seen, as guards against a hang, and the load-step, wake-up and quiescent runs were cut to 4, 2.6 and 3 us. The powerdown bench holds the controller as kit-cell transistors and costs about 10 CPU-minutes a corner (584 s at slow_cold). The model bench's transistor load step costs about 21 CPU-minutes a corner and its block simulations about 2.5. The parked-code search no longer resets the circuit between operating points and skips the first Newton pass, which its operating points always failed: a typical mismatch sample now takes about 75 s of CPU instead of about 3.5 minutes.
+A closed-loop microsecond of the whole circuit with the extracted array costs 360 to 450 s of CPU at typical with ngspice-45 on this machine when four to nine runs share the 8 cores (the 3 us light-load runs of 2026-12-23 took 1078 to 1337 s). The regulation bench (10.6 us) is the longest run of CI. `make`, which runs it at typical, took 4210 s of wall time and 4059 s of CPU on a fresh clone of commit b23968a (ngspice on one core, with four to seven other runs on the 8 cores), inside its 200-minute time-out, and gave 5.7 mV of regulation error. In the clean-clone CI run of commit 347585f the 4 us load-step runs took about 55 minutes each with eight runs sharing the cores. The bench time-outs are twice the longest run seen, as guards against a hang, and the load-step, wake-up and quiescent runs were cut to 4, 2.6 and 3 us. The powerdown bench holds the controller as kit-cell transistors and costs about 10 CPU-minutes a corner (584 s at slow_cold). The model bench's transistor load step costs about 21 CPU-minutes a corner and its block simulations about 2.5. The parked-code search no longer resets the circuit between operating points and skips the first Newton pass, which its operating points always failed: a typical mismatch sample now takes about 75 s of CPU instead of about 3.5 minutes.
 
 | CI run (`.ci/run`, clean clone, empty HOME) | wall time | CPU time (user and system) | verdict |
 |---|---|---|---|
