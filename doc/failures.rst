@@ -497,3 +497,73 @@ The clean-clone CI run of commit 347585f gave 63.7 mV of regulation error at fas
 
 The 10 mA cycle is the relay cycle of design review rows 14 and 17 at heavy load. At fast_hot seven units carry about 1.4 mA each, so the boost's step on VLO through the damping resistor moves the array current by more than the window holds within a comparator latency. The damping and the boost are chosen with the loop's rules on the model, which must show no cycle at 10 mA at every corner.
 
+
+PARK up-step candidates rejected on the model
+---------------------------------------------
+
+The candidate rules for the PARK up-step were run on the model with ``make model-rules`` (doc/records.rst, PARK up-step rule on the model), with the block parameters of the model bench at the three corners. Each was tried with the boost at 10, 5 and 2.5 uA and the damping resistor at 1, 0.5 and 0.25 of its value, and the floor moved up by 0.05 and 0.1 V. Undershoot in mV, nominal with the worst over the 3-sigma offset signs in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - typical
+     - slow_cold
+     - fast_hot
+     - cause
+   * - as built, boost 10 uA
+     - 50.1 (54.9)
+     - 44.8 (57.5)
+     - 54.1 (68.9)
+     - the step waits for VLO to reach the floor, and the loops hunt at 1 and 5 mA after a release
+   * - as built, damping 3.9 kOhm
+     - 37.0 (44.9)
+     - 33.8 (43.9)
+     - 38.0 (49.3)
+     - wake-up at slow_cold 2.83 us with offsets, 16 to 19 mV of error after the 0.5 mA pulse
+   * - (a) two "below" in a row, boost 10 uA
+     - 144.6 (163.0)
+     - 33.6 (90.9)
+     - 182.4 (203.4)
+     - hunts, code ratchets to 32
+   * - (a) boost 2.5 uA
+     - 35.9 (53.7)
+     - 39.8 (46.9)
+     - 41.3 (52.2)
+     - 47 to 54 mV with offsets, 14 to 72 mV peak to peak at 0 mA (81 mV with offsets)
+   * - (b) tap 58, a step a loop latency, boost 10 uA
+     - 47.5 (150.8)
+     - 40.5 (52.3)
+     - 182.8 (199.3)
+     - hunts at typical with offsets and at fast_hot
+   * - (b) boost 5 uA
+     - 45.0 (53.3)
+     - 44.5 (57.3)
+     - 46.8 (66.1)
+     - 53 to 66 mV with offsets, and fast_hot hunts after the step with offsets (161 mV)
+   * - (c) edge near -26 mV, boost 10 uA
+     - 148.3 (163.6)
+     - 38.4 (42.5)
+     - 182.6 (200.0)
+     - hunts
+   * - (c) edge near -26 mV, boost 2.5 uA, a step every 3 cycles
+     - 37.8 (53.7)
+     - 42.2 (53.2)
+     - 41.3 (52.2)
+     - 52 to 54 mV with offsets, and it needs a third comparator and a 160-segment divider
+   * - (d) fast help 300 uA, boost 10 uA
+     - 122.2 (206.6)
+     - 59.9 (176.3)
+     - 188.1 (239.8)
+     - hunts, wake-up not reached in 4.9 us at typical and fast_hot
+
+The loop latency for (b) and (c) was tried as 2, 3 and 4 cycles between steps, with no better figure than the rows above. (b) and (c) place the third comparator in the model with the same preamplifier and offset as the lower one, on a tap of 58/56 (b) and 115/112 (c) of the amplifier's tap.
+
+With the boost at 10 uA every rule that steps on "below" without at_floor hunts. The boost's first effect is its current through the damping resistor, 80 to 125 mV on VLO, which the array's gm turns into milliamps at the higher codes, so each unit added at full drive lifts VOUT over the window, "above" kicks VLO back up, and VOUT falls under the window again. The code only climbs, because a down-step needs at_ceiling. A fast help of 300 uA moves VOUT by about 23 mV in the 20 ns that a decision stays set after VOUT returns, more than half the window, and with 300 to 400 uA the 0.5 mA cycle is back (error after the pulse 17 to 21 mV, 38 mV peak to peak at 0 mA).
+
+A fast help with the rule as built (no step on the first "below") gave 41.8 to 60.2 mV nominal and a wake-up of up to 2.43 us. Its waveforms were not read. Moving the floor up by 0.05 or 0.1 V changed no undershoot by more than 0.1 mV and slowed the wake-up (up to 2.6 us with the damping halved).
+
+Model beyond the array sweep at slow_cold
+-----------------------------------------
+
+The first rule runs gave an overshoot of 0.76 to 8.1 V after the 10 to 0.5 mA release at slow_cold, above VIN. The model's unit table stops at VOUT = 1.1 V there (VIN is 1.14 V), and the interpolation held the last row's current for any higher VOUT, so the array kept sourcing. Above the table the unit is now taken as a resistor whose current falls to zero at VIN, and the overshoot is 121 to 132 mV. The model has no figure for the switches' reverse current above VIN, so overshoots that reach VIN are not to be trusted.

@@ -329,3 +329,96 @@ Clean-clone CI run of commit 347585f (partial)
      - 26.6
 
 The quiescent run at typical gave 168.2 uA (239.4 uA on commit 673e278) with VOUT within 21.7 mV of 1.0 V at 0 mA. The controller bench gave 0 failures and 0 unknown outputs after reset, and the flow gave 0.296 ns of setup slack, 0.068 ns of hold slack, no violation and 767 uW. The model bench stopped at slow_cold in its tap-step block simulation (design failures, Model bench's tap deck at slow_cold).
+
+PARK up-step rule on the model
+------------------------------
+
+The PARK up-step was chosen on the real-number model with ``model/rules.tcl`` (``make model-rules``), which runs five cases at each corner from a release at 100 ns, nominal and with every sign of 3 mV in each comparator and 4 mV in the amplifier:
+
+- the 1 to 5 mA step in 1 us from 5 us, with the undershoot taken from the mean VOUT of the 0.5 us before it and the error from 3 to 5 us after the ramp;
+- the 0.5 to 5 mA step in 100 ns (dip);
+- 10 mA, 0.5 mA from 10 us and 0 mA from 15 us (100 ns edges), with the cycle and error at 10 mA over 8 to 10 us, at 0.5 mA over 13 to 15 us, and the peak-to-peak VOUT at 0 mA over 19 to 21 us;
+- the wake-up into 5 mA, to the last time outside 2% of 1.0 V;
+- a 1 mA pulse of 100 ns at 0.5 mA, with the error from 1 to 3 us after it.
+
+``RULES_WINDOW=1`` runs the kick cases instead: 0.5, 1, 5 and 10 mA, each reached through a 100 ns edge from a lighter and a heavier load (12 mA, above the range, for 10 mA), then pulsed by 1 mA up and down for 100 ns. The parameters are those of the model bench's block simulations on commit b23968a at the three corners. The committed tests/cases/model_params_typical.txt predates the comparator of commit 347585f (preamplifier poles of 15.3 ns against 4.7 ns), so its runs are listed apart and did not decide.
+
+Figures in mV unless noted, nominal with the worst over the offset signs in parentheses. The candidate rules are in doc/failures.rst.
+
+The runs of the fast help used a controller whose PARK up-step is ``(low || (floor_full && !high)) && !full``, with the help and the boost scale given to the model as overrides (``fast_ua=150 boost_scale=0.25``). rtl/codra_ctrl.sv keeps the rule as built, because without the help that rule hunts (237 mV of undershoot on the model), so the chosen rule is not built on transistors yet.
+
+.. list-table:: Rule as built (boost 10 uA, damping 7.8 kOhm)
+   :header-rows: 1
+
+   * - corner
+     - undershoot
+     - error after the step
+     - dip, 100 ns edge
+     - error at 0.5 mA
+     - wake-up (us)
+   * - typical
+     - 50.1 (54.9)
+     - 2.0 (10.0)
+     - 510
+     - 2.1 (7.8)
+     - 1.32 (1.37)
+   * - slow_cold
+     - 44.8 (57.5)
+     - 5.4 (10.7)
+     - 480
+     - 5.4 (11.1)
+     - 0.46 (1.79)
+   * - fast_hot
+     - 54.1 (68.9)
+     - 6.2 (11.9)
+     - 501
+     - 3.5 (38.1)
+     - 0.60 (1.06)
+
+As built, the loops also hunt after a release. At typical, 5 mA reached from 10 mA parks at code 14 and cycles between 0.91 and 1.08 V with a period of about 70 ns, VLO between 0.39 and 0.54 V, and 1 mA from 10 mA and 5 mA from 10 mA cycle in the same way at slow_cold and fast_hot once pulsed (worst error 56 to 114 mV). The boost's step through the damping resistor (80 to 125 mV on VLO) times the gm of 14 units is several milliamps.
+
+.. list-table:: Fast help of 150 uA, boost 2.5 uA, PARK up-step on the first "below"
+   :header-rows: 1
+
+   * - corner
+     - undershoot
+     - error after the step
+     - dip, 100 ns edge
+     - error at 0.5 mA
+     - 0 mA peak to peak
+     - wake-up (us)
+     - error after the pulse
+   * - typical
+     - 35.9 (47.4)
+     - 2.6 (8.3)
+     - 559
+     - 3.2 (9.4)
+     - 7.7 (39.9)
+     - 0.33 (0.33)
+     - 14.3 (19.2)
+   * - slow_cold
+     - 33.0 (45.0)
+     - 6.8 (11.9)
+     - 573
+     - 5.7 (11.4)
+     - 26.1 (23.9)
+     - 0.67 (0.68)
+     - 11.3 (15.8)
+   * - fast_hot
+     - 39.3 (45.4)
+     - 1.6 (8.1)
+     - 529
+     - 3.0 (11.4)
+     - 4.0 (41.3)
+     - 0.83 (1.08)
+     - 11.7 (20.0)
+
+The error at 10 mA is 3.1, 6.8 and 4.8 mV (at most 12.4 with offsets), with no cycle. In the kick cases with offsets the worst error before the pulses is 9.2, 12.7 and 9.7 mV and after them 10.0, 12.8 and 9.2 mV (typical, slow_cold, fast_hot), and no case cycles. The error after the 0.5 mA pulse is a slow return from inside the window: the pulse adds four units (code 5 to 9 at typical), VOUT reaches 1.10 V, is back in the window within 0.3 us and settles within 2 mV of its set point 1.5 us after the pulse. The rule parks more units at light load than the rule as built (code 11 against 1 at 0.5 mA reached from 0 mA, typical), with VLO at 0.69 V.
+
+Around this point, with offsets, a fast help of 125 to 200 uA and a boost of 2 to 3.3 uA gave 46.3 to 48.0 mV at typical and 42.2 to 46.4 mV at slow_cold. At fast_hot only the chosen point stayed under 46 mV, and the other eleven gave 49.3 to 73.8 mV (60.7 to 73.8 mV with 3.3 uA), so the margin there is small and does not follow the current smoothly.
+
+The 100 ns edge from 0.5 to 5 mA dips 410 to 650 mV with every rule tried. The help and the unit added in the first cycles carry about 1 mA against a 4.5 mA step.
+
+The kick bound of the plan (current x latency / Cout, with a latency of 19 to 20 ns from the preamplifier's poles, one clock period and the latch) gives 11.6 mV for the 150 uA help at typical, under half the window. For the boost the bound (damping resistor x current x gm at the parked code) gives 18 to 65 mV at typical, over half the window from 1 mA up, but the kick cases show no crossing of the window. The bound assumes the step on VLO holds for the whole latency, which the model does not show.
+
+The sweeps (``RULES_NOMINAL=1``, every candidate with boost x1, x0.5 and x0.25 and damping x1, x0.5 and x0.25, fast help 100 to 400 uA, floor shifted by 0.05 and 0.1 V) took about 22 s of CPU for each setting at three corners, a full run with offsets about 50 s, and the kick cases with offsets about 150 s.

@@ -33,6 +33,7 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
   int    count[$];
   real   values[$];
   string params_path;
+  string override_path;
 
   // Character codes, because Icarus reads "\r" as a plain r.
   function automatic logic blank(input byte c);
@@ -88,12 +89,24 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
     $fclose(fd);
   endtask
 
+  // A key given again, as in an override file read after the parameters, takes the later value.
   function automatic int find_key(input string key);
-    for (int i = 0; i < keys.size(); i++)
+    for (int i = keys.size() - 1; i >= 0; i--)
       if (keys[i] == key)
         return i;
     $fatal(1, "codra_model: key %s is missing from %s", key, params_path);
     return -1;
+  endfunction
+
+  function automatic logic has_key(input string key);
+    foreach (keys[i])
+      if (keys[i] == key)
+        return 1'b1;
+    return 1'b0;
+  endfunction
+
+  function automatic real param_or(input string key, input real fallback);
+    return has_key(key) ? param(key) : fallback;
   endfunction
 
   function automatic real param(input string key);
@@ -144,7 +157,7 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
     return a + f * (b - a);
   endfunction
 
-  function automatic real unit_at(input real vlo, input real vout);
+  function automatic real unit_at(input real vlo, input real vout, input real supply);
     real x;
     real y;
     int  i;
@@ -153,6 +166,7 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
     real fy;
     real lower;
     real upper;
+    real top;
     x = (vlo - unit_vlo_first) / unit_vlo_step;
     y = (vout - unit_vout_first) / unit_vout_step;
     if (x < 0.0) x = 0.0;
@@ -165,6 +179,11 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
     fy = y - j;
     lower = blend(unit_current[j * unit_vlo_count + i], unit_current[j * unit_vlo_count + i + 1], fx);
     upper = blend(unit_current[(j + 1) * unit_vlo_count + i], unit_current[(j + 1) * unit_vlo_count + i + 1], fx);
+    // Above the sweep's last VOUT the switch is taken as a resistor, so that its current falls to
+    // zero at VIN and reverses beyond it. The slow_cold sweep stops 40 mV short of VIN.
+    top = unit_vout_first + (unit_vout_count - 1) * unit_vout_step;
+    if (vout > top && supply > top)
+      return upper * (supply - vout) / (supply - top);
     return lower + fy * (upper - lower);
   endfunction
 
@@ -230,6 +249,10 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
   real offset_lo;       // input-referred comparator offsets
   real offset_hi;
   real latch_delay;     // rising edge to the decision at the controller
+  real offset_ea;       // input-referred amplifier offset, positive regulates VOUT low
+  real boost_scale;
+  real i_fast;          // fixed help into VOUT while below, out of it while above
+  real tau_fast;
 
   // STATE
   real vout;
@@ -243,6 +266,7 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
   real pre_hi2;
   real boost_up;        // source current into VLO
   real boost_down;      // sink current out of VLO
+  real fast;            // fixed help into VOUT
   int  code_seen;       // code acting on VLO's charge
   int  code_active;     // code acting on the array current
   int  code_pending;
@@ -292,6 +316,8 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
     if (!$value$plusargs("model_params=%s", params_path))
       $fatal(1, "codra_model: no parameter file, give +model_params=PATH");
     read_params(params_path);
+    if ($value$plusargs("model_override=%s", override_path))
+      read_params(override_path);
 
     step          = param("step_ns") * 1e-9;
     vin_nominal   = param("vin_v");
@@ -311,13 +337,13 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
     vlo_balance   = param("ea_vlo_balance_v");
     vlo_min       = param("vlo_min_v");
     vlo_max       = param("vlo_max_v");
-    floor_flag    = param("floor_flag_v");
+    floor_flag    = param("floor_flag_v") + param_or("floor_shift_v", 0.0);
     ceiling_flag  = param("ceiling_flag_v");
     c_vlo         = param("vlo_pf") * 1e-12;
     c_gate        = param("gate_ff") * 1e-15;
     q_enable      = param("enable_charge_fc") * 1e-15;
     enable_delay  = param("enable_delay_ns") * 1e-9;
-    r_damp        = param("damping_kohm") * 1e3;
+    r_damp        = param("damping_kohm") * param_or("damping_scale", 1.0) * 1e3;
     c_comp        = param("compensation_pf") * 1e-12;
     tau_boost     = param("boost_tau_ns") * 1e-9;
     tau_pre1      = param("preamp_tau1_ns") * 1e-9;
@@ -326,6 +352,10 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
     offset_lo     = param("offset_lo_mv") * 1e-3;
     offset_hi     = param("offset_hi_mv") * 1e-3;
     latch_delay   = param("latch_delay_ns") * 1e-9;
+    offset_ea     = param_or("offset_ea_mv", 0.0) * 1e-3;
+    boost_scale   = param_or("boost_scale", 1.0);
+    i_fast        = param_or("fast_ua", 0.0) * 1e-6;
+    tau_fast      = param_or("fast_tau_ns", 2.0) * 1e-9;
 
     unit_vlo_first  = param("unit_vlo_first_v");
     unit_vlo_step   = param("unit_vlo_step_v");
@@ -348,7 +378,7 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
     // power-down state
     vout = 0.0; vout_slow = 0.0; vlo = 0.0; vcz = 0.0; vreff = 0.0;
     pre_lo1 = 0.0; pre_lo2 = 0.0; pre_hi1 = 0.0; pre_hi2 = 0.0;
-    boost_up = 0.0; boost_down = 0.0;
+    boost_up = 0.0; boost_down = 0.0; fast = 0.0;
     code_seen = 0; code_active = 0; code_pending = 0; code_due = 0.0;
     decision_due = -1.0; below_next = 1'b0; above_next = 1'b0;
     below = 1'b0; above = 1'b0; at_floor = 1'b0; at_ceiling = 1'b0;
@@ -454,14 +484,18 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
       end
 
       // slew boost
-      target   = (aen && above && !at_ceiling) ? boost_at(vlo, 0) : 0.0;
+      target   = (aen && above && !at_ceiling) ? boost_scale * boost_at(vlo, 0) : 0.0;
       boost_up = target > boost_up ? boost_up + step * (target - boost_up) / tau_boost : target;
-      target     = (aen && below) ? boost_at(vlo, 1) : 0.0;
+      target     = (aen && below) ? boost_scale * boost_at(vlo, 1) : 0.0;
       boost_down = target > boost_down ? boost_down + step * (target - boost_down) / tau_boost : target;
+
+      // fixed fast help
+      target = aen ? i_fast * ((below ? 1.0 : 0.0) - (above ? 1.0 : 0.0)) : 0.0;
+      fast   = fast + step * (target - fast) / tau_fast;
 
       // amplifier and VLO network
       if (aen) begin
-        vd     = fb - vreff;
+        vd     = fb + offset_ea - vreff;
         i_lin  = i_linear * $tanh(gm * vd / i_linear) - g_out * (vlo - vlo_balance);
         c_node = c_vlo + code_seen * c_gate;
         i_vlo  = i_lin + boost_up - boost_down + (on ? code_seen * leak_at(vlo - dvin) : 0.0);
@@ -486,8 +520,8 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
       vin_last   = vin_v;
 
       // power stage and output
-      i_array = on ? code_active * unit_at(vlo - dvin, vout - dvin) : 0.0;
-      dvout   = i_array - iload_ma * 1e-3 * (vout > load_knee ? 1.0 : (vout > 0.0 ? vout / load_knee : 0.0))
+      i_array = on ? code_active * unit_at(vlo - dvin, vout - dvin, vin_nominal) : 0.0;
+      dvout   = i_array + fast - iload_ma * 1e-3 * (vout > load_knee ? 1.0 : (vout > 0.0 ? vout / load_knee : 0.0))
                 - (aen ? vout / r_load : 0.0);
       vout    = vout + step * dvout / c_out;
       vout_v  = vout;

@@ -4,7 +4,7 @@ MODEL_TYPICAL := tests/cases/model_params_typical.txt
 MODEL_VERILATOR := verilator --binary --timing -Wall -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
   -Wno-UNUSEDPARAM --top-module codra_model_tb
 
-.PHONY: test-model model-params model-profile
+.PHONY: test-model model-params model-profile model-rules
 
 # MODEL IMAGES
 $(MODEL_BUILD)/model_tb.vvp: $(MODEL_SOURCES)
@@ -32,3 +32,12 @@ model-params: rtl layout
 # Takes each corner's parameters from that corner's model bench run (signoff sim ... model).
 model-profile: $(MODEL_BUILD)/verilator/model_tb
 	tclsh model/profile.tcl $(MODEL_BUILD) $(RUNS)/codra.sim.model/spec/model
+
+# LOOP RULES
+# The rule cases at the three corners from the model bench's parameters, nominal and with every
+# sign of 3-sigma offsets. RULES takes parameter overrides (KEY=VALUE), RULES_WINDOW=1 in the
+# environment runs the window cases instead.
+model-rules: $(MODEL_BUILD)/verilator/model_tb
+	tclsh model/rules.tcl $(MODEL_BUILD)/verilator/model_tb $(MODEL_BUILD)/rules \
+	  $(foreach corner,typical slow_cold fast_hot,$(corner)=$(RUNS)/codra.sim.model/spec/model/$(corner)/params.txt) \
+	  -- $(RULES)
