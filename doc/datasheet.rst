@@ -256,18 +256,18 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - signoff/pending
    * - amplifier DC gain to VLO
      - at least 50 dB
-     - 52.7 dB
+     - 52.9 dB
      - 52.3 dB
-     - 38.3 dB (missed)
+     - 45.7 dB (missed)
      - schematic
-     - CI 673e278
+     - failures (amplifier bench with the 0.64 um pull-ups)
    * - amplifier input offset, mean and 3 sigma
      - 4 mV
-     - -2.15 to 2.20 mV
+     - -2.08 to 2.26 mV
      - -2.01 to 2.17 mV
-     - -11.9 to -7.0 mV (missed)
+     - -3.27 to 1.26 mV
      - schematic
-     - CI 673e278
+     - failures (amplifier bench with the 0.64 um pull-ups)
    * - divider tap error 10 ns after a 20 mV VOUT step
      - 2%
      - 0.37%
