@@ -85,17 +85,17 @@ The plan was reviewed twice by hand calculation before design work, first agains
    * - 15
      - At fast_hot and 10 mA the boost's current passes the damping resistor, whose time constant with the VLO capacitors is 120 ns, so within one decision it only charges the gate load on VLO. A load kick of 3 mA then starts a cycle of 114 mV at 17 MHz with the code parked.
      - blocks function at fast_hot
-     - A 5 uA boost damps it but lengthens the load step, and a capacitor on VLO brings back the light-load cycle of row 14 (three attempts in the design failures). With the two-stage comparator of commit 962ae7f the same kick settles (3.3 mV over the last microsecond), so the boost stays at 10 uA.
+     - A 5 uA boost damps it but lengthens the load step, and a capacitor on VLO brings back the light-load cycle of row 14 (three attempts in the design failures). With the two-stage comparator of commit 962ae7f the same kick settles (3.3 mV over the last microsecond), so the boost stays at 10 uA. The regulation bench at fast_hot on commit b23968a cycles at 10 mA with a period of 60 ns from the edge on (design failures, Relay cycle at 10 mA and fast_hot), so the row is open again, with the loop's rules.
      - function row (regulation bench); ``signoff sim benches/records.toml kick --corner fast_hot --at code=7 --at iload=0.01 --at kick=3e-3``
    * - 16
      - The undershoot budgets leave out delays that the circuit has. The step lands on the falling edge, half a cycle after the decision, and the divider's 2.1 pF feed-forward capacitor was sized for the tap capacitors alone, while the preamplifier and amplifier pairs add their gates to the taps. The taps first follow a VOUT step with a ratio near 0.5 and settle in about 90 ns, so the comparator trips near 32 mV.
      - blocks undershoot
-     - The feed-forward capacitor is 3.56 pF, sized for every load on the taps. The rest of the time budget (the up-step rule, the boost's idle bias) is open, with the loop's rules.
+     - The feed-forward capacitor is 3.87 pF, sized for every load on the taps with the two-stage comparators. The rest of the time budget (the up-step rule, the boost's idle bias) is open, with the loop's rules.
      - divider_tap_step row (divider_step bench) at every corner; undershoot row; the model bench's times of the first "below" and the first step
    * - 17
      - The boost drives VLO through the 8.2 kOhm damping resistor, so its first effect is a step of about 82 mV on VLO, and the current that step moves grows with the array's gm (0.3 mA at 1 mA, 2.2 mA at 10 mA, 5 mA after a release). A decision stays set for its latency after VOUT returns, so the kick can leave the window.
      - blocks function, wakeup and the 0 mA behaviour
-     - Open, with the loop's rules (a fixed fast current independent of the code, and the kick bounded on the model at 0.5, 1, 5 and 10 mA from both sides).
+     - Open, with the loop's rules. On the model a fixed fast help of 150 uA with the boost at 2.5 uA keeps every kick case inside 12.8 mV at 0.5, 1, 5 and 10 mA from both sides and at every corner with 3-sigma offsets (recorded runs, PARK up-step rule on the model). It is not built on transistors yet.
      - function and wakeup rows; ``make step-down``; the model at four loads
    * - 18
      - TRACK stepped down on "above" alone and parked only on a sample inside the window, so a full-drive unit that crosses the window between two samples made the code hunt between N and N+1. At wake-up VLO sits on the sink's rail with at_floor set, so PARK added a unit after 8 cycles with VOUT above the window. TRACK could step down to code 0.
