@@ -242,6 +242,42 @@ The bench refuses the comparison at typical and fast_hot, because the transistor
 
 Both recorded corners fail the 15 mV regulation limit on the model: the light-load relay cycle of the transistors at 1 mA appears on the model's lighter plateaus too.
 
+The same profile on the current model (with the current above the array sweep) and the parameters of the model bench on commit f683567 at the three corners (``tclsh model/profile.tcl build/model RUNS`` with RUNS the run folder of ``signoff sim signoff/codra.toml model --corner typical,slow_cold,fast_hot``), about 20 s a corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - corner
+     - worst error
+     - limit cycle
+   * - as built
+     - typical
+     - 91.1 mV (at 855.2 us)
+     - 180.9 mV peak-to-peak (2.5 mA plateau from 852.8 us)
+   * - as built
+     - slow_cold
+     - 100.8 mV (at 859.3 us)
+     - 171.1 mV peak-to-peak (2.5 mA plateau from 852.8 us)
+   * - as built
+     - fast_hot
+     - 102.1 mV (at 212.3 us)
+     - 176.0 mV peak-to-peak (plateau from 385.7 us)
+   * - fast help 150 uA, boost 2.5 uA
+     - typical
+     - 12.6 mV (at 110.2 us)
+     - 19.2 mV peak-to-peak (plateau from 108.2 us)
+   * - fast help 150 uA, boost 2.5 uA
+     - slow_cold
+     - 18.8 mV (at 110.2 us)
+     - 21.8 mV peak-to-peak (plateau from 108.2 us)
+   * - fast help 150 uA, boost 2.5 uA
+     - fast_hot
+     - 93.2 mV (at 347.3 us)
+     - 159.3 mV peak-to-peak (7.5 mA plateau from 344.8 us, reached from 2.0 mA)
+
+The fast-help rows use the controller variant of the rule runs above (PARK up-step on the first "below"), which is not in rtl/, with ``fast_ua = 150`` and ``boost_scale = 0.25`` as overrides. With that rule the profile still cycles at fast_hot on a 7.5 mA plateau, a load that the rule cases did not visit, so the choice is not final.
+
 Model agreement at the three corners
 ------------------------------------
 
