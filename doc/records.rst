@@ -278,6 +278,154 @@ The same profile on the current model (with the current above the array sweep) a
 
 The fast-help rows use the controller variant of the rule runs above (PARK up-step on the first "below"), which is not in rtl/, with ``fast_ua = 150`` and ``boost_scale = 0.25`` as overrides. With that rule the profile still cycles at fast_hot on a 7.5 mA plateau, a load that the rule cases did not visit, so the choice is not final.
 
+PARK up-step rule on the 1 ms profile
+-------------------------------------
+
+The 1 ms profile of the model (seed 20261223, 40 mV of 100 MHz ripple on VIN) was run with the fast help in a copy of model/profile.tcl that passes an override file to the model and takes the image as an argument. Each corner took about 19 s of CPU. The controller variants are copies of rtl/codra_ctrl.sv outside the repository, built with the Verilator command of model/model.mk. rtl/codra_ctrl.sv keeps the rule as built.
+
+With the fast help of 150 uA, the boost at 2.5 uA and the PARK up-step on the first "below", the code climbs to 32 at fast_hot and stays there. It first reaches 32 on the 4.9 to 9.6 mA edge at 108 us and is 32 on every later plateau above 1.5 mA. The rule adds a unit on every first "below", and a 1 us load edge gives several of them. A unit comes off only with at_ceiling, and at fast_hot the ceiling flag (0.945 V) sits where a unit still carries 47 uA, so 32 units hold any load above 1.5 mA without the flag. At 1.1 mA the code parks at 28 with VLO at 0.941 V.
+
+On the 7.5 mA plateau reached from 2.0 mA at 344.8 us, VLO has to fall to 0.78 V, where the 32 units have a gm of 62 mA/V. The boost's first step through the damping resistor (2.5 uA x 7.07 kOhm = 17.7 mV) then moves the array current by 1.1 mA, seven times the fast help. Held for the comparator latency of about 20 ns, that moves VOUT by about 95 mV on 230 pF, more than twice the window. Every decision therefore carries VOUT across the window. VOUT cycles between 0.934 and 1.093 V with a period of about 70 ns, and VLO between 0.755 and 0.810 V. The code is full, so no up-step can end the cycle, and no down-step is taken because VLO stays far below the ceiling flag.
+
+At typical and slow_cold, and at fast_hot once the cycle is gone, the worst error sits on the heavy plateaus and comes from the supply ripple. At 9.6 mA and slow_cold the 32 units run in triode with 0.14 V across them (gds 41 mA/V, gm 53 mA/V), and VLO follows only about a quarter of the ripple at 100 MHz (estimated from the model's parameters), because the damping resistor works against VLO's own capacitance. On these estimates about 1.6 mA of ripple current (amplitude) goes into Cout, and the run shows 19.6 mV peak to peak at VOUT. The divider's ratio at slow_cold (0.7040) puts the set point 5.7 mV low, and the amplifier's finite gain and the ripple move the mean by a further 0.9 mV, so VOUT spans -16.6 to +3.0 mV. Without the ripple the same run gives 9.2 mV. At fast_hot the code of 32 holds VLO near 0.76 V at 9.6 mA, and the ripple there is 19.5 mV peak to peak. With 16 units it is 14.1 mV.
+
+Settings tried on the profile, with worst error in mV (the limit cycle in parentheses where there is one). Variant (d) is the rule of the fast-help runs. (c) is (d) with no up-step on "below" while at_ceiling is set. (s) is (d) with a down-step after "above" for N decisions in PARK, and (h) holds off the up-step on "below" for N cycles after any step unless at_floor is set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - help (uA)
+     - boost (uA)
+     - damping
+     - typical
+     - slow_cold
+     - fast_hot
+   * - (d)
+     - 150
+     - 2.5
+     - x1
+     - 12.6
+     - 18.8
+     - 93.2 (159 at 7.5 mA)
+   * - (d)
+     - 150
+     - 2.5
+     - x0.5
+     - not run
+     - 17.8
+     - 20.7
+   * - (d)
+     - 150
+     - 2.5
+     - x0.75
+     - 12.3
+     - 18.4
+     - 20.6
+   * - (d)
+     - 150
+     - 2.5
+     - x0.875
+     - not run
+     - not run
+     - 20.4
+   * - (d)
+     - 200
+     - 2.5
+     - x0.75
+     - not run
+     - not run
+     - 21.5
+   * - (d)
+     - 150
+     - 3.3
+     - x0.75
+     - not run
+     - not run
+     - 75.2 (cycle at 9.5 mA)
+   * - (c)
+     - 150
+     - 2.5
+     - x0.75
+     - 12.3
+     - 18.4
+     - 19.1
+   * - (c)
+     - 150
+     - 2.5
+     - x0.875
+     - 12.5
+     - 18.6
+     - 17.0
+   * - (c)
+     - 175
+     - 2.5
+     - x0.875
+     - 12.5
+     - 18.7
+     - 17.0
+   * - (s), N = 4
+     - 150
+     - 2.5
+     - x1
+     - not run
+     - not run
+     - 17.0
+   * - (s), N = 1 and 2
+     - 150
+     - 2.5
+     - x1
+     - not run
+     - not run
+     - 138.6 to 141.4 (hunts)
+   * - (s) N = 4 with (h), N = 8 to 32
+     - 150
+     - 2.5
+     - x1
+     - not run
+     - not run
+     - 192.3 to 216.8 (hunts at low codes)
+
+The damping resistor at 0.75 or 0.875 of its value ends the cycle at 7.5 mA. At 0.75 and with (d), a release from 3.7 to 0.5 mA takes 2.7 us to bring the code down from 32 to 15. Each up-step there pushes VLO over the ceiling flag through its enable charge (about 30 mV at code 16), so the next down-step follows. After the last one VOUT waits near the window edge (19 mV low for 300 ns), where no decision is taken and only the linear path moves VLO. Rule (c) removes that walk at 0.875. Variant (s) with N = 4 ends the cycle but leaves the code at 32 on the heavy plateaus, and it hunts in the rule cases (a 126 mV cycle at 1 mA at typical, wake-up in 4.9 us at fast_hot). With N = 1 or 2, or with (h), the code stays low but hunts at light load, where a unit carries 1 to 2 mA. A lower ceiling flag (0.80 and 0.72 V at fast_hot) hunts at light load as well (69 to 75 mV).
+
+Rule cases of model/rules.tcl with (c), 175 uA, 2.5 uA and damping x0.875, in mV unless noted, nominal with the worst over the offset signs in parentheses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - undershoot
+     - cycle at 10 mA
+     - cycle at 0.5 mA
+     - 0 mA peak to peak
+     - wake-up (us)
+     - error after the pulse
+   * - typical
+     - 35.0 (46.8)
+     - 0.2 (0.4)
+     - 1.5 (1.9)
+     - 5.4 (32.2)
+     - 0.30 (1.12)
+     - 13.7 (19.4)
+   * - slow_cold
+     - 35.1 (44.8)
+     - 0.1 (0.2)
+     - 0.6 (0.8)
+     - 7.2 (20.2)
+     - 0.58 (0.60)
+     - 9.4 (16.5)
+   * - fast_hot
+     - 39.1 (48.7)
+     - 0.1 (0.1)
+     - 2.0 (3.6)
+     - 3.7 (38.2)
+     - 1.02 (1.21)
+     - 12.9 (17.6)
+
+In the kick cases (``RULES_WINDOW=1``) no case cycles and no decision is taken on the quiet plateaus. The error before the pulses is at most 8.7, 13.2 and 9.7 mV and after them at most 10.0, 13.0 and 9.2 mV (typical, slow_cold, fast_hot). The undershoot at fast_hot does not follow the settings smoothly. With damping x0.875 it is 51.4 mV with offsets at 150 uA, 48.7 at 175 uA and 51.5 at 200 uA, and with damping x0.8 and 150 uA it is 51.9 mV.
+
+No setting met the 15 mV limit on the profile at slow_cold and fast_hot. The limit that binds is the regulation error on the heavy plateaus with 40 mV of 100 MHz ripple, which the loop's rules and counts do not reach at slow_cold. There, 9.6 mA needs 24 to 32 units near the floor, and the array's conductance in triode alone passes about half of the ripple current. The accuracy budget allows 2.5 mV for ripple. A remedy lies in VLO following VIN at 100 MHz, in the divider's ratio at slow_cold, or in Cout, and each is a block change to be tried on the model first. The 100 MHz response of VLO and the array is a lumped estimate on the model, with no gate-drain coupling of the switches, and must be confirmed on transistors. The model has no reverse switch current above VIN, so the release overshoots (VOUT up to 1.23 V at fast_hot on the profile) and the recovery after them are not reliable.
+
 Model agreement at the three corners
 ------------------------------------
 
