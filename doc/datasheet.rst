@@ -113,10 +113,8 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
 
    * - run
      - what
-   * - CI 347585f
-     - the clean-clone CI run of commit 347585f (``.ci/run``), figures as read in doc/records.rst and signoff/pending
-   * - CI 673e278
-     - the clean-clone CI run of commit 673e278, the results table in README.md
+   * - CI f23135e
+     - the clean-clone CI run of commit f23135e (``.ci/run``), the results table in README.md
    * - datasheet
      - ``signoff sim signoff/codra.toml BENCH --corner typical`` (psrr, accuracy, loopgain, array_dc) and the flow bench on the working tree on top of commit b23968a, for this datasheet. The only change to a bench is that the parked-code deck writes its data files.
    * - model f683567
@@ -137,146 +135,146 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - run
    * - VOUT error, closed loop, settled at 0.5, 5 and 10 mA
      - 15 mV
-     - 5.2 mV
-     - not measured yet
-     - 63.7 mV (missed)
+     - 5.05 mV
+     - 11.3 mV
+     - 60.9 mV (missed)
      - schematic
-     - CI 347585f
+     - CI f23135e
    * - VOUT error at the parked code, 0.5 to 10 mA, 20 samples
      - 15 mV
-     - 0.50 to 3.74 mV
-     - 0.24 to 4.03 mV
-     - 2.27 to 7.12 mV
+     - 0.45 to 3.70 mV
+     - 0.22 to 4.04 mV
+     - 0.80 to 4.57 mV
      - schematic
-     - CI 347585f, and datasheet at typical (0.50 to 3.74 mV)
+     - CI f23135e
    * - PSRR at 1 kHz, 5 mA, code frozen
      - at least 30 dB
-     - 29.1 dB (missed)
+     - 29.0 dB (missed)
      - 26.5 dB (missed)
-     - 26.6 dB (missed)
+     - 23.2 dB (missed)
      - schematic
-     - CI 347585f, and datasheet at typical (29.1 dB)
+     - CI f23135e
    * - PSRR at 100 kHz, 5 mA, code frozen (stretch)
      - at least 20 dB
      - 3.4 dB (missed)
-     - not measured yet
-     - not measured yet
+     - 3.2 dB (missed)
+     - 3.8 dB (missed)
      - schematic
-     - datasheet
+     - CI f23135e
    * - phase margin of the analog loop at 0.5 and 10 mA
      - at least 45 deg
-     - 85.0 and 92.5 deg
-     - 88.6 and 93.9 deg
-     - 53.7 and 92.0 deg
+     - 85.2 and 92.6 deg
+     - 88.8 and 94.1 deg
+     - 54.1 and 92.0 deg
      - schematic
-     - CI 347585f, and datasheet at typical (85.2 and 92.6 deg)
+     - CI f23135e
    * - undershoot for 1 to 5 mA in 1 us
      - 50 mV
-     - 59.3 mV (missed)
-     - 53.1 mV (missed)
-     - 50.07 mV (missed)
+     - 57.8 mV (missed)
+     - 53.3 mV (missed)
+     - 50.6 mV (missed)
      - schematic
-     - CI 347585f
+     - CI f23135e
    * - model's undershoot against the transistors'
      - 20%
-     - 5.84% (55.2 against 58.6 mV)
-     - 1.90% (51.2 against 52.2 mV)
-     - 3.82% (50.2 against 52.2 mV)
+     - 5.19% (54.5 against 57.5 mV)
+     - 1.39% (51.5 against 52.3 mV)
+     - 15.8% (48.4 against 57.5 mV)
      - model and schematic
-     - model f683567
+     - CI f23135e
    * - wake-up from the PD release to within 2% of 1.0 V, 5 mA
      - 2 us
-     - 1.58 us
+     - 1.92 us
      - 2.47 us (missed)
-     - 1.36 us
+     - 1.34 us
      - schematic
-     - CI 347585f
-   * - steady-state ripple at 5 mA (stretch)
-     - 5 mV peak-to-peak
-     - not measured yet
-     - not measured yet
-     - not measured yet
-     -
-     -
-   * - VOUT at the PD release
+     - CI f23135e
+   * - peak-to-peak VOUT over the settled 5 mA window (stretch)
+     - 5 mV
+     - 3.27 mV
+     - 5.51 mV (missed)
+     - 1.15 mV
+     - schematic
+     - CI f23135e
+   * - VOUT at the PD release, worst of the four closed-loop benches
      - within 10 mV
-     - not measured yet
-     - not measured yet
-     - not measured yet
-     -
-     -
+     - 0.03 mV
+     - 0.0002 mV
+     - 3.07 mV
+     - schematic
+     - CI f23135e
    * - quiescent current at 0 mA (analog blocks, divider and drivers)
      - 300 uA
      - 168.2 uA
      - not run
      - not run
      - schematic
-     - CI 347585f
+     - CI f23135e
    * - supply current in power-down, VOUT at 0 V, CLK running
      - 10 uA
      - 1.25 uA
      - 1.10 uA
-     - 5.72 uA
+     - 5.73 uA
      - schematic, controller as kit-cell transistors
-     - CI 347585f
+     - CI f23135e
    * - array current, 32 units, VLO at the 0.2 V floor, VOUT at 1.0 V
      - at least 15 mA
      - 31.74 mA
      - 16.97 mA
      - 68.18 mA
      - extracted
-     - records, and datasheet at typical (31.74 mA)
+     - CI f23135e
    * - array leakage, every unit off, VOUT at 0 V
      -
      - 0.019 uA
      - 0.0002 uA
-     - not measured yet
+     - 1.94 uA
      - extracted
-     - records
+     - records (design failures, amplifier offset and gain at fast_hot)
    * - comparator offset, mean and 3 sigma
      - 3 mV
-     - -2.79 to 2.29 mV
-     - -2.59 to 2.05 mV
-     - -2.91 to 2.74 mV
+     - -2.82 to 2.32 mV
+     - -2.72 to 2.15 mV
+     - -2.90 to 2.67 mV
      - schematic
-     - records (design failures, comparator latency)
+     - CI f23135e
    * - comparator resolve time, 1 mV past the trip point
      - 4 ns
      - 0.66 ns
      - 0.92 ns
      - 0.47 ns
      - schematic
-     - records (design failures, comparator latency)
+     - CI f23135e
    * - comparator latency on a 0.6 mV/ns ramp, 2 mV past the trip point
      - 15 ns
-     - 15.7 ns (missed)
-     - 16.7 ns (missed)
-     - 15.0 ns (missed)
+     - 14.99 ns
+     - 16.0 ns (missed)
+     - 14.2 ns
      - schematic
-     - signoff/pending
+     - CI f23135e
    * - amplifier DC gain to VLO
      - at least 50 dB
      - 52.9 dB
      - 52.3 dB
      - 45.7 dB (missed)
      - schematic
-     - failures (amplifier bench with the 0.64 um pull-ups)
+     - CI f23135e
    * - amplifier input offset, mean and 3 sigma
      - 4 mV
      - -2.08 to 2.26 mV
      - -2.01 to 2.17 mV
      - -3.27 to 1.26 mV
      - schematic
-     - failures (amplifier bench with the 0.64 um pull-ups)
+     - CI f23135e
    * - divider tap error 10 ns after a 20 mV VOUT step
      - 2%
      - 0.37%
      - 1.33%
-     - -1.33%
+     - 1.33% (taps lag)
      - schematic
-     - records (3.87 pF feed-forward capacitor)
+     - CI f23135e
 
-Cells marked "not measured yet" have no recorded figure. The clean-clone CI runs of commits 347585f and f683567 ran every row, but only the figures above were read from them. The CI run of commit f683567 also met the model agreement row at every corner. The quiescent current is a row at typical alone, as the specification states it.
+"CI f23135e" is the clean-clone CI run of commit f23135e (``.ci/run``, SIGNOFF OPEN), whose results table is in README.md. The quiescent current is a row at typical alone, as the specification states it. The 5.51 mV peak to peak at slow_cold is no ripple: the window catches VOUT settling after the floor timer's last step (signoff/pending).
 
 The undershoot, the comparator latency, the amplifier at fast_hot, the supply rejection at 1 kHz and the wake-up at slow_cold are the open work of the loop dynamics and the amplifier, which signoff/pending describes. The supply rejection stays under 3 dB from about 110 kHz to 10 MHz at 5 mA and to 22 MHz at 10 mA (see the curve below), so the stretch row at 100 kHz is far from met.
 
@@ -310,7 +308,7 @@ Behaviour at 0 mA
 
 The 15 mV window of the specification applies from 0.5 mA, but the macro delivers 0 to 10 mA, so VOUT at 0 mA matters too. An enabled unit near the amplifier's ceiling still conducts tens of microamps, so the divider carries a minimum load of about 86 uA that keeps one unit in regulation. This is not yet enough:
 
-- With no load after the wake-up, VOUT strays up to 21.7 mV from 1.0 V over the quiescent bench's averaging window at typical (CI 347585f), outside the comparator window of -17.5 to +18.2 mV.
+- With no load after the wake-up, VOUT strays up to 21.6 mV from 1.0 V over the quiescent bench's averaging window at typical (CI f23135e), outside the comparator window of -17.5 to +18.2 mV.
 - After a step from 10 to 0.5 mA, VOUT overshot by 187 mV, and after the following step to 0 mA it swung between 0.80 and 1.18 V (``make step-down`` at typical on commit 48eb780, not rerun since).
 
 No row binds this behaviour, and it is listed as zero_load_hunting in signoff/pending.
@@ -373,4 +371,4 @@ Array layout
 
 .. image:: img/codra_array_layout.png
 
-codra_array as drawn by layout/codra_array.tcl in Magic, plotted by ``make layout-png`` with diffusion, poly, the well and Metal1 to Metal3. It covers 6352.1 um² and holds 848.2 fF of extracted wiring capacitance.
+codra_array as drawn by layout/codra_array.tcl in Magic, plotted by ``make layout-png`` with diffusion, poly, the well and Metal1 to Metal3. It covers 6352.1 um² and holds 856.5 fF of extracted wiring capacitance (CI f23135e).
