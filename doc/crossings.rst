@@ -21,6 +21,41 @@ Runs
 
 The figures below come from ``make crossings CROSSINGS_OUT=/work/runs/cross_final2`` on commit 962ae7f, with every block and bench as committed. The 30 runs finished, every one of them printed its figures, and they took 276 s of wall time beside a CI run on the other cores. The typical column is for comparison and comes from ``signoff sim signoff/codra.toml BENCH --corner typical`` on the same files (``--out /work/runs/cross_typical2_BENCH``). The comparator's typical run was made with ``--samples 0``, which leaves out the 20 mismatch samples of its offset row and keeps the nominal run.
 
+Rerun after the comparator, divider, controller and pull-up changes
+------------------------------------------------------------------
+
+``make crossings CROSSING_JOBS=7`` on commit 6427711 reran all 30 runs with the two-stage comparator (three first-stage tails, 4/1 second pair), the divider of 3.87 pF, the controller with the hand-off repairs and the array's 0.64 um pull-ups. Every run finished and printed its figures, in 255 s of wall time and 1278 s of CPU. The sections after this one are from commit 962ae7f and are kept for the blocks' history.
+
+.. csv-table::
+   :header: "figure", "bears on", "slow_hot_low", "fast_hot_low", "fast_cold_high", "fast_rc_wcs", "slow_rc_bcs"
+
+   "cmp resolve_ns", "1 mV within 4 ns", "0.994", "0.609", "0.414", "0.515", "0.839"
+   "cmp latency_ns", "15 ns", "**17.75**", "**16.15**", "13.24", "**16.53**", "**15.89**"
+   "cmp latency_bound_ns", "", "20.33", "18.63", "15.72", "19.14", "18.45"
+   "cmp cmp_iq_ua", "plan's 20 uA each", "10.8", "13.9", "**21.9**", "16.9", "13.5"
+   "cmp offset_mv", "3 mV at 3 sigma", "0.123", "0.000", "0.175", "0.192", "0.117"
+   "cmp offset_above_mv", "3 mV at 3 sigma", "-0.106", "-0.013", "0.073", "-0.264", "-0.104"
+   "cmp kickback_mv", "window edges", "0.149", "0.262", "0.487", "0.387", "0.196"
+   "ea gain_db", "at least 50 dB", "**47.1**", "**46.9**", "52.2", "50.8", "52.6"
+   "ea offset_mv", "4 mV", "-0.305", "-0.937", "-0.267", "-0.298", "-0.107"
+   "ea slew_up_us", "plan's 0.3 us", "**0.656**", "**0.679**", "**0.774**", "**0.796**", "**0.628**"
+   "ea slew_down_us", "plan's 0.3 us", "**0.666**", "**0.564**", "**0.640**", "**0.681**", "**0.648**"
+   "ea iq_ua", "", "18.9", "20.7", "20.3", "20.6", "18.5"
+   "bias vfloor_v", "floor near 0.2 to 0.3 V", "0.314", "0.306", "0.301", "0.366", "0.245"
+   "bias vreff_tau_ns", "", "85.2", "58.2", "57.1", "83.9", "57.8"
+   "array_dc iout_ma", "at least 15 mA", "16.58", "27.30", "72.79", "41.06", "25.20"
+   "array_dc leak_ua", "", "0.030", "1.678", "0.030", "0.182", "0.002"
+   "divider ratio_error_pct", "", "0.077", "0.088", "0.062", "0.061", "0.077"
+   "divider current_ua", "minimum load", "86.0", "104.4", "107.2", "87.5", "105.8"
+   "ctrl_cosim step_ns", "one step every 3 cycles", "30.00", "30.00", "29.99", "30.00", "30.00"
+
+The misses are in bold and on signoff/pending:
+
+- The comparator latency exceeds 15 ns at four crossings (15.9 to 17.8 ns), as it does at slow_cold (16.0 ns in CI on commit f23135e).
+- The comparator draws 21.9 uA at fast_cold_high, against the plan's 20 uA a comparator. The three first-stage tails carry most of it.
+- The amplifier gives 47.1 and 46.9 dB at slow_hot_low and fast_hot_low (46.9 and 39.0 dB before the long pull-ups). At fast_hot_low the gate tunnelling of the enabled array loads VLO as at fast_hot, and at slow_hot_low the pair runs in triode at ss, 1.14 V and 85 C.
+- The boost carries VLO across its range in 0.56 to 0.80 us against the plan's 0.3 us, as at every corner.
+
 Comparator and clock buffer
 ---------------------------
 
