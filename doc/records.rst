@@ -63,6 +63,30 @@ Load step with 3-sigma offsets
 
 On commit 962ae7f (two-stage comparator, extracted array) the same load step with the offsets planted was started at slow_cold and fast_hot (``signoff sim build/offsets/offsets.toml load_step --corner CORNER`` after ``tclsh scripts/plant_offsets.tcl 3 4``). Neither run finished within the bench's 30 minutes, because eleven other ngspice runs, among them a CI run, shared the 8 cores, so both gave no figure. They are to be run again on a quiet machine.
 
+On commit e71987b the offsets were planted once (``tclsh scripts/plant_offsets.tcl 3 4``) and the load step ran at the three corners (``signoff sim build/offsets/offsets.toml load_step --corner typical,slow_cold,fast_hot -j 3``, about 28 minutes of CPU a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - undershoot with 3-sigma offsets
+     - 48.6 mV
+     - 54.6 mV
+     - 51.0 mV
+   * - undershoot without offsets (CI on commit f23135e)
+     - 57.8 mV
+     - 53.3 mV
+     - 50.6 mV
+   * - VOUT settled after the step, with offsets
+     - 0.9957 V
+     - 1.0019 V
+     - 0.9941 V
+
+At typical the planted offsets reduce the undershoot, and at typical and fast_hot the amplifier settles VOUT 4 to 6 mV low. On the model the undershoot is worst with "below" deciding late and the amplifier regulating VOUT high (PARK up-step rule on the model), so the direction that the script plants in the amplifier is not the worst one. The worst direction has not been run on transistors.
+
 Load steps down to 0.5 and 0 mA
 -------------------------------
 
