@@ -313,6 +313,29 @@ The 15 mV window of the specification applies from 0.5 mA, but the macro deliver
 
 No row binds this behaviour, and it is listed as zero_load_hunting in signoff/pending.
 
+Fast load edges
+---------------
+
+No row binds a load edge faster than 1 us, but a VCO that changes band draws one. The regulation bench steps the load through 100 ns edges, and in CI f23135e VOUT fell to these minima:
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - typical
+     - slow_cold
+     - fast_hot
+   * - 0.5 to 5 mA in 100 ns
+     - 0.437 V
+     - 0.441 V
+     - 0.425 V
+   * - 5 to 10 mA in 100 ns
+     - 0.838 V
+     - 0.905 V
+     - 0.760 V
+
+The controller adds at most one unit every 3 cycles, and the amplifier's boost moves VLO in about 0.6 us, so neither follows a 100 ns edge of 4.5 mA, and Cout carries it. On the model the 0.5 to 5 mA edge dips 480 to 510 mV with the rules as built and 410 to 650 mV with every candidate rule tried (recorded runs, PARK up-step rule on the model). A load that steps faster than about 1 us must be ramped by the user or announced in advance, or VOUT leaves the window.
+
 Curves
 ------
 
