@@ -334,7 +334,7 @@ No row binds a load edge faster than 1 us, but a VCO that changes band draws one
      - 0.905 V
      - 0.760 V
 
-The controller adds at most one unit every 3 cycles, and the amplifier's boost moves VLO in about 0.6 us, so neither follows a 100 ns edge of 4.5 mA, and Cout carries it. On the model the 0.5 to 5 mA edge dips 480 to 510 mV with the rules as built and 410 to 650 mV with every candidate rule tried (recorded runs, PARK up-step rule on the model). A load that steps faster than about 1 us must be ramped by the user or announced in advance, or VOUT leaves the window.
+The controller adds at most one unit every 3 cycles, and the amplifier's boost moves VLO in about 0.6 us, so neither follows a 100 ns edge of 4.5 mA, and Cout carries it. On the model the 0.5 to 5 mA edge dips 480 to 510 mV with the rules as built and 410 to 650 mV with every candidate rule tried (recorded runs, PARK up-step rule on the model). A load that changes faster than about 1 us takes VOUT out of the window, so a band switch of the VCO should ramp its current over about 1 us.
 
 Curves
 ------
