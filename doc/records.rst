@@ -489,7 +489,7 @@ Model agreement at the three corners
 
 The model takes its first step one to nine clock cycles before the transistors, so it reads the undershoot 1 to 3.4 mV low.
 
-In the clean-clone CI run of commit f23135e (3.87 pF divider, 0.64 um pull-ups) the row read 5.19, 1.39 and 15.8% (model 54.5, 51.5 and 48.4 mV against 57.5, 52.3 and 57.5 mV on the transistors). At fast_hot the transistors' undershoot rose by 5.3 mV from the run above and the model's fell by 1.8 mV, which leaves the row 4.2 points under its 20%. The waveforms of that run were not read.
+In the clean-clone CI run of commit f23135e (3.87 pF divider, 0.64 um pull-ups) the row read 5.19, 1.39 and 15.8% (model 54.5, 51.5 and 48.4 mV against 57.5, 52.3 and 57.5 mV on the transistors). At fast_hot the transistors' undershoot rose by 5.3 mV from the run above and the model's fell by 1.8 mV, which leaves the row 4.2 points under its 20%. The first steps came at 610.0 and 700.5 ns (model, transistors), the same as on commit f683567, so the difference lies after the first step. The waveforms of that run were not read.
 
 Planted circuit fault
 ---------------------
