@@ -102,6 +102,13 @@ proc pp_mv {rows from to} {
     return [expr {1e3 * ($high - $low)}]
 }
 
+# Fall below the mean VOUT of the 0.5 us before the event at 5 us.
+proc drop_mv {rows to} {
+    lassign [span $rows 4500 5000] - - before
+    lassign [span $rows 5000 $to] low
+    return [expr {1e3 * ($before - $low)}]
+}
+
 # Last time outside the 2% band, from the release at 100 ns.
 proc wakeup_us {rows} {
     set last 100.0
@@ -200,16 +207,12 @@ proc run {case corner params offset} {
     }
     switch -glob -- $case {
         step {
-            lassign [span $rows 4500 5000] - - before
-            lassign [span $rows 5000 8000] low
-            dict set figures undershoot [expr {1e3 * ($before - $low)}]
+            dict set figures undershoot [drop_mv $rows 8000]
             dict set figures cycle_1 [pp_mv $rows 3500 5000]
             dict set figures settled [error_mv $rows 8000 10000]
         }
         edge {
-            lassign [span $rows 4500 5000] - - before
-            lassign [span $rows 5000 7000] low
-            dict set figures dip [expr {1e3 * ($before - $low)}]
+            dict set figures dip [drop_mv $rows 7000]
             dict set figures settled [error_mv $rows 7000 8000]
         }
         release {
@@ -239,9 +242,7 @@ proc run {case corner params offset} {
             dict set figures end_error [error_mv $rows 14000 15000]
         }
         kick {
-            lassign [span $rows 4500 5000] - - before
-            lassign [span $rows 5000 6000] low
-            dict set figures kick_dip [expr {1e3 * ($before - $low)}]
+            dict set figures kick_dip [drop_mv $rows 6000]
             dict set figures pp_last [pp_mv $rows 7000 8000]
             dict set figures settled [error_mv $rows 6000 8000]
             dict set figures kicks [kicks $rows 5300 8000]
