@@ -90,19 +90,23 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
   endtask
 
   // A key given again, as in an override file read after the parameters, takes the later value.
-  function automatic int find_key(input string key);
+  function automatic int key_index(input string key);
     for (int i = keys.size() - 1; i >= 0; i--)
       if (keys[i] == key)
         return i;
-    $fatal(1, "codra_model: key %s is missing from %s", key, params_path);
     return -1;
   endfunction
 
+  function automatic int find_key(input string key);
+    int i;
+    i = key_index(key);
+    if (i < 0)
+      $fatal(1, "codra_model: key %s is missing from %s", key, params_path);
+    return i;
+  endfunction
+
   function automatic logic has_key(input string key);
-    foreach (keys[i])
-      if (keys[i] == key)
-        return 1'b1;
-    return 1'b0;
+    return key_index(key) >= 0;
   endfunction
 
   function automatic real param_or(input string key, input real fallback);
