@@ -303,11 +303,11 @@ The enabled array leaks about 0.12 uA into VLO at fast_hot, with a slope of abou
      - 52.9 / 45.7 / 52.3 dB
      - kept: the offset row is met at every corner (-3.27 to 1.26 mV at fast_hot), the gain is still short
 
-A schematic unit held at VLO = 0.45 V gives the split at fast_hot. Its two pull-ups carry 3.58 of the unit's 3.88 nA but only 2.59 of its 3.86 nS. The rest is gate tunnelling, 0.25 nA and 0.98 nS in the switch and 0.04 nA and 0.30 nS in the pull-down stack, and it rises steeply with the oxide voltage. A longer pull-up takes off most of its current and nearly all of its slope (0.16 nA and 0.008 nS a device at 0.64 um against 1.79 nA and 1.29 nS), and at 0.64 um its contacts fall on every second switch column. The drawn array then drives 18.1 nA and 35.6 nS into VLO at fast_hot instead of 122.5 nA and 117.6 nS. The gate covers 90% of its swing to VIN 0.87 to 1.06 ns after EN or ON falls (0.16 to 0.32 ns at 0.13 um), and the array current at the floor has not moved.
+The figures of the last row and of this paragraph come from a copy on top of commit b23968a: the amplifier bench (``signoff sim signoff/codra.toml ea --corner CORNER``, 20 samples), and two decks outside the project, one with a schematic unit and one with the drawn array, every unit enabled and VLO held at 0.45 V. A schematic unit held at VLO = 0.45 V gives the split at fast_hot. Its two pull-ups carry 3.58 of the unit's 3.88 nA but only 2.59 of its 3.86 nS. The rest is gate tunnelling, 0.25 nA and 0.98 nS in the switch and 0.04 nA and 0.30 nS in the pull-down stack, and it rises steeply with the oxide voltage. A longer pull-up takes off most of its current and nearly all of its slope (0.16 nA and 0.008 nS a device at 0.64 um against 1.79 nA and 1.29 nS), and at 0.64 um its contacts fall on every second switch column. The drawn array then drives 18.1 nA and 35.6 nS into VLO at fast_hot instead of 122.5 nA and 117.6 nS. The gate covers 90% of its swing to VIN 0.87 to 1.06 ns after EN or ON falls (0.16 to 0.32 ns at 0.13 um), and the array current at the floor has not moved.
 
 The gate tunnelling stays, and with the output stage's own 29 nS it holds the gain near 46 dB. For 50 dB at fast_hot the output stage needs about seven times less conductance, or 1.6 times the transconductance with the 14.7 pF scaled alike to keep the crossover.
 
-The psrr bench gives 23.2 dB at fast_hot and 5 mA with the long pull-ups against 26.6 dB before, at the same code and VLO (29.0 and 26.5 dB at typical and slow_cold, as before). The bench holds EN and ON on sources to ground, so VIN's ripple reached VLO through the transconductance of the short pull-ups (about 36 nS each at fast_hot), which the controller's drivers on VIN would not give. With EN and ON following VIN in a copy of the bench, the short and the long pull-ups give 22.7 and 22.9 dB.
+The psrr bench (``signoff sim signoff/codra.toml psrr --corner CORNER`` on the same copy) gives 23.2 dB at fast_hot and 5 mA with the long pull-ups against 26.6 dB before, at the same code and VLO (29.0 and 26.5 dB at typical and slow_cold, as before). The bench holds EN and ON on sources to ground, so VIN's ripple reached VLO through the transconductance of the short pull-ups (about 36 nS each at fast_hot), which the controller's drivers on VIN would not give. With EN and ON following VIN in a copy of the bench, the short and the long pull-ups give 22.7 and 22.9 dB.
 
 Late decisions voided the run
 -----------------------------
@@ -567,3 +567,24 @@ Model beyond the array sweep at slow_cold
 -----------------------------------------
 
 The first rule runs gave an overshoot of 0.76 to 8.1 V after the 10 to 0.5 mA release at slow_cold, above VIN. The model's unit table stops at VOUT = 1.1 V there (VIN is 1.14 V), and the interpolation held the last row's current for any higher VOUT, so the array kept sourcing. Above the table the unit is now taken as a resistor whose current falls to zero at VIN, and the overshoot is 121 to 132 mV. The model has no figure for the switches' reverse current above VIN, so overshoots that reach VIN are not to be trusted.
+
+Main job without the drawn array
+--------------------------------
+
+``make`` on a fresh clone of commit 03e4a46 stopped after 2 s: the regulation bench found no build/layout/codra_array.gds, because the target depended on the controller's build alone and every bench simulates the array's extraction. Every make target that simulates the whole circuit (regulation, signoff, step-down, cpu, offsets, model-params) now depends on the layout too. On a fresh clone of commit b23968a ``make`` then took 4210 s of wall time and 4059 s of CPU and gave 5.7 mV of regulation error at typical.
+
+Ripple row reading a settling tail at slow_cold
+-----------------------------------------------
+
+The stretch row ripple (peak-to-peak VOUT over the 5 mA window, 5.5 to 6.5 us) read 4.43 mV at slow_cold in the clean-clone CI runs of commits 347585f and f683567, and 5.51 mV in that of commit f23135e, after the 3.87 pF divider and the 0.64 um pull-ups came in. The waveform of that run shows no ripple. After the 5 mA edge at 3.1 us the floor timer adds units until 4.5 us (code 14), each step lifts VOUT to about 1.017 V, and the amplifier then pulls VOUT down with a time constant near 1 us, from 1.0113 to 1.0058 V across the window. The row therefore reads how far the climb's tail reaches into the window, and any change that moves the last floor-timer step by a few cycles moves it. Regulation runs at slow_cold on copies with each of the two changes taken back were started to find which one moved the climb. The mend is a climb that ends sooner, which waits for the loop's rules, and the row stays listed until then.
+
+Fast help cycling at full code on the model
+-------------------------------------------
+
+The fast help of 150 uA with the boost at 2.5 uA passed every rule case on the model, but the 1 ms profile at fast_hot cycled by 159 mV at 7.5 mA (doc/records.rst). The up-step on the first "below" drove the code to 32, where the ceiling flag never fires and the array's gm of 62 mA/V turns the boost's step on the damping resistor into 1.1 mA. Withholding the up-step while at_ceiling and the damping at 0.875 of its value end the cycle on the model, and the profile's worst error (17 to 19 mV at slow_cold and fast_hot) is then set by the supply ripple on the heavy plateaus. The rule cases alone were not enough to choose a rule, so every candidate now also runs the profile.
+
+Offsets planted in the mild direction
+-------------------------------------
+
+``make offsets`` plants the amplifier's 4 mV so that VOUT regulates low, on the belief that this deepens the undershoot. The load step with it on commit e71987b gave 48.6 mV at typical, below the 57.8 mV without offsets, with VOUT settled at 0.9957 V. On the model the undershoot is worst with the amplifier regulating VOUT high. The script's direction has not been changed or rerun yet, and the row is listed on signoff/pending.
+
