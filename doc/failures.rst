@@ -581,7 +581,7 @@ The stretch row ripple (peak-to-peak VOUT over the 5 mA window, 5.5 to 6.5 us) r
 Fast help cycling at full code on the model
 -------------------------------------------
 
-The fast help of 150 uA with the boost at 2.5 uA passed every rule case on the model, but the 1 ms profile at fast_hot cycled by 159 mV at 7.5 mA (doc/records.rst). The up-step on the first "below" drove the code to 32, where the ceiling flag never fires and the array's gm of 62 mA/V turns the boost's step on the damping resistor into 1.1 mA. Withholding the up-step while at_ceiling and the damping at 0.875 of its value end the cycle on the model, and the profile's worst error (17 to 19 mV at slow_cold and fast_hot) is then set by the supply ripple on the heavy plateaus. The rule cases alone were not enough to choose a rule, so every candidate now also runs the profile.
+The fast help of 150 uA with the boost at 2.5 uA passed every rule case on the model, but the 1 ms profile at fast_hot cycled by 159 mV at 7.5 mA (doc/records.rst). The up-step on the first "below" drove the code to 32, where the ceiling flag never fires and the array's gm of 62 mA/V turns the boost's step on the damping resistor into 1.1 mA. Withholding the up-step while at_ceiling and the damping at 0.875 of its value end the cycle on the model, and the profile's worst error (17 to 19 mV at slow_cold and fast_hot) is then set by the supply ripple on the heavy plateaus. The rule cases alone were not enough to choose a rule, so a candidate must also hold the profile before it is built.
 
 Offsets planted in the mild direction
 -------------------------------------
