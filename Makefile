@@ -3,6 +3,9 @@ CONFIG := signoff/codra.toml
 RUNS := build/signoff
 .DEFAULT_GOAL := all
 
+# Every bench of the whole circuit simulates the controller's netlist and the drawn array's extraction.
+CIRCUIT := rtl layout
+
 include rtl/rtl.mk
 include layout/layout.mk
 include scripts/crossings.mk
@@ -14,7 +17,7 @@ include scripts/datasheet.mk
 # MAIN JOB
 all: regulation
 
-regulation: rtl layout
+regulation: $(CIRCUIT)
 	$(SIGNOFF) sim $(CONFIG) regulation --corner typical
 	mkdir -p doc/img
 	gnuplot -e "data='$(RUNS)/codra.sim.regulation/spec/regulation/typical/regulation.dat'; out='doc/img/regulation_typical.png'" scripts/plot_regulation.gp
@@ -24,7 +27,7 @@ test: test-rtl test-model
 	tclsh tests/measure.test
 
 # SIGN-OFF
-signoff: rtl layout
+signoff: $(CIRCUIT)
 	$(SIGNOFF) run $(CONFIG)
 
 # RECORDED RUNS OUTSIDE CI
@@ -34,15 +37,15 @@ CORNER ?= typical
 array-slow-hot:
 	$(SIGNOFF) sim $(CONFIG) array_dc --corner slow_cold --at temp=85
 
-step-down: rtl layout
+step-down: $(CIRCUIT)
 	$(SIGNOFF) sim $(RECORDS) step_down --corner $(CORNER)
 
 # CPU time of one closed-loop microsecond (the run also holds the start-up and the wake-up)
-cpu: rtl layout
+cpu: $(CIRCUIT)
 	/usr/bin/time -f "cpu_s = %U" $(SIGNOFF) sim $(RECORDS) cpu --corner typical
 
 # load step with 3-sigma offsets: 3 mV in each comparator, 4 mV in the amplifier
-offsets: rtl layout
+offsets: $(CIRCUIT)
 	tclsh scripts/plant_offsets.tcl 3 4
 	$(SIGNOFF) sim build/offsets/offsets.toml load_step --corner $(CORNER)
 

@@ -24,7 +24,7 @@ test-model: $(MODEL_BUILD)/model_tb.vvp $(MODEL_BUILD)/verilator/model_tb
 # The block simulations of the model bench at typical, without its load steps.
 # The blocks-only run prints no agreement figure, so signoff's own verdict is ignored here and
 # keep_params.tcl checks the parameter file instead.
-model-params: rtl layout
+model-params: $(CIRCUIT)
 	-MODEL_BENCH_ONLY=blocks $(SIGNOFF) sim $(CONFIG) model --corner typical
 	tclsh model/keep_params.tcl $(RUNS)/codra.sim.model/spec/model/typical/params.txt $(MODEL_TYPICAL)
 

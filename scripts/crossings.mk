@@ -11,7 +11,7 @@ CROSSING_SOURCES  := spice benches rtl
 
 # Every run is made again, and a failed run does not stop the others. The target still fails at
 # the end, so that a crash or a missing figure is never read as a pass.
-crossings: rtl layout
+crossings: $(CIRCUIT)
 	@mkdir -p $(CROSSINGS_OUT)
 	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- $(CROSSING_SOURCES) || echo ' with uncommitted changes')" \
 	  > $(CROSSINGS_OUT)/commit.txt

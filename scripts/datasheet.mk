@@ -44,18 +44,18 @@ doc/img/wakeup_typical.png: scripts/plot_wakeup.gp $(WAKEUP_RUN)/wakeup.dat
 # BENCH RUNS
 # A missed row still gives its curve, so the verdict of signoff sim is ignored and the data file is
 # checked instead.
-$(PSRR_RUN)/parked.dat: | rtl layout
+$(PSRR_RUN)/parked.dat: | $(CIRCUIT)
 	-$(SIGNOFF) sim $(CONFIG) psrr --corner typical -j 1 --out $(PSRR_OUT)
 	@test -s $@ || { echo "datasheet: the psrr run wrote no $@" >&2; exit 1; }
 
-$(ACCURACY_RUN)/typical_sample_1/parked.dat: | rtl layout
+$(ACCURACY_RUN)/typical_sample_1/parked.dat: | $(CIRCUIT)
 	-$(SIGNOFF) sim $(CONFIG) accuracy --corner typical -j $(DATASHEET_JOBS) --out $(ACCURACY_OUT)
 	@test -s $@ || { echo "datasheet: the accuracy run wrote no $@" >&2; exit 1; }
 
-$(MODEL_RUN)/model_step_trace.txt: | rtl layout
+$(MODEL_RUN)/model_step_trace.txt: | $(CIRCUIT)
 	-$(SIGNOFF) sim $(CONFIG) model --corner typical -j 1 --out $(MODEL_OUT)
 	@test -s $@ || { echo "datasheet: the model run wrote no $@ (a refused comparison runs no model step)" >&2; exit 1; }
 
-$(WAKEUP_RUN)/wakeup.dat: | rtl layout
+$(WAKEUP_RUN)/wakeup.dat: | $(CIRCUIT)
 	-$(SIGNOFF) sim $(CONFIG) wakeup --corner typical -j 1 --out $(WAKEUP_OUT)
 	@test -s $@ || { echo "datasheet: the wakeup run wrote no $@" >&2; exit 1; }
