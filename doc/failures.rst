@@ -576,7 +576,7 @@ Main job without the drawn array
 Ripple row reading a settling tail at slow_cold
 -----------------------------------------------
 
-The stretch row ripple (peak-to-peak VOUT over the 5 mA window, 5.5 to 6.5 us) read 4.43 mV at slow_cold in the clean-clone CI runs of commits 347585f and f683567, and 5.51 mV in that of commit f23135e, after the 3.87 pF divider and the 0.64 um pull-ups came in. The waveform of that run shows no ripple. After the 5 mA edge at 3.1 us the floor timer adds units until 4.5 us (code 14), each step lifts VOUT to about 1.017 V, and the amplifier then pulls VOUT down with a time constant near 1 us, from 1.0113 to 1.0058 V across the window. The row therefore reads how far the climb's tail reaches into the window, and any change that moves the last floor-timer step by a few cycles moves it. Regulation runs at slow_cold on copies with each of the two changes taken back were started to find which one moved the climb. The mend is a climb that ends sooner, which waits for the loop's rules, and the row stays listed until then.
+The stretch row ripple (peak-to-peak VOUT over the 5 mA window, 5.5 to 6.5 us) read 4.43 mV at slow_cold in the clean-clone CI runs of commits 347585f and f683567, and 5.51 mV in that of commit f23135e, after the 3.87 pF divider and the 0.64 um pull-ups came in. The waveform of that run shows no ripple. After the 5 mA edge at 3.1 us the floor timer adds units until 4.5 us (code 14), each step lifts VOUT to about 1.017 V, and the amplifier then pulls VOUT down with a time constant near 1 us, from 1.0113 to 1.0058 V across the window. The row therefore reads how far the climb's tail reaches into the window, and any change that moves the last floor-timer step by a few cycles moves it. Regulation runs at slow_cold on copies of commit 6427711 with each change taken back (``signoff sim signoff/codra.toml regulation --corner slow_cold``, about 65 minutes of CPU each) gave 4.37 mV of ripple with the 3.56 pF divider, but with 37.3 mV of regulation error and 2 PARK exits, and 5.57 mV with the short pull-ups. The divider moved the climb, and taking it back breaks the park_exits and divider_tap_step rows. The mend is a climb that ends sooner, which waits for the loop's rules, and the row stays listed until then.
 
 Fast help cycling at full code on the model
 -------------------------------------------
