@@ -632,3 +632,76 @@ The 100 ns edge from 0.5 to 5 mA dips 410 to 650 mV with every rule tried. The h
 The kick bound of the plan (current x latency / Cout, with a latency of 19 to 20 ns from the preamplifier's poles, one clock period and the latch) gives 11.6 mV for the 150 uA help at typical, under half the window. For the boost the bound (damping resistor x current x gm at the parked code) gives 18 to 65 mV at typical, over half the window from 1 mA up, but the kick cases show no crossing of the window. The bound assumes the step on VLO holds for the whole latency, which the model does not show.
 
 The sweeps (``RULES_NOMINAL=1``, every candidate with boost x1, x0.5 and x0.25 and damping x1, x0.5 and x0.25, fast help 100 to 400 uA, floor shifted by 0.05 and 0.1 V) took about 22 s of CPU for each setting at three corners, a full run with offsets about 50 s, and the kick cases with offsets about 150 s.
+
+Chosen rule with the fast help built
+------------------------------------
+
+Commit a323a9b (branch fast-help, not on main) builds the rule chosen above: the fast help (spice/codra_fast.spice with its bench benches/fast.sp), the PARK up-step on the first "below" unless at_ceiling, the boost at 2.5 uA and the damping resistor at 0.875 of its length. The controller bench gave 0 failures on it, with new directed checks of the rule. The fast bench gave 179.4, 159.7 and 199.9 uA of source and 175.6, 153.5 and 200.8 uA of sink (typical, slow_cold, fast_hot), edges under 0.9 ns and 0.05 uA in power-down at fast_hot. The model bench's block simulations on the branch's next commit cad2311 (``MODEL_BENCH_ONLY=blocks signoff sim signoff/codra.toml model``, with the boost start-up taken from its last crossing, doc/failures.rst) gave these parameters:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - help source (uA)
+     - help sink (uA)
+     - help start-up (ns)
+     - boost start-up (ns)
+     - damping (kOhm)
+   * - typical
+     - 178.8
+     - 175.1
+     - 0.21
+     - 17.7
+     - 6.80
+   * - slow_cold
+     - 159.1
+     - 153.0
+     - 0.29
+     - 22.4
+     - 7.43
+   * - fast_hot
+     - 199.3
+     - 200.3
+     - 0.15
+     - 11.9
+     - 6.19
+
+``make model-rules`` on them, with no overrides, in mV unless noted, nominal with the worst over the offset signs in parentheses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - undershoot
+     - error after the step
+     - wake-up (us)
+     - error at 10 mA
+     - error at 0.5 mA
+     - peak to peak at 0 mA
+   * - typical
+     - 33.4 (40.7)
+     - 3.3 (9.1)
+     - 0.30 (1.17)
+     - 3.7 (9.4)
+     - 4.2 (9.8)
+     - 6.7 (37.9)
+   * - slow_cold
+     - 31.5 (42.3)
+     - 7.9 (13.6)
+     - 0.60 (1.45)
+     - 8.1 (13.8)
+     - 7.2 (13.0)
+     - 23.9 (17.7)
+   * - fast_hot
+     - 37.5 (49.8)
+     - 1.9 (7.9)
+     - 1.06 (1.37)
+     - 2.6 (8.3)
+     - 7.8 (12.7)
+     - 4.2 (34.1)
+
+In the kick cases (``RULES_WINDOW=1``) the worst error before the pulses is 9.2, 13.7 and 12.3 mV and after them 10.6, 14.1 and 12.4 mV with offsets (typical, slow_cold, fast_hot). No decision is taken on a quiet plateau except at 0.5 mA and fast_hot with offsets of 3, -3 and -4 mV, where one or two are taken and VOUT moves 9.9 mV peak to peak without a cycle.
+
+``make model-profile`` gives a worst error of 13.0, 19.9 and 69.1 mV. At fast_hot the code reaches 32 at 8.8 mA and VOUT cycles by 119 mV on the plateau from 578.2 us, VLO near 0.76 V, as in the fast-help runs above. The cycle depends on small changes. The same run with the boost start-up at 13.3 ns (the value before the stop pair got ng=4) gave 11.3 mV and no cycle, and so did the damping resistor at 0.85 or 0.75 of its value (11.3 and 11.1 mV) and the boost at 0.8 or 0.6 of its current (11.4 mV). The boost at 0.8 of its current brings a cycle of 11.7 mV at 0.5 mA in the rule cases at fast_hot, and at 0.6 one of 13.8 mV at typical, so the boost stays at 2.5 uA. The damping was not changed, because it also sets the analog loop's phase margin, which is 54.1 degrees at 0.5 mA and fast_hot in the clean-clone CI run of commit f23135e.
+
+The same commit on transistors (``signoff sim signoff/codra.toml BENCH --corner typical,slow_cold,fast_hot -j 3`` for wakeup and load_step, with nine closed-loop runs sharing the 8 cores) gave a wake-up of 2.03, 2.28 and 2.46 us and an undershoot of 57.1, 46.9 and 113.0 mV, with VOUT settled at 1.016, 1.016 and 1.076 V after the step (typical, slow_cold, fast_hot). The failure is described in doc/failures.rst, Fast help on transistors. Each wake-up run took 40 to 43 minutes of wall time at about 0.6 of a core, against 17 CPU-minutes a corner in the clean-clone CI run of commit f23135e.
