@@ -602,4 +602,4 @@ The rule chosen on the model, built with its blocks on branch fast-help (commit 
 - The code ramp of the wake-up overshoots. In the load-step runs VOUT reaches 1.141, 1.068 and 1.251 V, and in the wake-up runs at fast_hot 1.120 V. Only the source boost lowers the array's current then, by lifting VLO from the sink's rail, and at 2.5 uA that takes 1.5 to 2 us, against about 0.5 us at 10 uA. The sink help (150 to 200 uA) is smaller than the surplus of the array, so VOUT falls at only 20 to 80 mV/us. At fast_hot the load step starts while VOUT is still falling from 1.25 V, and the ramp then holds a relay cycle of about 130 ns between 0.964 and 1.048 V until 3.47 us.
 - Once VOUT is back, it sits at the upper edge of the window (1.016 V at typical and slow_cold) instead of at 1.0 V. VLO stays at the floor, so the floor timer adds a unit every 32 cycles or so; each unit lifts VOUT over the window, and the sink help pulls it back inside within a few nanoseconds, before the source boost has moved VLO. The amplifier's linear path (about 0.6 uA) is left to lift VLO, which takes microseconds.
 
-The model's rule cases report a wake-up within 2% of 1.0 V but not the overshoot of the ramp, and the model bench compares only the load step, from the transistors' state after the wake-up. The next attempt compares the model with the transistors on the wake-up first, and then tries a source boost that stays at 10 uA while the sink boost is cut, and a floor run that also needs VOUT below the set point. The branch is kept for that; main keeps the rule as built.
+The model's rule cases report a wake-up within 2% of 1.0 V but not the overshoot of the ramp, and the model bench compares only the load step, from the transistors' state after the wake-up. The next attempt compares the model with the transistors on the wake-up first, and then tries a source boost that stays at 10 uA while the sink boost is cut. The branch is kept for that; main keeps the rule as built.

@@ -45,9 +45,10 @@ foreach path [glob spice/*.spice] {
 set text [read_file spice/codra_cmp.spice]
 write_file $out/spice/codra_cmp.spice [plant $text codra_cmp inp "vplanted inp_pin inp ${comparator_mv}m"]
 
-# The amplifier sees the divider tap higher, so it regulates VOUT lower.
+# The amplifier sees the divider tap lower, so it regulates VOUT higher and the step starts further
+# from the lower edge of the window.
 set text [read_file spice/codra_ea.spice]
-write_file $out/spice/codra_ea.spice [plant $text codra_ea fbin "vplanted fbin fbin_pin ${amplifier_mv}m"]
+write_file $out/spice/codra_ea.spice [plant $text codra_ea fbin "vplanted fbin fbin_pin -${amplifier_mv}m"]
 
 # Configuration that simulates the copies
 set config [read_file signoff/codra.toml]
