@@ -88,6 +88,7 @@ A closed-loop microsecond of the whole circuit with the extracted array costs 36
 | commit 347585f | 6095 s | 782 min (46732 s user, 182 s system) | SIGNOFF FAIL: function at fast_hot (63.7 mV) and divider_tap_step at fast_hot (3.72%) failed without a pending row; both are listed since |
 | commit f683567 | 5872 s | 754 min (45105 s user, 166 s system) | SIGNOFF FAIL: nothing failed under the pending row of model_agreement, so the row had to go; every other failure was on the pending list |
 | commit f23135e | 4787 s | 561 min (33551 s user, 134 s system) | SIGNOFF OPEN |
+| commit c4310a0 (the landing run) | 4982 s | not reported | passed |
 
 The run of commit f23135e spent its time as below, taken from each run folder's first and last file times (each ngspice run holds one core, and the sum, 580 minutes, is near the 561 CPU-minutes that GNU time measured):
 
