@@ -705,3 +705,35 @@ In the kick cases (``RULES_WINDOW=1``) the worst error before the pulses is 9.2,
 ``make model-profile`` gives a worst error of 13.0, 19.9 and 69.1 mV. At fast_hot the code reaches 32 at 8.8 mA and VOUT cycles by 119 mV on the plateau from 578.2 us, VLO near 0.76 V, as in the fast-help runs above. The cycle depends on small changes. The same run with the boost start-up at 13.3 ns (the value before the stop pair got ng=4) gave 11.3 mV and no cycle, and so did the damping resistor at 0.85 or 0.75 of its value (11.3 and 11.1 mV) and the boost at 0.8 or 0.6 of its current (11.4 mV). The boost at 0.8 of its current brings a cycle of 11.7 mV at 0.5 mA in the rule cases at fast_hot, and at 0.6 one of 13.8 mV at typical, so the boost stays at 2.5 uA. The damping was not changed, because it also sets the analog loop's phase margin, which is 54.1 degrees at 0.5 mA and fast_hot in the clean-clone CI run of commit f23135e.
 
 The same commit on transistors (``signoff sim signoff/codra.toml BENCH --corner typical,slow_cold,fast_hot -j 3`` for wakeup and load_step, with nine closed-loop runs sharing the 8 cores) gave a wake-up of 2.03, 2.28 and 2.46 us and an undershoot of 57.1, 46.9 and 113.0 mV, with VOUT settled at 1.016, 1.016 and 1.076 V after the step (typical, slow_cold, fast_hot). The failure is described in doc/failures.rst, Fast help on transistors. Each wake-up run took 40 to 43 minutes of wall time at about 0.6 of a core, against 17 CPU-minutes a corner in the clean-clone CI run of commit f23135e. The regulation runs of the same commit were stopped unfinished after about 50 CPU-minutes each, once the wake-up and load-step runs had shown the failure, so the branch has no regulation figures.
+
+Load step with offsets in the worst direction
+---------------------------------------------
+
+scripts/plant_offsets.tcl now plants the amplifier's 4 mV so that VOUT regulates high, the direction that the model shows as the worst, with 3 mV in each comparator so that "below" fires late. ``tclsh scripts/plant_offsets.tcl 3 4`` and ``signoff sim build/offsets/offsets.toml load_step --corner typical,slow_cold,fast_hot -j 3`` on commit c96b4ba (the rule as built) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - undershoot (mV)
+     - VOUT before the step (V)
+     - without offsets, CI f23135e (mV)
+     - amplifier's offset the other way, commit e71987b (mV)
+   * - typical
+     - 68.8
+     - 1.0092
+     - 57.8
+     - 48.6
+   * - slow_cold
+     - 66.6
+     - 1.0111
+     - 53.3
+     - 54.6
+   * - fast_hot
+     - 66.3
+     - 1.0061
+     - 50.6
+     - 51.0
+
+The runs took about 27 CPU-minutes each, with six to nine runs sharing the 8 cores.
+
