@@ -709,7 +709,7 @@ The same commit on transistors (``signoff sim signoff/codra.toml BENCH --corner 
 Load step with offsets in the worst direction
 ---------------------------------------------
 
-scripts/plant_offsets.tcl now plants the amplifier's 4 mV so that VOUT regulates high, the direction that the model shows as the worst, with 3 mV in each comparator so that "below" fires late. ``tclsh scripts/plant_offsets.tcl 3 4`` and ``signoff sim build/offsets/offsets.toml load_step --corner typical,slow_cold,fast_hot -j 3`` on commit c96b4ba (the rule as built) gave:
+scripts/plant_offsets.tcl now plants the amplifier's 4 mV so that VOUT regulates high, the direction that the model shows as the worst, with 3 mV in each comparator so that "below" fires late. ``tclsh scripts/plant_offsets.tcl 3 4`` and ``signoff sim build/offsets/offsets.toml load_step --corner typical,slow_cold,fast_hot -j 3`` on commit c4310a0 with this change to the script (the rule as built, before the sink boost's stop pair got ng=4) gave:
 
 .. list-table::
    :header-rows: 1
