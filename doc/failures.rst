@@ -592,7 +592,7 @@ Offsets planted in the mild direction
 Wide single-finger PMOS in the kit model
 ----------------------------------------
 
-A single sg13_lv_pmos finger wider than about 16 um carries less current as it gets wider. At L = 0.5 um, VSG 0.5 V and VSD 0.6 V at typical, 16 um gives 26 uA, one 32 um finger 5.5 uA, and four 8 um fingers (or ng=4) 56.8 uA. The sink boost's stop pair (xbk_a, xbk_b, 32 um) was the only device of the project in that range. It is now drawn with ng=4. The ea bench at typical gave the same gain (52.91 dB) and offset, and moved the floor after the sink boost from 0.15194 to 0.15179 V and the falling slew from 2.816 to 2.801 us (``signoff sim signoff/codra.toml ea --corner typical`` with and without the change on commit c4310a0), because the pair runs in weak inversion.
+A single sg13_lv_pmos finger wider than about 16 um carries less current as it gets wider. At L = 0.5 um, VSG 0.5 V and VSD 0.6 V at typical, 16 um gives 26 uA, one 32 um finger 5.5 uA, and four 8 um fingers (or ng=4) 56.8 uA. The sink boost's stop pair (xbk_a, xbk_b, 32 um) is the only device of the project in that range. Drawn with ng=4, the ea bench at typical gave the same gain (52.91 dB) and offset, and moved the floor after the sink boost from 0.15194 to 0.15179 V and the falling slew from 2.816 to 2.801 us (``signoff sim signoff/codra.toml ea --corner typical`` with and without the change on commit c4310a0), because the pair runs in weak inversion. The change was taken back before the session's clean-clone CI run, so that the circuit there is the one of the last green run, and waits on the pending list for the next change of codra_ea (it is in on branch fast-help).
 
 Fast help on transistors
 ------------------------

@@ -113,8 +113,8 @@ xbk_en bks lower vss vss sg13_lv_nmos w=1u l=0.13u
 xbk_off bkg lower vin vin sg13_lv_pmos w=0.3u l=0.13u
 xbk_d bkg bkg vin vin sg13_lv_pmos w=2u l=1u
 xbk_t0 bkt bkg vin vin sg13_lv_pmos w=2u l=1u         ; same as xbs_o0
-xbk_a vlo vlo bkt vin sg13_lv_pmos w=32u l=0.5u ng=4  ; W: weak inversion at 5 uA for a sharp stop; ng: one 32 um finger carries a tenth of four 8 um ones in the kit model
-xbk_b bkm rail bkt vin sg13_lv_pmos w=32u l=0.5u ng=4  ; same as xbk_a
+xbk_a vlo vlo bkt vin sg13_lv_pmos w=32u l=0.5u       ; W: weak inversion at 5 uA for a sharp stop
+xbk_b bkm rail bkt vin sg13_lv_pmos w=32u l=0.5u      ; same as xbk_a
 xbk_md bkm bkm bkds vss sg13_lv_nmos w=20u l=0.5u     ; W: saturated with 0.1 V across xbk_mo
 xbk_dsw bkds lower vss vss sg13_lv_nmos w=4u l=0.13u  ; W: under 5 mV at 10 uA
 xbk_mo vlo bkm bkn vss sg13_lv_nmos w=20u l=0.5u      ; same as xbk_md
