@@ -89,7 +89,7 @@ A closed-loop microsecond of the whole circuit with the extracted array costs 36
 | commit f683567 | 5872 s | 754 min (45105 s user, 166 s system) | SIGNOFF FAIL: nothing failed under the pending row of model_agreement, so the row had to go; every other failure was on the pending list |
 | commit f23135e | 4787 s | 561 min (33551 s user, 134 s system) | SIGNOFF OPEN |
 | commit c4310a0 (the landing run) | 4982 s | not reported | passed |
-| commit 4d5dc8d | 6844 s, with up to three comparator runs of a design branch and the model runs of the other benches sharing the 8 cores | 639 min (38165 s user, 163 s system) | SIGNOFF OPEN |
+| commit 4d5dc8d | 6844 s, with up to three comparator runs of a design branch sharing the 8 cores | 639 min (38165 s user, 163 s system) | SIGNOFF OPEN |
 
 The run of commit f23135e spent its time as below, taken from each run folder's first and last file times (each ngspice run holds one core, and the sum, 580 minutes, is near the 561 CPU-minutes that GNU time measured):
 
