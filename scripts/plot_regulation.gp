@@ -2,7 +2,7 @@ set terminal pngcairo size 900,700 font ",10"
 set output out
 set multiplot layout 3,1
 set lmargin 12
-set xrange [0:8]
+set xrange [0:12.1]
 set grid
 
 set ylabel "VOUT (V)"
