@@ -22,6 +22,9 @@ vprofile profile 0 pwl(0 10m 5u 10m 5.1u 0.5m 10u 0.5m 10.1u 0)
 bload vout 0 i = v(profile) * min(1, max(v(vout), 0) / 0.8)
 cvco vout 0 5p
 
+* OPERATING POINT
+.include $ROOT/benches/shunt.inc
+
 .control
 save v(vout) v(xdut.xcore.vlo) v(xdut.parked) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3)
 tran 0.1n 16u 0 1n
