@@ -192,10 +192,10 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
    * - peak-to-peak VOUT over the settled 5 mA window (stretch)
      - 5 mV
      - 3.27 mV
-     - 5.51 mV (missed)
+     - 2.52 mV
      - 1.15 mV
      - schematic
-     - CI f23135e
+     - CI f23135e, slow_cold from records (commit 94d0f17)
    * - VOUT at the PD release, worst of the four closed-loop benches
      - within 10 mV
      - 0.03 mV
@@ -274,7 +274,7 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - schematic
      - CI f23135e
 
-"CI f23135e" is the clean-clone CI run of commit f23135e (``.ci/run``, SIGNOFF OPEN), whose results table is in README.md. The quiescent current is a row at typical alone, as the specification states it. The 5.51 mV peak to peak at slow_cold is no ripple: the window catches VOUT settling after the floor timer's last step (signoff/pending).
+"CI f23135e" is the clean-clone CI run of commit f23135e (``.ci/run``, SIGNOFF OPEN), whose results table is in README.md. The quiescent current is a row at typical alone, as the specification states it. The peak to peak at slow_cold is from the regulation bench of commit 94d0f17, which holds the 5 mA plateau until 8 us and measures it from 7 to 8 us. Its old window (5.5 to 6.5 us) read 5.51 mV in CI f23135e, which was VOUT settling after the floor timer's last step, and the new window still holds 2.5 mV of that tail (design failures, Ripple row reading a settling tail at slow_cold). VOUT settles after each floor-timer step with a time constant near 2 us at slow_cold.
 
 The undershoot, the comparator latency, the amplifier at fast_hot, the supply rejection at 1 kHz and the wake-up at slow_cold are the open work of the loop dynamics and the amplifier, which signoff/pending describes. The supply rejection stays under 3 dB from about 110 kHz to 10 MHz at 5 mA and to 22 MHz at 10 mA (see the curve below), so the stretch row at 100 kHz is far from met.
 
@@ -387,7 +387,9 @@ The 1 to 5 mA load step with a 1 us edge on the transistors and on the real-numb
 Wake-up
 ~~~~~~~
 
-``make wakeup-png`` plots VOUT from the PD release at 5 mA, with the 2% band and the 2 us limit, from wakeup.dat and wakeup.par of the wakeup run. No wakeup run has been plotted yet, so the datasheet has no wake-up curve. The generator was checked only on a short synthetic file in the deck's format.
+.. image:: img/wakeup_typical.png
+
+VOUT from the PD release at 5 mA, with the 2% band and the 2 us limit, from the wakeup run at typical of the clean-clone CI run of commit 4d5dc8d (the circuit of CI f23135e, with the same 1.92 us). VOUT first enters the band 0.25 us after the release, as TRACK reaches the load. From 0.6 us it leaves the band upwards in short peaks of up to 1.045 V (at 1.13 us) and comes back each time, and its last exit is a dip to 0.980 V at 1.91 us. The wake-up deck saves VOUT alone, so the code is not read in this run. In the regulation run at typical of the same CI run, which saves the code, such peaks above 1.02 V come after the 5 mA edge once the unit that PARK adds on the floor timer at 3.95 us is on (VOUT 1.014 V, VLO 0.30 V), and twice more within 0.15 us with no further step.
 
 Array layout
 ~~~~~~~~~~~~

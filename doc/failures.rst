@@ -576,7 +576,9 @@ Main job without the drawn array
 Ripple row reading a settling tail at slow_cold
 -----------------------------------------------
 
-The stretch row ripple (peak-to-peak VOUT over the 5 mA window, 5.5 to 6.5 us) read 4.43 mV at slow_cold in the clean-clone CI runs of commits 347585f and f683567, and 5.51 mV in that of commit f23135e, after the 3.87 pF divider and the 0.64 um pull-ups came in. The waveform of that run shows no ripple. After the 5 mA edge at 3.1 us the floor timer adds units until 4.5 us (code 14), each step lifts VOUT to about 1.017 V, and the amplifier then pulls VOUT down with a time constant near 1 us, from 1.0113 to 1.0058 V across the window. The row therefore reads how far the climb's tail reaches into the window, and any change that moves the last floor-timer step by a few cycles moves it. Regulation runs at slow_cold on copies of commit 6427711 with each change taken back (``signoff sim signoff/codra.toml regulation --corner slow_cold``, about 65 minutes of CPU each) gave 4.37 mV of ripple with the 3.56 pF divider, but with 37.3 mV of regulation error and 2 PARK exits, and 5.57 mV with the short pull-ups. The divider moved the climb, and taking it back breaks the park_exits and divider_tap_step rows. The mend is a climb that ends sooner, which waits for the loop's rules, and the row stays listed until then.
+The stretch row ripple (peak-to-peak VOUT over the 5 mA window, 5.5 to 6.5 us) read 4.43 mV at slow_cold in the clean-clone CI runs of commits 347585f and f683567, and 5.51 mV in that of commit f23135e, after the 3.87 pF divider and the 0.64 um pull-ups came in. The waveform of that run shows no ripple. After the 5 mA edge at 3.1 us the floor timer adds units until 4.5 us (code 14), each step lifts VOUT to about 1.017 V, and the amplifier then pulls VOUT down with a time constant near 1 us, from 1.0113 to 1.0058 V across the window. The row therefore reads how far the climb's tail reaches into the window, and any change that moves the last floor-timer step by a few cycles moves it. Regulation runs at slow_cold on copies of commit 6427711 with each change taken back (``signoff sim signoff/codra.toml regulation --corner slow_cold``, about 65 minutes of CPU each) gave 4.37 mV of ripple with the 3.56 pF divider, but with 37.3 mV of regulation error and 2 PARK exits, and 5.57 mV with the short pull-ups. The divider moved the climb, and taking it back breaks the park_exits and divider_tap_step rows.
+
+The plan's regulation bench holds each plateau until it has settled and measures it over the following microsecond, and at slow_cold the 5 mA plateau had not settled by 5.5 us. The tail falls with a time constant near 2 us, not 1 us (3.7, 3.1 and 2.4 mV in successive half microseconds from 5 us). The bench now holds 5 mA until 8 us, measures it from 7 to 8 us and the 10 mA plateau from 11.1 to 12.1 us, and runs to 12.1 us (commit 94d0f17). At slow_cold (``signoff sim signoff/codra.toml regulation --corner slow_cold`` on that commit, 84 minutes of wall time with seven other runs on the 8 cores) it gives 2.52 mV of ripple, 8.76 mV of regulation error and no PARK exit, with codes 4, 14 and 29 as before. The window still holds the last of the same tail (1.0039 to 1.0013 V), so the figure bounds the ripple from above. The slow settling itself is a property of the linear loop after each floor-timer step and is unchanged, and the closed-loop runs cost about 14% more CPU.
 
 Fast help cycling at full code on the model
 -------------------------------------------

@@ -79,7 +79,7 @@ The phase-margin, supply-rejection and accuracy figures come from the parked-cod
 
 ## Simulation cost
 
-A closed-loop microsecond of the whole circuit with the extracted array costs 360 to 450 s of CPU at typical with ngspice-45 on this machine when four to nine runs share the 8 cores (the 3 us light-load runs of 2026-12-23 took 1078 to 1337 s). The regulation bench (10.6 us) is the longest run of CI. `make`, which runs it at typical, took 4210 s of wall time and 4059 s of CPU on a fresh clone of commit b23968a (ngspice on one core, with four to seven other runs on the 8 cores), inside its 200-minute time-out, and gave 5.7 mV of regulation error. In the clean-clone CI run of commit 347585f the 4 us load-step runs took about 55 minutes each with eight runs sharing the cores. The bench time-outs are twice the longest run seen, as guards against a hang, and the load-step, wake-up and quiescent runs were cut to 4, 2.6 and 3 us. The powerdown bench holds the controller as kit-cell transistors and costs about 10 CPU-minutes a corner (584 s at slow_cold in the run recorded in the design failures, Operating points lost with the two-stage comparator). The model bench's transistor load step costs about 21 CPU-minutes a corner and its block simulations about 2.5 (doc/records.rst, Model, on the working tree on top of commit cb5a7c1). The parked-code search no longer resets the circuit between operating points and skips the first Newton pass, which its operating points always failed: a typical mismatch sample now takes about 75 s of CPU instead of about 3.5 minutes (52 minutes for the 60 samples of the CI run of commit f23135e).
+A closed-loop microsecond of the whole circuit with the extracted array costs 360 to 450 s of CPU at typical with ngspice-45 on this machine when four to nine runs share the 8 cores (the 3 us light-load runs of 2026-12-23 took 1078 to 1337 s). The regulation bench is the longest run of CI. It ran 10.6 us until commit 94d0f17, which holds the 5 mA plateau 1.5 us longer so that it settles at slow_cold, and now runs 12.1 us (84 minutes of wall time at slow_cold with seven other runs on the 8 cores). `make`, which runs it at typical, took 4210 s of wall time and 4059 s of CPU on a fresh clone of commit b23968a (ngspice on one core, with four to seven other runs on the 8 cores), inside its 200-minute time-out, and gave 5.7 mV of regulation error. In the clean-clone CI run of commit 347585f the 4 us load-step runs took about 55 minutes each with eight runs sharing the cores. The bench time-outs are twice the longest run seen, as guards against a hang, and the load-step, wake-up and quiescent runs were cut to 4, 2.6 and 3 us. The powerdown bench holds the controller as kit-cell transistors and costs about 10 CPU-minutes a corner (584 s at slow_cold in the run recorded in the design failures, Operating points lost with the two-stage comparator). The model bench's transistor load step costs about 21 CPU-minutes a corner and its block simulations about 2.5 (doc/records.rst, Model, on the working tree on top of commit cb5a7c1). The parked-code search no longer resets the circuit between operating points and skips the first Newton pass, which its operating points always failed: a typical mismatch sample now takes about 75 s of CPU instead of about 3.5 minutes (52 minutes for the 60 samples of the CI run of commit f23135e).
 
 | CI run (`.ci/run`, clean clone, empty HOME) | wall time | CPU time (user and system) | verdict |
 |---|---|---|---|
