@@ -25,6 +25,7 @@ regulation: $(CIRCUIT)
 # TESTS
 test: test-rtl test-model
 	tclsh tests/measure.test
+	tclsh tests/wakeup.test
 
 # SIGN-OFF
 signoff: $(CIRCUIT)

@@ -4,7 +4,7 @@ MODEL_TYPICAL := tests/cases/model_params_typical.txt
 MODEL_VERILATOR := verilator --binary --timing -Wall -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
   -Wno-UNUSEDPARAM --top-module codra_model_tb
 
-.PHONY: test-model model-params model-profile model-rules
+.PHONY: test-model model-params model-profile model-rules model-wakeup
 
 # MODEL IMAGES
 $(MODEL_BUILD)/model_tb.vvp: $(MODEL_SOURCES)
@@ -41,3 +41,13 @@ model-rules: $(MODEL_BUILD)/verilator/model_tb
 	tclsh model/rules.tcl $(MODEL_BUILD)/verilator/model_tb $(MODEL_BUILD)/rules \
 	  $(foreach corner,typical slow_cold fast_hot,$(corner)=$(RUNS)/codra.sim.model/spec/model/$(corner)/params.txt) \
 	  -- $(RULES)
+
+# WAKE-UP AGAINST THE TRANSISTORS
+# The model's wake-up at 5 mA with the controller RTL as built, at the three corners, from the
+# parameters under WAKEUP_PARAMS/CORNER/params.txt, against the wake-up bench's waveforms under
+# WAKEUP_RUNS/CORNER/wakeup.dat. Both default to this checkout's own runs; a CI run's folders are
+# .../build/signoff/codra/spec/model and .../build/signoff/codra/spec/wakeup.
+WAKEUP_PARAMS ?= $(RUNS)/codra.sim.model/spec/model
+WAKEUP_RUNS   ?= $(RUNS)/codra.sim.wakeup/spec/wakeup
+model-wakeup: $(MODEL_BUILD)/verilator/model_tb
+	tclsh model/wakeup.tcl $(MODEL_BUILD)/verilator/model_tb $(MODEL_BUILD)/wakeup $(WAKEUP_PARAMS) $(WAKEUP_RUNS)
