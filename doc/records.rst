@@ -773,10 +773,9 @@ Model against transistors on the wake-up
 
 The sign-off bench writes VOUT alone, so the transistor codes come from one rerun each of the typical and fast_hot decks of that CI run with VLO, the flags and the 32 enables written too (about 16 minutes each; VOUT and the settle times identical to the CI run's). No slow_cold rerun was made.
 
-The model does not agree on the wake-up: it settles 1.2, 2.0 and 0.7 us sooner. Both reach the same end state (typical code 7 with VLO 0.305 / 0.31 V, fast_hot code 4 with VLO 0.438 / 0.44 V), by different paths:
+The model does not agree on the wake-up: it settles 1.2, 2.0 and 0.7 us sooner. Both reach the same end state (typical code 7 with VLO 0.305 / 0.31 V, fast_hot code 4 with VLO 0.438 / 0.44 V) by different paths. Times in the list are from the start of the run, with the release at 0.1 us.
 
 - During the code ramp the transistors' VLO sits at 0.0 to 0.10 V, under the model's sink-clamp rail vlo_min (0.152 V typical, 0.135 V fast_hot), where the model's VLO stays. Each unit then gives more current, and the ramp parks at code 4 (typical) and 3 (fast_hot) instead of the model's 6 and 4. Why the transistors' VLO goes under the clamp's rail at wake-up was not looked into.
-- Times in this list are from the start of the run, the release being at 0.1 us.
 - After the ramp the transistors' VLO stays under the floor flag (0.303 V typical, 0.316 V fast_hot) with VOUT in the window, as it climbs only 25 to 35 mV/us (typical, from 0.10 V). So the floor timer adds a unit about 32 cycles after the last "above": at typical 4 to 5, 6 and 7 at 0.72, 1.22 and 1.78 us, at fast_hot 3 to 4 at 1.06 us. Each step at full drive overshoots by 15 to 45 mV and rings for about 250 ns with the boost; the last one sets the settle time (typical 1.032 V then 0.975 V up to 2.02 us; fast_hot 1.083 V then 0.965 V up to 1.44 us). The model parks with VLO nearer the floor flag and takes one floor step at typical (6 to 7 at 0.75 us, 1.030 V peak) and none at fast_hot.
 - At slow_cold (VOUT only) the transistors step up at 0.84, 1.20, 1.64, 2.14 and 2.56 us, still stepping when the 2.6 us run ends, so 2.47 us is a lower bound. The model steps three times (10 to 14 by 1.7 us) with at most 10 mV over 1.0 V each time.
 - The ramp's own overshoot agrees where there is one: fast_hot 1.119 V at 0.22 us in the model against 1.106 V at 0.23 us.

@@ -1,13 +1,6 @@
-# The model's wake-up at 5 mA against the transistors' wake-up waveforms, at each corner.
 # Usage: tclsh model/wakeup.tcl IMAGE OUT PARAMS RUNS [CORNER ...]
-#   PARAMS/CORNER/params.txt  the model bench's parameters of a run
-#   RUNS/CORNER/wakeup.dat    the wake-up bench's waveforms (benches/wakeup.sp), with wakeup.par
-# The model runs with the controller RTL as built, from PD released at 100 ns into a constant 5 mA.
-# Printed per corner: the settle time to 2% of 1.0 V, the peak VOUT after the release and its time,
-# and the code 1 us and 2 us after the release, model against transistors; OUT/wakeup.txt holds
-# the same table. Times are from each run's own release (100 ns in the model, where PD crosses half
-# the supply in the transistor bench). The transistor code needs the enables in wakeup.dat
-# (v(xdut.en0) ... v(xdut.en31)); the sign-off bench writes VOUT alone, and then the code is "-".
+# Times are from each run's own release (100 ns in the model, PD through half the supply on the
+# transistors). The sign-off wake-up deck writes VOUT alone, so its code reads "-".
 
 source [file join [file dirname [file normalize [info script]]] .. scripts measure.tcl]
 
