@@ -116,6 +116,116 @@ CPU time of a closed-loop microsecond
 
 ``make cpu`` runs the whole circuit for 1.1 us from the release at 5 mA, which holds the operating point, the start-up and about a microsecond of closed loop. It took 210 s of CPU at typical while eleven other ngspice runs shared the 8 cores, so the figure is an upper bound for one closed-loop microsecond.
 
+Simulator settings for the closed-loop benches
+----------------------------------------------
+
+The closed-loop benches were run with other simulator settings to find what cuts their CPU without moving their figures. Every run is on commit 6b33115 at typical, with the scripts in study/ that were committed with this entry. ``study/make_variant.sh NAME OPTIONS [INIT] [TRAN]`` writes study/NAME.toml, a copy of signoff/codra.toml with other ``[spice]`` options (and ``init`` lines), and study/NAME.sp, the cpu bench (1.1 us from the release at 5 mA) with its VOUT waveform written out. ``study/run.sh NAME`` runs that bench under ``/usr/bin/time``, and ``python3 study/compare.py REFERENCE RUN`` compares two waveforms on the union of their time points. The reference is the project's own setting, ``reltol=1e-4 method=gear`` with ``tran 0.1n 1.1u 0 1n``.
+
+Note that the circuit holds XSPICE devices (the bridges and d_cosim), so ngspice sets trtol to 1 for every run ("Reducing trtol to 1 for xspice 'A' devices" in each log) and an ``.option trtol`` has no effect. The control variable ``xtrtol`` overrides it, and reaches the run through ``init = ["set xtrtol=7"]`` in ``[spice]``. 7 is ngspice's own default for circuits without XSPICE devices.
+
+Our runs, at most two at a time, shared the 8 cores with three to five other ngspice runs (load average 3 to 7). The same reference run took 457 s and 347 s of user CPU, so a CPU figure below is good to about 25%. The number of accepted time points does not depend on the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings (changes from the reference)
+     - user CPU (s)
+     - time points
+     - max abs(dV) over the run (mV)
+     - max abs(dV) after 0.6 us (mV)
+     - vout_end (V)
+   * - reference
+     - 457, repeated 347
+     - 22290
+     - 0
+     - 0
+     - 1.015999
+   * - ``reltol=1e-3``
+     - 234
+     - 10836
+     - 0.142
+     - 0.063
+     - 1.015983
+   * - ``klu``
+     - 345
+     - 22279
+     - 0.051
+     - 0.012
+     - 1.015999
+   * - ``method=trap``
+     - 304
+     - 16845
+     - 0.083
+     - 0.021
+     - 1.016000
+   * - ``set xtrtol=7``
+     - 230
+     - 12119
+     - 0.118
+     - 0.051
+     - 1.015987
+   * - ``abstol=1e-10 vntol=1e-5``
+     - 391
+     - 22257
+     - 0.100
+     - 0.012
+     - 1.015998
+   * - ``tran 0.1n 1.1u 0 2n``
+     - 461
+     - 22211
+     - 0.104
+     - 0.005
+     - 1.015999
+   * - ``reltol=1e-3``, ``set xtrtol=7``
+     - 105
+     - 6154
+     - 0.371
+     - 0.206
+     - 1.015942
+   * - ``reltol=1e-3 klu``, ``set xtrtol=7``
+     - 108
+     - 6165
+     - 0.358
+     - 0.201
+     - 1.015946
+
+The largest differences sit in the wake-up between 0.23 and 0.33 us, where VOUT moves fastest. The 2 ns maximum step saves nothing, because the accepted time points (22211 against 22290) are set by the truncation error and the breakpoints, not by the step limit. With no maximum step ngspice takes the smaller of the print step and a fiftieth of the run, so our decks would be held to 0.1 ns; that setting was not run. KLU runs and agrees, but with it every rppd resistor (r3_cmc) prints a vmax warning during the operating point (178 lines, none with the default solver), and it saves nothing once the other two settings are in. The settings in ``[spice]`` reach every bench, and KLU breaks .noise.
+
+The load step (``signoff sim study/NAME.toml load_step --corner typical``, timed by ``study/run_load_step.sh NAME``, 4 us) was run with ``reltol=1e-3`` alone, with the two fastest settings and with the reference. The clean-clone CI run of commit f23135e gave 57.84 mV with the reference settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - user CPU (s)
+     - time points
+     - undershoot_mv
+     - settled_v
+   * - reference
+     - 1217
+     - 83424
+     - 57.835
+     - 1.0017
+   * - ``reltol=1e-3``
+     - 783
+     - 40368
+     - 57.751
+     - 1.0015
+   * - ``reltol=1e-3``, ``set xtrtol=7``
+     - 363
+     - 22721
+     - 57.821
+     - 1.0014
+   * - ``reltol=1e-3 klu``, ``set xtrtol=7``
+     - 389
+     - 22721
+     - 57.821
+     - 1.0014
+
+The reference reproduces the CI figure. The undershoot moves by less than 0.1 mV, but the waveforms do not stay together. Near 960 ns in the wake-up VOUT touches the upper window edge (1.018 V), and the reference steps down one clock cycle earlier than the other three runs. After the load step the loop hunts between 2.9 and 3.6 us, and there the other runs lead the reference by one to two cycles, so VOUT differs by up to 64 mV at one instant. The extremes of the hunting agree within 2 mV (0.951 to 1.036 V on the reference, 0.953 to 1.037 V on the others), The two runs with ``xtrtol=7`` agree with each other within 1 uV. The run with ``reltol=1e-3`` alone differs from them by 10.6 mV near 1.19 us, where one more step lands a cycle apart, and by at most 0.4 mV elsewhere. A decision that falls this close to a clock edge can move with any change to the simulation, so a figure that counts events or depends on which cycle a step lands on (park_exits, ripple_mv, the undershoot near its trip point) can move by a cycle's worth with these settings.
+
+We did not run the regulation bench, the other corners, or ``abstol`` and ``vntol`` apart. ``reltol=1e-3`` with ``xtrtol=7`` cuts the time points of both benches by a factor of 3.6 and their CPU by 3.3 to 4.4. Before it replaces the project's setting, the regulation bench should be run at the three corners with both settings, and the looser setting should be kept off the comparator, divider and noise benches, whose figures are a millivolt or less on short runs, so it belongs in the closed-loop decks or in a configuration of their own rather than in ``[spice]`` for every bench.
+
 Divider taps after a VOUT step
 ------------------------------
 
