@@ -605,3 +605,12 @@ The rule chosen on the model, built with its blocks on branch fast-help (commit 
 - Once VOUT is back, it sits at the upper edge of the window (1.016 V at typical and slow_cold) instead of at 1.0 V. VLO stays at the floor, so the floor timer adds a unit every 32 cycles or so; each unit lifts VOUT over the window, and the sink help pulls it back inside within a few nanoseconds, before the source boost has moved VLO. The amplifier's linear path (about 0.6 uA) is left to lift VLO, which takes microseconds.
 
 The model's rule cases report a wake-up within 2% of 1.0 V but not the overshoot of the ramp, and the model bench compares only the load step, from the transistors' state after the wake-up. The next attempt compares the model with the transistors on the wake-up first, and then tries a source boost that stays at 10 uA while the sink boost is cut. The branch is kept for that; main keeps the rule as built.
+
+Asymmetric boost on the model and on transistors
+------------------------------------------------
+
+Commit 95baf3d on branch fast-help (the fast help, the up-step on the first "below" unless at_ceiling, and the slew boost at 2.5 uA each way) put the source half of the boost back to 10 uA and kept the sink half at 2.5 uA. The model bench's block simulations then gave 9.74, 9.13 and 10.38 uA of source boost (typical, slow_cold, fast_hot), and ``make model-rules`` gave undershoots of 33.4, 31.5 and 151.3 mV and wake-ups of 0.35, 0.60 and 0.56 us. ``make model-profile`` cycled by 299.8 mV at fast_hot. On the model the 1 to 5 mA step at fast_hot gives 151.3 mV (162.6 mV with offsets) and ends at code 32 in a relay cycle of 0.85 to 1.08 V: each "above" lifts VLO by about 64 mV through the damping resistor, VOUT falls under the window, and the first "below" adds a unit, so the code ratchets up. Typical and slow_cold are unchanged on the model, apart from a 94.8 mV cycle at typical at 5 mA approached from 10 mA with offsets of 3, -3 and -4 mV.
+
+On transistors (the wake-up decks that signoff sim wrote, run with ngspice directly with VLO, the flags and the enables saved) the wake-up at fast_hot shows both halves of that. The ramp overshoots to 1.106 V at 325 ns (code 3), and the 10 uA source lifts VLO from 0.046 to 0.32 V and brings VOUT inside the window by 586 ns, against 1.5 to 2 us with 2.5 uA. After that every "above" kicks VLO up by 60 to 80 mV and VOUT drops to 0.96 to 0.99 V. After the floor timer's step at 1.14 us (code 4, VOUT 1.082 V) the swings grow, the first "below" at 1.43 us steps the code up, and the code climbs from 5 to 18 by 2.6 us with VOUT between 0.90 and 1.10 V, so the run ends outside 2%. At typical (2.05 us) and slow_cold (2.29 us) the ramp stops under the window (code 4 at 0.98 V, code 6 at 0.95 V). VLO then stays near the floor, and the floor timer adds a unit every 340 to 610 ns. Each unit lifts VOUT to 1.024 to 1.042 V, and "above" chatters until the next step, which sets the wake-up: the last exits from 2% are at 2.15 and 2.39 us. At typical the comparator reported "above" with VOUT at 0.957 to 0.987 V between 336 and 436 ns; VREFF was not saved, so the cause was not read. The load step at fast_hot was stopped unfinished after 85 minutes and gave no figure, and the load step at typical was not run.
+
+The source boost at 10 uA removes the slow recovery from the ramp's overshoot but brings back the hunting of a 10 uA boost with the up-step on the first "below", at fast_hot on both the model and the transistors.
