@@ -306,10 +306,11 @@ The power is OpenROAD's estimate with its default switching activity. It comes f
 Behaviour at 0 mA
 -----------------
 
-The 15 mV window of the specification applies from 0.5 mA, but the macro delivers 0 to 10 mA, so VOUT at 0 mA matters too. An enabled unit near the amplifier's ceiling still conducts tens of microamps, so the divider carries a minimum load of about 86 uA that keeps one unit in regulation. This is not yet enough:
+The 15 mV window of the specification applies from 0.5 mA, but the macro delivers 0 to 10 mA, so VOUT at 0 mA matters too. An enabled unit near the amplifier's ceiling still conducts tens of microamps, so the divider carries a minimum load of about 86 uA that keeps one unit in regulation.
 
-- With no load after the wake-up, VOUT strays up to 21.6 mV from 1.0 V over the quiescent bench's averaging window at typical (CI f23135e), outside the comparator window of -17.5 to +18.2 mV.
-- After a step from 10 to 0.5 mA, VOUT overshot by 187 mV, and after the following step to 0 mA it swung between 0.80 and 1.18 V (``make step-down`` at typical on commit 48eb780, not rerun since).
+- After steps from 10 to 0.5 mA and from 0.5 to 0 mA (100 ns edges), VOUT at 0 mA stays between 0.9986 and 1.0005 V at typical, 0.9984 and 1.0032 V at slow_cold and 0.9943 and 1.0038 V at fast_hot (``make step-down`` on commit 6b33115, records).
+- With no load from the wake-up, VOUT strays up to 21.6 mV from 1.0 V over the quiescent bench's averaging window at typical (CI f23135e), outside the comparator window of -17.5 to +18.2 mV.
+- The release from 10 to 0.5 mA in 100 ns overshoots by 186.9, 130.1 and 302.1 mV (typical, slow_cold, fast_hot, same runs), so VOUT reaches 1.30 V at fast_hot.
 
 No row binds this behaviour, and it is listed as zero_load_hunting in signoff/pending.
 

@@ -90,21 +90,37 @@ At typical the planted offsets reduce the undershoot, and at typical and fast_ho
 Load steps down to 0.5 and 0 mA
 -------------------------------
 
-``make step-down`` wakes into 10 mA, steps the load to 0.5 mA at 5 us and to 0 mA at 10 us (100 ns edges) and runs to 16 us. At typical:
+``make step-down`` wakes into 10 mA, steps the load to 0.5 mA at 5 us and to 0 mA at 10 us (100 ns edges) and runs to 16 us. We ran it at the three corners (``make step-down CORNER=...``), each in its own clone of commit 6b33115. The slow_cold and fast_hot runs had the step-down deck of commit 306bbc4, which shunts every node for the operating point, because without it the operating point failed at slow_cold; the typical run had the deck without the shunt and found its operating point.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
+     - typical
+     - slow_cold
+     - fast_hot
    * - overshoot after 10 to 0.5 mA (highest VOUT from 5 to 10 us)
-     - 187 mV
+     - 186.9 mV
+     - 130.1 mV
+     - 302.1 mV
    * - error at 0.5 mA (mean VOUT from 9 to 10 us)
-     - 12.0 mV
-   * - peak-to-peak VOUT at 0 mA (14 to 16 us)
-     - 380 mV (0.803 to 1.182 V)
+     - 12.2 mV
+     - 0.7 mV
+     - 13.2 mV
+   * - VOUT at 0 mA (14 to 16 us)
+     - 0.9986 to 1.0005 V
+     - 0.9984 to 1.0032 V
+     - 0.9943 to 1.0038 V
+   * - peak-to-peak VOUT at 0 mA
+     - 1.9 mV
+     - 4.8 mV
+     - 9.5 mV
+   * - wall time, with seven other runs on the 8 cores
+     - 99 min
+     - 93 min
+     - 92 min
 
-The overshoot and the 0 mA swing are failures of the 0 mA behaviour (no binding row), listed as zero_load_hunting in signoff/pending. The run took more than an hour of wall time beside the sign-off runs, so its time limit in benches/records.toml is 120 minutes. The runs at slow_cold and fast_hot (``signoff sim benches/records.toml step_down --corner CORNER``) were started on commit 962ae7f and stopped after 28 minutes, unfinished, to give the cores to the CI run, so they have no figure yet.
+At 0 mA VOUT now stays inside the comparator window at every corner, where on commit 48eb780 it swung between 0.803 and 1.182 V at typical. The overshoot after the 100 ns release from 10 to 0.5 mA is still large. The controller removes at most one unit every 3 cycles, so we expect Cout to take most of the 9.5 mA difference at first, but the deck writes no waveform, and neither that nor the path to the settled 0.5 mA plateau was read from these runs. The typical run came within 21 minutes of the bench's 120-minute time-out, which stays a guard.
 
 Fixed code with a load kick
 ---------------------------
