@@ -113,8 +113,10 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
 
    * - run
      - what
+   * - CI 21ee1ec
+     - the clean-clone CI run of commit 21ee1ec (``.ci/run``, SIGNOFF OPEN), the results table in README.md; every figure of this table that the two runs share is the same in both, except the regulation bench's
    * - CI f23135e
-     - the clean-clone CI run of commit f23135e (``.ci/run``), the results table in README.md
+     - the clean-clone CI run of commit f23135e (``.ci/run``)
    * - datasheet
      - ``signoff sim signoff/codra.toml BENCH --corner typical`` (psrr, accuracy, loopgain, array_dc) and the flow bench on the working tree on top of commit b23968a, for this datasheet. The only change to a bench is that the parked-code deck writes its data files.
    * - model f683567
@@ -135,11 +137,11 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - run
    * - VOUT error, closed loop, settled at 0.5, 5 and 10 mA
      - 15 mV
-     - 5.05 mV
-     - 11.3 mV
+     - 1.14 mV
+     - 8.76 mV
      - 60.9 mV (missed)
      - schematic
-     - CI f23135e
+     - CI 21ee1ec
    * - VOUT error at the parked code, 0.5 to 10 mA, 20 samples
      - 15 mV
      - 0.45 to 3.70 mV
@@ -191,11 +193,11 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - CI f23135e
    * - peak-to-peak VOUT over the settled 5 mA window (stretch)
      - 5 mV
-     - 3.27 mV
+     - 1.05 mV
      - 2.52 mV
-     - 1.15 mV
+     - 0.19 mV
      - schematic
-     - CI f23135e, slow_cold from records (commit 94d0f17)
+     - CI 21ee1ec
    * - VOUT at the PD release, worst of the four closed-loop benches
      - within 10 mV
      - 0.03 mV
@@ -274,7 +276,7 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - schematic
      - CI f23135e
 
-"CI f23135e" is the clean-clone CI run of commit f23135e (``.ci/run``, SIGNOFF OPEN), whose results table is in README.md. The quiescent current is a row at typical alone, as the specification states it. The peak to peak at slow_cold is from the regulation bench of commit 94d0f17, which holds the 5 mA plateau until 8 us and measures it from 7 to 8 us. Its old window (5.5 to 6.5 us) read 5.51 mV in CI f23135e, which was VOUT settling after the floor timer's last step, and the new window still holds 2.5 mV of that tail (design failures, Ripple row reading a settling tail at slow_cold). VOUT settles after each floor-timer step with a time constant near 2 us at slow_cold.
+"CI f23135e" is the clean-clone CI run of commit f23135e (``.ci/run``, SIGNOFF OPEN), whose results table is in README.md. The quiescent current is a row at typical alone, as the specification states it. The closed-loop error and the peak to peak are from the regulation bench of commit 94d0f17 and later, which holds the 5 mA plateau until 8 us and measures it from 7 to 8 us and 10 mA from 11.1 to 12.1 us. Its old window (5.5 to 6.5 us) read 5.51 mV in CI f23135e, which was VOUT settling after the floor timer's last step, and the new window still holds 2.5 mV of that tail (design failures, Ripple row reading a settling tail at slow_cold). VOUT settles after each floor-timer step with a time constant near 2 us at slow_cold.
 
 The undershoot, the comparator latency, the amplifier at fast_hot, the supply rejection at 1 kHz and the wake-up at slow_cold are the open work of the loop dynamics and the amplifier, which signoff/pending describes. The supply rejection stays under 3 dB from about 110 kHz to 10 MHz at 5 mA and to 22 MHz at 10 mA (see the curve below), so the stretch row at 100 kHz is far from met.
 
