@@ -7,18 +7,9 @@ source [file join [file dirname [file normalize [info script]]] .. scripts measu
 # MEASUREMENTS
 # Times in seconds. Each takes the samples at or after the release only.
 
-# Last time outside target +- band, from the release; 0 when VOUT never leaves the band after it.
+# Time from the release to the last sample outside target +- band; an error when VOUT ends outside.
 proc wakeup_settle {times values release target band} {
-    if {[lindex $values end] ne "" && abs([lindex $values end] - $target) > $band} {
-        error "VOUT ends outside the band, at [lindex $values end] V"
-    }
-    set last $release
-    foreach t $times v $values {
-        if {$t >= $release && abs($v - $target) > $band} {
-            set last $t
-        }
-    }
-    return [expr {$last - $release}]
+    return [expr {[last_outside $times $values $release $target $band] - $release}]
 }
 
 # Highest VOUT after the release and its time from the release, the first time it is reached.
