@@ -614,3 +614,8 @@ Commit 95baf3d on branch fast-help (the fast help, the up-step on the first "bel
 On transistors (the wake-up decks that signoff sim wrote, run with ngspice directly with VLO, the flags and the enables saved) the wake-up at fast_hot shows both halves of that. The ramp overshoots to 1.106 V at 325 ns (code 3), and the 10 uA source lifts VLO from 0.046 to 0.32 V and brings VOUT inside the window by 586 ns, against 1.5 to 2 us with 2.5 uA. After that every "above" kicks VLO up by 60 to 80 mV and VOUT drops to 0.96 to 0.99 V. After the floor timer's step at 1.14 us (code 4, VOUT 1.082 V) the swings grow, the first "below" at 1.43 us steps the code up, and the code climbs from 5 to 18 by 2.6 us with VOUT between 0.90 and 1.10 V, so the run ends outside 2%. At typical (2.05 us) and slow_cold (2.29 us) the ramp stops under the window (code 4 at 0.98 V, code 6 at 0.95 V). VLO then stays near the floor, and the floor timer adds a unit every 340 to 610 ns. Each unit lifts VOUT to 1.024 to 1.042 V, and "above" chatters until the next step, which sets the wake-up: the last exits from 2% are at 2.15 and 2.39 us. At typical the comparator reported "above" with VOUT at 0.957 to 0.987 V between 336 and 436 ns; VREFF was not saved, so the cause was not read. The load step at fast_hot was stopped unfinished after 85 minutes and gave no figure, and the load step at typical was not run.
 
 The source boost at 10 uA removes the slow recovery from the ramp's overshoot but brings back the hunting of a 10 uA boost with the up-step on the first "below", at fast_hot on both the model and the transistors.
+
+Step-down operating point at slow_cold
+--------------------------------------
+
+``make step-down CORNER=slow_cold`` on commit 6b33115 stopped at once with "Transient op failed, timestep too small", and the deck gave no figure. The step-down deck was the one closed-loop deck without benches/shunt.inc, so the divider's open taps in power-down had no DC path, as the regulation and model decks had found before. The deck includes it since commit 306bbc4, and the runs at slow_cold and fast_hot then finished (doc/records.rst, Load steps down to 0.5 and 0 mA). The typical run found its operating point without the shunt.
