@@ -63,7 +63,7 @@ Pins
    * - PD
      - input
      - high = off
-     - asynchronous reset of the controller
+     - asynchronous reset of the controller, which has no power-on reset. Hold PD high while VIN ramps.
 
 Operating conditions
 --------------------
@@ -97,7 +97,7 @@ VREF is 0.7 V, IBIAS 10 uA and CLK 100 MHz at every corner. The testbenches driv
 Operation
 ---------
 
-When PD falls, the release is synchronised in two stages. The controller then spends 8 cycles in BIAS, where the bias, the divider, the amplifier and the comparators start, and enters TRACK:
+PD must be high while VIN ramps and is released once VIN is within 1.14 to 1.32 V. When PD falls, the release is synchronised in two stages. The controller then spends 8 cycles in BIAS, where the bias, the divider, the amplifier and the comparators start, and enters TRACK:
 
 - TRACK adds a unit while VOUT is below the window (0.9825 to 1.0182 V) and removes one while it is above, at most one step every 3 cycles and never below code 1. It parks on the first sample after "below" that no longer reads "below", or after 4 samples inside the window.
 - PARK freezes the code, and the amplifier alone holds VOUT at 1.0 V. A unit is added when VOUT is below the window with at_floor, or when at_floor has held for 32 cycles with VOUT not above the window. A unit is removed when VOUT is above the window and at_ceiling has held for 4 cycles, or when at_ceiling holds for 16 cycles. Every step returns the controller to TRACK.
@@ -186,7 +186,7 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - CI f23135e
    * - wake-up from the PD release to within 2% of 1.0 V, 5 mA
      - 2 us
-     - 1.92 us
+     - 1.92 us, missed with 1 pF on IBIAS
      - 2.47 us (missed)
      - 1.34 us
      - schematic
