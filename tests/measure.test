@@ -113,4 +113,6 @@ test missing-signal {a waveform without the signal is an error} -body {
     measure_regulation [table v(vout) {expr {1.0}}] $::windows
 } -returnCodes error -result {signal 'parked' is missing}
 
+set failed $tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]
