@@ -133,10 +133,10 @@ The plan was reviewed twice by hand calculation before design work, first agains
      - Time-outs at twice the longest run seen, shorter load-step, wake-up and quiescent runs, a parked-code search that continues from the previous operating point, and CI's CPU total written in the README.
      - CI's CPU and wall time in the README
    * - 25
-     - PD's timing against the VIN ramp was unstated, with no power-on reset; the typical wake-up misses with 1 pF on IBIAS.
+     - PD's timing against the VIN ramp was unstated, with no power-on reset; typical wake-up misses with 1 pF on IBIAS.
      - misleads users
-     - Hold PD high while VIN ramps; typical wake-up cell marked.
-     - Ports and Pins tables; wakeup row
+     - Hold PD high while VIN ramps; typical wake-up marked.
+     - Pin notes, no bench ramps VIN; wakeup row
 
 Figures of the covering rows
 ----------------------------

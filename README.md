@@ -110,7 +110,7 @@ The run of commit f23135e spent its time as below, taken from each run folder's 
 | ea | 63 | 9.3 | 0.6 |
 | flow, loopgain, psrr, divider_step, controller, array_dc | 17 | 9.3 | 2.9 |
 
-CI's CPU total is over the 200 CPU-minutes of the plan (Budgets, CPU), which is listed in signoff/pending with what holds it. A run with reltol 1e-3 instead of 1e-4 took half the CPU, but parked the light-load run at another code, so the closed-loop benches keep 1e-4 (design failures, Closed loop after the two-stage comparator and the extraction).
+CI's CPU total is over the 200 CPU-minutes of the plan (Budgets, CPU), and its wall time over 45 minutes on 8 cores; both are listed in signoff/pending (ci_cpu, ci_wall) with what holds them. A run with reltol 1e-3 instead of 1e-4 took half the CPU, but parked the light-load run at another code, so the closed-loop benches keep 1e-4 (design failures, Closed loop after the two-stage comparator and the extraction).
 
 ## Layout of the project
 
@@ -129,7 +129,7 @@ CI's CPU total is over the 200 CPU-minutes of the plan (Budgets, CPU), which is 
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (with libvvp for d_cosim), Verilator 5 for the model and the controller bench, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the controller's routed flow, Magic, netgen and KLayout for the drawn array, tclsh 8.6, and gnuplot and $PYTHON_EXE with its klayout module for the plots. `signoff` judges every row of the specification from the benches; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists each unmet row and each part not built yet with its reason. The last clean-clone CI run, on commit a35c493, ended in SIGNOFF OPEN, and the macro is not signed off.
+The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (with libvvp for d_cosim), Verilator 5 for the model and the controller bench, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the controller's routed flow, Magic, netgen and KLayout for the drawn array, tclsh 8.6, and gnuplot and $PYTHON_EXE with its klayout module for the plots. `signoff` judges every row of the specification from the benches; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists each unmet row and each part not built yet with its reason. The newest clean-clone CI run in the table under Simulation cost ended in SIGNOFF OPEN, and the macro is not signed off.
 
 ## Running
 
