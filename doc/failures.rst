@@ -619,3 +619,8 @@ Step-down operating point at slow_cold
 --------------------------------------
 
 ``make step-down CORNER=slow_cold`` on commit 6b33115 stopped at once with "Transient op failed, timestep too small", and the deck gave no figure. The step-down deck was the one closed-loop deck without benches/shunt.inc, so the divider's open taps in power-down had no DC path, as the regulation and model decks had found before. The deck includes it since commit 306bbc4, and the runs at slow_cold and fast_hot then finished (doc/records.rst, Load steps down to 0.5 and 0 mA). The typical run found its operating point without the shunt.
+
+Model bench lost the controller in a checkout path with capitals
+----------------------------------------------------------------
+
+``.ci/run`` on a clone in a ``mktemp -d`` folder (``/tmp/tmp.ZTRZ1Uq38v/x``, commit 766860b) failed the model_agreement row at all three corners: the transistor step's ngspice printed "/tmp/tmp.ztrz1uq38v/x/build/rtl/codra_ctrl.vvp: Unable to open input file" at typical and hung at the start of the transient at slow_cold, both threads of the d_cosim shim waiting on each other, until the bench's 60-minute time-out. ngspice lowercases d_cosim's ``sim_args``, and the model bench wrote the controller's image there as an absolute path; signoff's own decks link the image into the run folder under a lower-case name and were not hit. The model bench now does the same (model/extract.tcl, ``rooted``). A 20 ns cut of that transistor-step deck run from ``/tmp/CapsTest/X`` loaded the controller and finished with the link, and printed the same error with the absolute path. Earlier CI runs used clones in lower-case paths.

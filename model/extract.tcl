@@ -93,15 +93,20 @@ set step_start 2.2e-6
 set step_stop 3.3e-6
 set step_quiet 0.5e-6
 
-# ngspice expands $ROOT in an include path but not inside the d_cosim arguments, which signoff fills
-# in for its own decks, so the controller's netlist is copied here with the path written out.
+# ngspice expands $ROOT in an include path but not inside the d_cosim arguments, and it lowercases
+# those arguments, so a checkout path with capitals names no file. As signoff does for its own
+# decks, the controller's image is linked into the run folder under a lower-case name, and the
+# netlist is copied here naming that link.
 proc rooted {root path} {
     set channel [open $root/$path]
     set text [read $channel]
     close $channel
+    file delete codra_ctrl.vvp
+    file link -symbolic codra_ctrl.vvp $root/build/rtl/codra_ctrl.vvp
+    set text [string map [list {$ROOT/build/rtl/codra_ctrl.vvp} ./codra_ctrl.vvp {$ROOT} $root] $text]
     set copy [file tail $path]
     set channel [open $copy w]
-    puts -nonewline $channel [string map [list {$ROOT} $root] $text]
+    puts -nonewline $channel $text
     close $channel
     return [file normalize $copy]
 }
