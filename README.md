@@ -94,7 +94,7 @@ A closed-loop microsecond of the whole circuit with the extracted array costs 36
 | commit 4d5dc8d | 6844 s, with up to three comparator runs of a design branch sharing the 8 cores | 639 min (38165 s user, 163 s system) | SIGNOFF OPEN |
 | commit 21ee1ec | 5281 s | 620 min (37056 s user, 156 s system) | SIGNOFF OPEN |
 | commit a35c493 | 4674 s | 554 min (33103 s user, 139 s system) | SIGNOFF OPEN |
-| commit 766860b, cloned into a `mktemp -d` folder | stopped after 106 minutes, during the planted faults | not measured | no verdict line; its spec check had already failed, as model_agreement gave no value at any corner, because the model bench lost the controller in a path with capitals (design failures, Model bench lost the controller in a checkout path with capitals) |
+| commit 766860b, cloned into a `mktemp -d` folder | stopped after 106 minutes, during the planted faults | not measured | no verdict line; its spec check had already ended in ERROR, as model_agreement gave no value at any corner, because the model bench lost the controller in a path with capitals (design failures, Model bench lost the controller in a checkout path with capitals) |
 
 The run of commit f23135e spent its time as below, taken from each run folder's first and last file times (each ngspice run holds one core, and the sum, 580 minutes, is near the 561 CPU-minutes that GNU time measured):
 
