@@ -192,6 +192,28 @@ proc measure_regulation {columns parameters} {
     return [list error_mv [expr {1000 * $error}] ripple_mv [expr {1000 * $ripple}] park_exits $exits {*}$figures]
 }
 
+# Worst error and peak to peak on the light plateau, and the code on both plateaus, so that a
+# miss shows whether PARK kept the heavy load's units.
+proc measure_load_fall {columns parameters} {
+    set times [column $columns time]
+    set vout [column $columns v(vout)]
+    set code [column $columns code]
+    lassign [parameter $parameters heavy 2] heavy_start heavy_stop
+    lassign [parameter $parameters light 2] start stop
+    if {$heavy_stop > $start} {
+        error "the heavy plateau ends at $heavy_stop, after the light one starts at $start"
+    }
+    set high [window_max $times $vout $start $stop]
+    set low [window_min $times $vout $start $stop]
+    set threshold [expr {[parameter $parameters vdd] / 2}]
+    return [list error_mv [expr {1000 * max(abs($high - 1.0), abs($low - 1.0))}] \
+        swing_mv [expr {1000 * ($high - $low)}] \
+        park_exits [window_falls $times [column $columns parked] $start $stop $threshold] \
+        code_heavy [window_mean $times $code $heavy_start $heavy_stop] \
+        code_light [window_mean $times $code $start $stop] \
+        vlo_light_v [window_mean $times [column $columns vlo] $start $stop]]
+}
+
 proc measure_load_step {columns parameters} {
     set times [column $columns time]
     set vout [column $columns v(vout)]
@@ -222,6 +244,7 @@ proc measure {bench folder} {
     switch -- $bench {
         regulation { return [measure_regulation $columns $parameters] }
         load_step { return [measure_load_step $columns $parameters] }
+        load_fall { return [measure_load_fall $columns $parameters] }
         wakeup { return [measure_wakeup $columns $parameters] }
         quiescent { return [measure_current $columns $parameters iq_ua] }
         powerdown { return [measure_current $columns $parameters ivin_ua] }

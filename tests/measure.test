@@ -82,6 +82,33 @@ test wakeup-never {a signal that ends outside the band is an error} -body {
     measure_wakeup $columns [dict create release 1e-7 target 1.0]
 } -returnCodes error -match glob -result {*ends outside*}
 
+set fall_windows [dict create vdd 1.2 heavy {4e-6 5e-6} light {9e-6 10e-6}]
+
+proc fall_case {vout_shape code_shape} {
+    return [measure_load_fall [table v(vout) $vout_shape vlo {expr {0.45}} \
+        code $code_shape parked {expr {1.2}}] $::fall_windows]
+}
+
+test fall-error-high {the light plateau's worst error above 1 V, the fall itself left out} -body {
+    set figures [fall_case {expr {$t > 5.5e-6 && $t < 5.6e-6 ? 1.08 : ($t > 9.2e-6 && $t < 9.3e-6 ? 1.018 : ($t > 9.6e-6 && $t < 9.7e-6 ? 0.993 : 1.0))}} {expr {14}}]
+    list [format %.3f [dict get $figures error_mv]] [format %.3f [dict get $figures swing_mv]]
+} -result {18.000 25.000}
+
+test fall-error-low {the light plateau's worst error below 1 V} -body {
+    set figures [fall_case {expr {$t > 9.2e-6 && $t < 9.3e-6 ? 1.004 : ($t > 9.6e-6 && $t < 9.7e-6 ? 0.979 : 1.0)}} {expr {14}}]
+    format %.3f [dict get $figures error_mv]
+} -result 21.000
+
+test fall-codes {the code on each plateau} -body {
+    set figures [fall_case {expr {1.0}} {expr {$t < 7e-6 ? 14 : 9}}]
+    list [format %.2f [dict get $figures code_heavy]] [format %.2f [dict get $figures code_light]]
+} -result {14.00 9.00}
+
+test fall-windows-overlap {a heavy plateau that ends inside the light one is an error} -body {
+    measure_load_fall [table v(vout) {expr {1.0}} vlo {expr {0.45}} code {expr {7}} parked {expr {1.2}}] \
+        [dict create vdd 1.2 heavy {4e-6 9.5e-6} light {9e-6 10e-6}]
+} -returnCodes error -match glob -result {the heavy plateau ends*}
+
 test current-mean {time average over uneven steps} -body {
     set columns [dict create time {0 1e-6 1.5e-6 3e-6} current {10e-6 10e-6 30e-6 30e-6}]
     set figures [measure_current $columns [dict create window {1e-6 3e-6}] iq_ua]
