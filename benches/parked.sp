@@ -2,6 +2,7 @@ CODRA at the parked code: accuracy, loop gain and supply rejection
 .include $ROOT/spice/codra_core.spice
 .param code = 0
 .param iload = 0
+.param fall = 0
 
 xdut en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
@@ -52,32 +53,57 @@ bload vout 0 i = v(load_set) * min(1, max(v(vout), 0) / 0.8)
 cvco vout 0 5p
 vprobe probe 0 {iload}
 rprobe probe 0 1meg
+vfall_probe fall_probe 0 {fall}
+rfall_probe fall_probe 0 1meg
 
 .control
 * LOADS
 * 0.5, 5 and 10 mA in turn. With iload given (the loop-gain rows), the search still climbs
-* through the lighter loads, but only that load is reported.
+* through the lighter loads, but only that load is reported. With fall = 1 as well, the search
+* climbs all three loads unreported and then returns to the given load from the 10 mA code.
 op
 let given = v(probe)
+let fall_given = v(fall_probe)
 let supply = v(vin_source)
 set supply_v = "$&supply"
 set given_load = "$&given"
 set fixed_load = 0
+set after_fall = 0
+set loads = ( 0.0005 0.005 0.01 )
 if given > 0
   set fixed_load = 1
+  if fall_given > 0.5
+    set after_fall = 1
+    set loads = ( 0.0005 0.005 0.01 $given_load )
+  end
 end
-set loads = ( 0.0005 0.005 0.01 )
+if fall_given > 0.5
+  if $fixed_load = 0
+    echo "Error: fall = 1 needs iload"
+    quit
+  end
+end
 
 set worst_error = 0
 set worst_pm = 1000
 set code = 0
+set worst_code = 0
+set pass = 0
 set wr_singlescale
 set wr_vecnames
 option numdgt = 7
 echo "load code v(vout) vlo" > parked.dat
 foreach load $loads
+  let pass_next = $pass + 1
+  set pass = "$&pass_next"
+  set falling = 0
+  if $after_fall = 1
+    if $pass = 4
+      set falling = 1
+    end
+  end
   if $fixed_load = 1
-    let beyond = $load gt $given_load * 1.001
+    let beyond = ($load gt $given_load * 1.001) * ($after_fall eq 0)
     if beyond
       break
     end
@@ -87,7 +113,10 @@ foreach load $loads
   * a load step. From code 0 at 10 mA VOUT sits near 0.2 V, and at slow_cold the operating points of
   * those first codes failed.
   alter vload_set dc = $load
-  set parked = 0
+  set parked = $falling
+  if $falling = 1
+    echo "load falls from 0.01 A to $load A at code $code"
+  end
   set went_up = 0
   set done = 0
   set steps = 0
@@ -115,6 +144,14 @@ foreach load $loads
       let up = (below + floor) gt 0
       let down = above * ceiling * (up eq 0)
     end
+
+    * PARK AFTER THE FALL
+    * At DC a flag that holds outlasts every count of the controller, so PARK steps up on at_floor
+    * unless VOUT is above the window, and down on at_ceiling unless VOUT is below it.
+    if $falling = 1
+      let up = floor * (above eq 0)
+      let down = ceiling * (below eq 0) * (up eq 0)
+    end
     let next = $code + up - down
     if next > 32
       let next = 32
@@ -129,7 +166,7 @@ foreach load $loads
       set parked = 1
       set went_up = 0
     else
-      set parked = 0
+      set parked = $falling
       if up > 0
         set went_up = 1
       end
@@ -156,11 +193,14 @@ foreach load $loads
     let error = 1000
   end
   echo "load $load A: code $code, VOUT error $&error mV, VLO $&vlo V"
+  if $falling = 1
+    echo "load $load A after 0.01 A: at_floor $&floor, at_ceiling $&ceiling"
+  end
   let vout_now = v(vout)
   echo "$load $code $&vout_now $vlo_now" >> parked.dat
   if $fixed_load = 1
-    let lighter = $load lt $given_load * 0.999
-    if lighter
+    let unreported = ($load lt $given_load * 0.999) + ($after_fall gt $falling)
+    if unreported
       continue
     end
   end
@@ -188,6 +228,7 @@ foreach load $loads
     set gain_1k = "$&gain_1k"
     set stage_1k = "$&stage_1k"
     set vlo = "$vlo_now"
+    set worst_code = $code
   end
 
   * SUPPLY REJECTION
@@ -211,6 +252,7 @@ echo "ugf_hz = $ugf"
 echo "gain_1k = $gain_1k"
 echo "vlo_v = $vlo"
 echo "output_stage_gain = $stage_1k"
+echo "code = $worst_code"
 if $fixed_load = 0
   echo "psrr_1k_db = $psrr_1k"
   echo "psrr_100k_db = $psrr_100k"
