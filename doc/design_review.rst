@@ -137,6 +137,11 @@ The plan was reviewed twice by hand calculation before design work, first agains
      - misleads users
      - Hold PD high while VIN ramps; typical wake-up marked.
      - Pin notes, no bench ramps VIN; wakeup row
+   * - 26
+     - After a load falls, PARK keeps the heavier load's units, as at_ceiling turns at the NAND's pass limit.
+     - misses function and phase margin
+     - Not built; a band edge alone fails at typical.
+     - fall_error, fall_error_low_supply, phase_margin_after_fall
 
 Figures of the covering rows
 ----------------------------

@@ -624,3 +624,48 @@ Model bench lost the controller in a checkout path with capitals
 ----------------------------------------------------------------
 
 ``.ci/run`` on a clone in a ``mktemp -d`` folder (``/tmp/tmp.ZTRZ1Uq38v/x``, commit 766860b) failed the model_agreement row at all three corners: the transistor step's ngspice printed "/tmp/tmp.ztrz1uq38v/x/build/rtl/codra_ctrl.vvp: Unable to open input file" at typical and hung at the start of the transient at slow_cold, both threads of the d_cosim shim waiting on each other, until the bench's 60-minute time-out. ngspice lowercases d_cosim's ``sim_args``, and the model bench wrote the controller's image there as an absolute path; signoff's own decks link the image into the run folder under a lower-case name and were not hit. The model bench now does the same (model/extract.tcl, ``rooted``). A 20 ns cut of that transistor-step deck run from ``/tmp/CapsTest/X`` loaded the controller and finished with the link, and printed the same error with the absolute path. Earlier CI runs used clones in lower-case paths.
+
+PARK keeps the heavier load's units after the load falls
+---------------------------------------------------------
+
+PARK removes a unit only with at_ceiling, and that flag turns where the NAND pull-down stops passing VLO (0.74, 0.60 and 0.94 V at typical, slow_cold and fast_hot, where a unit carries 2.5 to 3.3% of its current at the floor flag). After the load falls, the amplifier lifts VLO only as far as the lighter load needs, which stays well under that point, and with fast transistors at 1.14 V and 85 C the amplifier cannot reach it at all. The code that the heavier load needed therefore stays. The benches that climb in load park near the lowest code that carries each load, so until the load-fall bench and the parked-code search after 10 mA were added nothing read the fault. The load-fall bench (``signoff sim signoff/codra.toml load_fall``, the deck of commit 0a5f429, with xtrtol 5 at slow_cold and 7 elsewhere) and the search (``loopgain_fall``, commit c237b1c) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - code kept
+     - VLO on the light plateau
+     - figure
+   * - typical, 10 to 5 mA
+     - 14
+     - 0.476 V
+     - 85.4 mV, VOUT cycling by 164.9 mV
+   * - typical, 10 to 0.5 mA
+     - 14
+     - 0.712 V
+     - 73.3 mV, cycling by 101.4 mV
+   * - slow_cold, 10 to 5 mA
+     - 28, climbing from 26 when the load fell
+     - 0.405 V
+     - 107.9 mV, cycling by 172.8 mV
+   * - slow_cold, 10 to 0.5 mA
+     - 28
+     - 0.579 V
+     - 0.75 mV
+   * - fast_hot, 10 to 5 mA
+     - 7
+     - 0.594 V
+     - 105.7 mV, cycling by 203.8 mV
+   * - fast_hot, 10 to 0.5 mA
+     - 7
+     - 0.893 V
+     - 1.04 mV; the search keeps code 6, with 32.7 deg of phase margin
+   * - fast transistors, 1.14 V, 85 C, 10 to 0.5 mA
+     - 17
+     - 0.765 V
+     - 18.8 mV, VOUT held at the window's upper edge by the boost
+
+At 14 units each comparator decision, which moves VLO by the boost's 10 uA through the 8.2 kOhm damping resistor, changes the array current by milliamps within one comparator latency, so VOUT crosses the window and the other comparator fires a few cycles later. At fast_hot the 10 mA code already holds that cycle at 10 mA (Relay cycle at 10 mA and fast_hot), and it goes on at 5 mA.
+
+Attempt 1 gave at_ceiling its own comparator at a park-band edge, a reference 0.47 of the way from vfloor to a PMOS replica's threshold gate voltage, and kept the old comparator for the boost alone (branch ceiling-band, commit f3ea05c, doc/records.rst, Park band for at_ceiling). The flag turns where a unit carries 0.37 to 0.39 of its floor current at all four corners, and in DC searches PARK then keeps code 1 at fast_hot and code 2 at 1.14 V after 10 to 0.5 mA. It does not mend typical from 10 to 5 mA, where code 14 lies inside the band. The kick bench there cycles from code 10 at 5 mA and from code 16 at 10 mA, so PARK would need a band ratio under 1.51 at 5 mA, while with any ratio under 2 it hunts between codes 1 and 2 near one floor unit of load. A band alone cannot meet both, and the boost's step is the second cause. The fix is not built, and the rows stay on signoff/pending. The attempt was not run in the closed loop, with mismatch, or against the other rows.

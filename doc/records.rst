@@ -907,3 +907,144 @@ The model does not agree on the wake-up: it settles 1.2, 2.0 and 0.7 us sooner. 
 - The ramp's own overshoot agrees where there is one: fast_hot 1.119 V at 0.22 us in the model against 1.106 V at 0.23 us.
 
 So the model's wake-up misses the transistors' start from a VLO near 0 V; with it the model would need to reproduce the floor-timer ladder before a wake-up figure from it can stand in for the transistors'.
+
+Park band for at_ceiling
+------------------------
+
+On branch ceiling-band, whose benches and circuit are at commit 1a05cc2 and are not on main. ``signoff sim benches/records.toml unit_band --corner CORNER`` holds code 1 with the analog loop closed and both decisions low, and sweeps the load from -85 uA to 3.3 mA, so that VLO crosses its whole range. The unit current is the load plus what the bleeder and the divider draw at 1.0 V (95.8, 87.8, 104.1 and 103.7 uA). With the amplifier of commit c9452b2, a unit carries, in uA and as a fraction of its current where at_floor turns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VLO
+     - typical
+     - slow_cold
+     - fast_hot
+     - fast_hot at 1.14 V
+   * - at_floor turns
+     - 770 at 0.301 V
+     - 405 at 0.276 V
+     - 1727 at 0.318 V
+     - 692 at 0.303 V
+   * - 0.35 V
+     - 654 (0.85)
+     - 278 (0.69)
+     - 1610 (0.93)
+     - 602 (0.87)
+   * - 0.40 V
+     - 539 (0.70)
+     - 200 (0.49)
+     - 1428 (0.83)
+     - 512 (0.74)
+   * - 0.45 V
+     - 427 (0.55)
+     - 131 (0.32)
+     - 1246 (0.72)
+     - 424 (0.61)
+   * - 0.50 V
+     - 323 (0.42)
+     - 76 (0.19)
+     - 1066 (0.62)
+     - 340 (0.49)
+   * - 0.55 V
+     - 230 (0.30)
+     - 36 (0.09)
+     - 891 (0.52)
+     - 260 (0.38)
+   * - 0.60 V
+     - 151 (0.20)
+     - 12, VOUT 1.040 V
+     - 725 (0.42)
+     - 189 (0.27)
+   * - 0.70 V
+     - 46 (0.06)
+     -
+     - 433 (0.25)
+     - 79 (0.11)
+   * - old at_ceiling turns
+     - 23.3 at 0.738 V (0.030)
+     - 13.2 at 0.597 V (0.033)
+     - 43.8 at 0.942 V (0.025)
+     - never; VLO reaches 0.768 V with 26 uA a unit
+
+``signoff sim benches/records.toml kick --corner typical --at code=N --at iload=I --at kick=2m`` (3 us, a 2 mA pulse of 100 ns, amplifier of commit c9452b2) gives the VOUT swing over the last microsecond:
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - settles (swing in mV)
+     - cycles (swing in mV)
+   * - 5 mA
+     - code 8 (2.19), code 9 (2.87)
+     - code 10 (139.1), 11 (146.5), 12 (151.7), 13 (161.7)
+   * - 10 mA
+     - code 14 (2.99), code 15 (0.015)
+     - code 16 (135.3), 17 (142.8), 20 (155.6), 24 (197.3)
+
+The highest code that settles carries about 0.73 of the floor current a unit at 5 mA and 0.87 at 10 mA.
+
+Commit f3ea05c gives at_ceiling its own comparator, which turns where VLO passes a reference 0.47 of the way from a copy of vfloor to the gate voltage of a switch-length PMOS replica, which carries about 1.3 uA at typical and 1.0 to 1.9 uA over the four corners (from its node voltages and the nominal 186 kOhm above it). The old comparator keeps only the boost's source half. In ``unit_band`` on that commit the flag turns at 0.517, 0.436, 0.622 and 0.546 V (typical, slow_cold, fast_hot, fast_hot at 1.14 V), where a unit carries 290, 150, 654 and 267 uA, 0.377, 0.369, 0.379 and 0.386 of its floor current. The new branches draw 4.1 to 4.9 uA from VIN at typical, and 6.9 uA with VLO at the trip point, read from a zero-volt source in a copy of the run's netlist. ``signoff sim signoff/codra.toml ea --corner typical`` on that commit reads 52.91 dB and -0.12 mV.
+
+``signoff sim benches/records.toml park_band --corner CORNER`` follows PARK's rule by operating points: up while at_floor with VOUT not above the window, down while at_ceiling with VOUT not below. The code climbs to 10 mA from code 1 through 0.5 and 5 mA, or falls from code 32 at 10 mA, and each lighter load then starts from the code parked at 10 mA. No search reversed its direction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 10 mA, climbed / fallen from 32
+     - 5 mA after 10 mA
+     - 0.5 mA after 10 mA
+   * - typical
+     - 14 / 32
+     - 14 / 17
+     - 2 / 2
+   * - slow_cold
+     - 26 / 32
+     - 26 / 32
+     - 3 / 3
+   * - fast_hot
+     - 6 / 15
+     - 6 / 7
+     - 1 / 1
+   * - fast_hot at 1.14 V
+     - 15 / 32
+     - 15 / 19
+     - 2 / 2
+
+The band mends the two light-load cases: 0.5 mA after 10 mA now parks at code 1 at fast_hot and at code 2 at fast_hot and 1.14 V (VOUT 0.9997 V). It does not mend 5 mA after 10 mA at typical. A ratio above 2 between the band's edges keeps any code from 7 to 17 at 5 mA and 14 to 32 at 10 mA, while the kick runs cycle from code 10 at 5 mA and 16 at 10 mA. Keeping PARK where those runs settle would need a ratio under 1.51 at 5 mA and 1.22 at 10 mA, and with any ratio under 2 PARK hunts between codes 1 and 2 at loads from one floor unit to 2/ratio floor units. At fast_hot and 0.5 mA, at_ceiling stays set at code 1, where PARK cannot step down. Not run: mismatch samples of the new comparator, a transient of the flag, the closed loop with the controller, and the phase margin at the codes it leaves.
+
+Load-fall bench settings
+------------------------
+
+The load-fall bench runs 10 us of the whole circuit at eight points in CI, so it runs with reltol 1e-3 and xtrtol 5 instead of the project's reltol 1e-4 (where ngspice sets trtol to 1 for the XSPICE devices). We ran the deck of commit 0a5f429 at typical from 10 to 5 mA with ``signoff sim``, and a copy of it with the two settings taken out through a study configuration in /tmp, with five to seven other runs on the cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - CPU
+     - error_mv
+     - swing_mv
+     - code kept
+     - VLO (V)
+   * - reltol 1e-4 (project)
+     - 4017 s
+     - 85.94
+     - 167.07
+     - 15
+     - 0.486
+   * - reltol 1e-3, xtrtol 7
+     - 1224 s
+     - 85.43
+     - 164.91
+     - 14
+     - 0.476
+   * - reltol 1e-3, xtrtol 5
+     - not timed
+     - 85.38
+     - 164.91
+     - 14
+     - 0.476
+
+With xtrtol 7 both slow_cold runs stopped at 4.146 us on "Timestep too small", with VOUT at 1.014 V, code 24 and no edge near. Copies cut to 4.6 us passed that point with reltol 1e-3 alone, with xtrtol 7 alone, with reltol 5e-4 and xtrtol 7 (662 s of wall time) and with reltol 1e-3 and xtrtol 5 (597 s), all four at code 28 and VOUT 1.0148 V at 4.6 us. The bench keeps the last, and its slow_cold runs then finished (1282 s of wall time for the pair, run together): 107.88 mV at 5 mA and 0.75 mV at 0.5 mA, with the code at 26.5 on average over the heavy window and 28 on the light one.

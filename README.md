@@ -111,7 +111,7 @@ The run of commit f23135e spent its time as below, taken from each run folder's 
 | ea | 63 | 9.3 | 0.6 |
 | flow, loopgain, psrr, divider_step, controller, array_dc | 17 | 9.3 | 2.9 |
 
-CI's CPU total is over the 200 CPU-minutes of the plan (Budgets, CPU), and its wall time over 45 minutes on 8 cores; both are listed in signoff/pending (ci_cpu, ci_wall) with what holds them. A run with reltol 1e-3 instead of 1e-4 took half the CPU, but parked the light-load run at another code, so the closed-loop benches keep 1e-4 (design failures, Closed loop after the two-stage comparator and the extraction).
+CI's CPU total is over the 200 CPU-minutes of the plan (Budgets, CPU), and its wall time over 45 minutes on 8 cores; both are listed in signoff/pending (ci_cpu, ci_wall) with what holds them. A run with reltol 1e-3 instead of 1e-4 took half the CPU, but parked the light-load run at another code, so the closed-loop benches keep 1e-4 (design failures, Closed loop after the two-stage comparator and the extraction). The load-fall bench alone runs with reltol 1e-3 and xtrtol 5, at about a third of the CPU, because it reads its plateau 3 us after the edge, where a code step a cycle earlier or later has settled. At typical from 10 to 5 mA it read 85.38 mV against 85.94 mV with the project's settings (doc/records.rst, Load-fall bench settings).
 
 ## Layout of the project
 
