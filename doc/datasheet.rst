@@ -100,7 +100,7 @@ Operation
 PD must be high while VIN ramps and is released once VIN is within 1.14 to 1.32 V. When PD falls, the release is synchronised in two stages. The controller then spends 8 cycles in BIAS, where the bias, the divider, the amplifier and the comparators start, and enters TRACK:
 
 - TRACK adds a unit while VOUT is below the window (0.9825 to 1.0182 V) and removes one while it is above, at most one step every 3 cycles and never below code 1. It parks on the first sample after "below" that no longer reads "below", or after 4 samples inside the window.
-- PARK freezes the code, and the amplifier alone holds VOUT at 1.0 V. A unit is added when VOUT is below the window with at_floor, or when at_floor has held for 32 cycles with VOUT not above the window. A unit is removed when VOUT is above the window and at_ceiling has held for 4 cycles, or when at_ceiling holds for 16 cycles. Every step returns the controller to TRACK.
+- PARK freezes the code, and the amplifier alone holds VOUT at 1.0 V. A unit is added when VOUT is below the window with at_floor, or when at_floor has held for 32 cycles with VOUT not above the window. A unit is removed when VOUT is above the window and at_ceiling has held for 4 cycles, or when at_ceiling holds for 16 cycles. Every step returns the controller to TRACK. Note that at_ceiling turns only near the NAND pull-down's pass limit, where a unit carries about 3% of its current at the floor, so after the load falls PARK keeps the code of the heavier load and VOUT can leave the window (the load-fall rows below).
 - PD high resets the controller, gates CLK, opens the divider and discharges VREFF and VLO.
 
 Electrical characteristics
@@ -142,6 +142,20 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - 60.9 mV (missed)
      - schematic
      - CI 21ee1ec
+   * - VOUT error, closed loop, 3 to 4 us after 10 mA falls to 5 mA in 1 us
+     - 15 mV
+     - 85.4 mV (missed)
+     - 107.9 mV (missed)
+     - 105.7 mV (missed)
+     - schematic
+     - records
+   * - the same, falling to 0.5 mA
+     - 15 mV
+     - 73.3 mV (missed)
+     - 0.75 mV
+     - 1.04 mV; 18.8 mV at 1.14 V (missed)
+     - schematic
+     - records
    * - VOUT error at the parked code, 0.5 to 10 mA, 20 samples
      - 15 mV
      - 0.45 to 3.70 mV
@@ -170,6 +184,13 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - 54.1 and 92.0 deg
      - schematic
      - CI f23135e
+   * - phase margin at 0.5 and 5 mA at the code that PARK keeps after 10 mA
+     - at least 45 deg
+     - 45.9 and 92.7 deg
+     - 60.7 and 95.6 deg
+     - 32.7 and 87.5 deg (missed)
+     - schematic
+     - records
    * - undershoot for 1 to 5 mA in 1 us
      - 50 mV
      - 57.8 mV (missed)
