@@ -30,8 +30,9 @@ cvco vout 0 5p
 .control
 * SIMULATOR SETTINGS
 * reltol 1e-3 and xtrtol 5 take about a third of the CPU of the project's settings. They move a
-* code step by a clock cycle or two, which a plateau read 3 us after the edge does not see. With
-* xtrtol 7 the slow_cold run stopped on a timestep too small at 4.15 us.
+* code step by a clock cycle or two, which a plateau read 3 us after the edge does not see, but in
+* a marginal case they can decide whether a cycle starts. With xtrtol 7 the slow_cold run stopped on
+* a timestep too small at 4.15 us.
 option reltol=1e-3
 set xtrtol=5
 

@@ -117,6 +117,8 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - the clean-clone CI run of commit 21ee1ec (``.ci/run``, SIGNOFF OPEN), the results table in README.md; every figure of this table that the two runs share is the same in both, except the regulation bench's
    * - CI f23135e
      - the clean-clone CI run of commit f23135e (``.ci/run``)
+   * - CI d81e2d6
+     - the clean-clone CI run of commit d81e2d6 (``.ci/run``, SIGNOFF OPEN), for the load-fall rows
    * - datasheet
      - ``signoff sim signoff/codra.toml BENCH --corner typical`` (psrr, accuracy, loopgain, array_dc) and the flow bench on the working tree on top of commit b23968a, for this datasheet. The only change to a bench is that the parked-code deck writes its data files.
    * - model f683567
@@ -146,16 +148,16 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - 15 mV
      - 85.4 mV (missed)
      - 107.9 mV (missed)
-     - 105.7 mV (missed)
+     - 105.7 mV (missed); 0.76 mV at 1.14 V
      - schematic
-     - records
+     - CI d81e2d6
    * - the same, falling to 0.5 mA
      - 15 mV
-     - 73.3 mV (missed)
+     - 73.2 mV (missed)
      - 0.75 mV
-     - 1.04 mV; 18.8 mV at 1.14 V (missed)
+     - 38.6 mV (missed); 18.8 mV at 1.14 V (missed)
      - schematic
-     - records
+     - CI d81e2d6
    * - VOUT error at the parked code, 0.5 to 10 mA, 20 samples
      - 15 mV
      - 0.45 to 3.70 mV
@@ -190,7 +192,7 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - 60.7 and 95.6 deg
      - 32.7 and 87.5 deg (missed)
      - schematic
-     - records
+     - CI d81e2d6
    * - undershoot for 1 to 5 mA in 1 us
      - 50 mV
      - 57.8 mV (missed)

@@ -659,8 +659,8 @@ PARK removes a unit only with at_ceiling, and that flag turns where the NAND pul
      - 105.7 mV, cycling by 203.8 mV
    * - fast_hot, 10 to 0.5 mA
      - 7
-     - 0.893 V
-     - 1.04 mV; the search keeps code 6, with 32.7 deg of phase margin
+     - 0.901 V
+     - 38.6 mV, cycling by 68.6 mV, with xtrtol 5 in CI on commit d81e2d6 (1.04 mV with xtrtol 7); the search keeps code 6, with 32.7 deg of phase margin
    * - fast transistors, 1.14 V, 85 C, 10 to 0.5 mA
      - 17
      - 0.765 V

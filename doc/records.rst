@@ -1047,4 +1047,4 @@ The load-fall bench runs 10 us of the whole circuit at eight points in CI, so it
      - 14
      - 0.476
 
-With xtrtol 7 both slow_cold runs stopped at 4.146 us on "Timestep too small", with VOUT at 1.014 V, code 24 and no edge near. Copies cut to 4.6 us passed that point with reltol 1e-3 alone, with xtrtol 7 alone, with reltol 5e-4 and xtrtol 7 (662 s of wall time) and with reltol 1e-3 and xtrtol 5 (597 s), all four at code 28 and VOUT 1.0148 V at 4.6 us. The bench keeps the last, and its slow_cold runs then finished (1282 s of wall time for the pair, run together): 107.88 mV at 5 mA and 0.75 mV at 0.5 mA, with the code at 26.5 on average over the heavy window and 28 on the light one.
+With xtrtol 7 both slow_cold runs stopped at 4.146 us on "Timestep too small", with VOUT at 1.014 V, code 24 and no edge near. Copies cut to 4.6 us passed that point with reltol 1e-3 alone, with xtrtol 7 alone, with reltol 5e-4 and xtrtol 7 (662 s of wall time) and with reltol 1e-3 and xtrtol 5 (597 s), all four at code 28 and VOUT 1.0148 V at 4.6 us. The bench keeps the last, and its slow_cold runs then finished (1282 s of wall time for the pair, run together): 107.88 mV at 5 mA and 0.75 mV at 0.5 mA, with the code at 26.5 on average over the heavy window and 28 on the light one. The settings can still decide a marginal case. At fast_hot from 10 to 0.5 mA, at code 7 where the parked-code search reads about 33 deg of phase margin, the deck with xtrtol 7 settled to 1.04 mV, while with xtrtol 5 in the clean-clone CI run of commit d81e2d6 VOUT cycled by 68.6 mV (38.57 mV). The six other points that were also run outside CI agree with those runs within 0.1 mV, and the low-supply point at 5 mA was run in CI alone (0.76 mV).
