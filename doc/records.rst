@@ -1012,7 +1012,29 @@ Commit f3ea05c gives at_ceiling its own comparator, which turns where VLO passes
      - 15 / 19
      - 2 / 2
 
-The band mends the two light-load cases: 0.5 mA after 10 mA now parks at code 1 at fast_hot and at code 2 at fast_hot and 1.14 V (VOUT 0.9997 V). It does not mend 5 mA after 10 mA at typical. A ratio above 2 between the band's edges keeps any code from 7 to 17 at 5 mA and 14 to 32 at 10 mA, while the kick runs cycle from code 10 at 5 mA and 16 at 10 mA. Keeping PARK where those runs settle would need a ratio under 1.51 at 5 mA and 1.22 at 10 mA, and with any ratio under 2 PARK hunts between codes 1 and 2 at loads from one floor unit to 2/ratio floor units. At fast_hot and 0.5 mA, at_ceiling stays set at code 1, where PARK cannot step down. Not run: mismatch samples of the new comparator, a transient of the flag, the closed loop with the controller, and the phase margin at the codes it leaves.
+The band mends the two light-load cases: 0.5 mA after 10 mA now parks at code 1 at fast_hot and at code 2 at fast_hot and 1.14 V (VOUT 0.9997 V). It does not mend 5 mA after 10 mA at typical. A ratio above 2 between the band's edges keeps any code from 7 to 17 at 5 mA and 14 to 32 at 10 mA, while the kick runs cycle from code 10 at 5 mA and 16 at 10 mA. Keeping PARK where those runs settle would need a ratio under 1.51 at 5 mA and 1.22 at 10 mA, and with any ratio under 2 PARK hunts between codes 1 and 2 at loads from one floor unit to 2/ratio floor units. At fast_hot and 0.5 mA, at_ceiling stays set at code 1, where PARK cannot step down. Not run there: mismatch samples of the new comparator, a transient of the flag, the closed loop with the controller, and the phase margin at the codes it leaves. The same comparator on top of commit b6493cb (branch band-closed-loop, commit 861588c) was then run in the closed loop and in the parked-code search after 10 mA, one corner at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - without the band (CI on commit d81e2d6)
+     - with the band
+   * - load_fall, typical, 10 to 5 mA
+     - 85.38 mV, code 14
+     - 85.23 mV, code 15
+   * - load_fall, typical, 10 to 0.5 mA
+     - 73.24 mV, code 14
+     - 6.60 mV, code 15 to 1
+   * - load_fall, fast_hot, 10 to 0.5 mA
+     - 38.57 mV, code 7
+     - 0.36 mV, code 7 to 1
+   * - load_fall_low_supply, 10 to 0.5 mA
+     - 18.80 mV, code 17
+     - 2.07 mV, code 17 to 2
+   * - phase_margin_after_fall at 0.5 mA, typical, slow_cold, fast_hot
+     - 45.9, 60.7 and 32.7 deg
+     - 73.4, 86.2 and 54.1 deg (codes 2, 3 and 1)
 
 Load-fall bench settings
 ------------------------
