@@ -669,3 +669,8 @@ PARK removes a unit only with at_ceiling, and that flag turns where the NAND pul
 At 14 units each comparator decision, which moves VLO by the boost's 10 uA through the 8.2 kOhm damping resistor, changes the array current by milliamps within one comparator latency, so VOUT crosses the window and the other comparator fires a few cycles later. At fast_hot the 10 mA code already holds that cycle at 10 mA (Relay cycle at 10 mA and fast_hot), and it goes on at 5 mA.
 
 Attempt 1 gave at_ceiling its own comparator at a park-band edge, a reference 0.47 of the way from vfloor to a PMOS replica's threshold gate voltage, and kept the old comparator for the boost alone (branch ceiling-band, commit f3ea05c, doc/records.rst, Park band for at_ceiling). The flag turns where a unit carries 0.37 to 0.39 of its floor current at all four corners, and in DC searches PARK then keeps code 1 at fast_hot and code 2 at 1.14 V after 10 to 0.5 mA. It does not mend typical from 10 to 5 mA, where code 14 lies inside the band. The kick bench there cycles from code 10 at 5 mA and from code 16 at 10 mA, so PARK would need a band ratio under 1.51 at 5 mA, while with any ratio under 2 it hunts between codes 1 and 2 near one floor unit of load. A band alone cannot meet both, and the boost's step is the second cause. In the closed loop (the same comparator on top of commit b6493cb, branch band-closed-loop, commit 861588c, ``signoff sim`` one corner at a time) the band took the code down to 1 or 2 after 10 to 0.5 mA, with 6.60 mV at typical, 0.36 mV at fast_hot and 2.07 mV at fast_hot and 1.14 V, and the search's phase margin at 0.5 mA after 10 mA read 73.4, 86.2 and 54.1 deg (typical, slow_cold, fast_hot). From 10 to 5 mA at typical the code stayed at 15 and VOUT cycled as before (85.23 mV). The fix is not built, and the rows stay on signoff/pending. The attempt was not run with mismatch, at the other load-fall points, or against the other rows.
+
+Load-fall runs stopped at slow_cold with xtrtol 7
+-------------------------------------------------
+
+The load-fall deck first ran with reltol 1e-3 and xtrtol 7, and both slow_cold runs stopped at 4.146 us on "Timestep too small", with VOUT at 1.014 V, code 24 and no edge near. The cause is the looser truncation tolerance on the XSPICE devices. Copies cut to 4.6 us passed that point with either setting alone and with xtrtol 5, so the deck runs with reltol 1e-3 and xtrtol 5 (doc/records.rst, Load-fall bench settings).

@@ -117,6 +117,13 @@ proc window_min {times values start stop} {
     return [tcl::mathfunc::min {*}[window_values $times $values $start $stop]]
 }
 
+# Worst |value - 1 V| inside [start, stop].
+proc window_error {times values start stop} {
+    set high [window_max $times $values $start $stop]
+    set low [window_min $times $values $start $stop]
+    return [expr {max(abs($high - 1.0), abs($low - 1.0))}]
+}
+
 # Time average by the trapezoid rule, so that uneven time steps weigh correctly.
 proc window_mean {times values start stop} {
     window_values $times $values $start $stop
@@ -179,9 +186,7 @@ proc measure_regulation {columns parameters} {
     set figures {}
     set index 0
     foreach {start stop} $windows {
-        set high [window_max $times $vout $start $stop]
-        set low [window_min $times $vout $start $stop]
-        set error [expr {max($error, abs($high - 1.0), abs($low - 1.0))}]
+        set error [expr {max($error, [window_error $times $vout $start $stop])}]
         incr exits [window_falls $times [column $columns parked] $start $stop $threshold]
         lappend figures code_$index [window_mean $times [column $columns code] $start $stop]
         lappend figures vlo_${index}_v [window_mean $times [column $columns vlo] $start $stop]
@@ -203,11 +208,10 @@ proc measure_load_fall {columns parameters} {
     if {$heavy_stop > $start} {
         error "the heavy plateau ends at $heavy_stop, after the light one starts at $start"
     }
-    set high [window_max $times $vout $start $stop]
-    set low [window_min $times $vout $start $stop]
     set threshold [expr {[parameter $parameters vdd] / 2}]
-    return [list error_mv [expr {1000 * max(abs($high - 1.0), abs($low - 1.0))}] \
-        swing_mv [expr {1000 * ($high - $low)}] \
+    set swing [expr {[window_max $times $vout $start $stop] - [window_min $times $vout $start $stop]}]
+    return [list error_mv [expr {1000 * [window_error $times $vout $start $stop]}] \
+        swing_mv [expr {1000 * $swing}] \
         park_exits [window_falls $times [column $columns parked] $start $stop $threshold] \
         code_heavy [window_mean $times $code $heavy_start $heavy_stop] \
         code_light [window_mean $times $code $start $stop] \
