@@ -1,4 +1,4 @@
-.subckt codra_ea fbin vreff vlo at_floor at_ceiling below above aen nbias pbias vfloor vin vss
+.subckt codra_ea fbin vreff vlo at_floor at_ceiling below above aen en4 en8 en16 nbias pbias vfloor vin vss
 
 * POWER-DOWN
 xpd_ip aenb aen vin vin sg13_lv_pmos w=0.3u l=0.13u
@@ -97,7 +97,13 @@ xbs_ref bsg nbias bss vss sg13_lv_nmos w=4u l=2u      ; W: 10 uA, same as xin_ta
 xbs_en bss raise vss vss sg13_lv_nmos w=1u l=0.13u
 xbs_off bsg raise vin vin sg13_lv_pmos w=0.3u l=0.13u
 xbs_d bsg bsg vin vin sg13_lv_pmos w=2u l=1u
-xbs_o0 bsd bsg vin vin sg13_lv_pmos w=2u l=1u         ; W: 10 uA, so VLO moves about 7 mV a clock cycle and the loops do not hunt
+xbs_o0 bsd bsg vin vin sg13_lv_pmos w=0.25u l=1u      ; W: 1.25 uA, the part kept at every code
+xbs_o1 bsd bsg bsl1 vin sg13_lv_pmos w=0.25u l=1u     ; W: 1.25 uA up to code 16
+xbs_o2 bsd bsg bsl2 vin sg13_lv_pmos w=0.5u l=1u      ; W: 2.5 uA up to code 8
+xbs_o3 bsd bsg bsl3 vin sg13_lv_pmos w=1u l=1u        ; W: 5 uA up to code 4
+xbs_s1 bsl1 en16 vin vin sg13_lv_pmos w=0.5u l=0.13u
+xbs_s2 bsl2 en8 vin vin sg13_lv_pmos w=0.5u l=0.13u
+xbs_s3 bsl3 en4 vin vin sg13_lv_pmos w=1u l=0.13u
 xbs_pass0 bsd vin vlo vss sg13_lv_nmos w=4u l=0.13u   ; four xbs_pass give sixteen times xcl_pass
 xbs_pass1 bsd vin vlo vss sg13_lv_nmos w=4u l=0.13u
 xbs_pass2 bsd vin vlo vss sg13_lv_nmos w=4u l=0.13u
@@ -112,7 +118,13 @@ xbk_ref bkg nbias bks vss sg13_lv_nmos w=4u l=2u      ; W: 10 uA, same as xin_ta
 xbk_en bks lower vss vss sg13_lv_nmos w=1u l=0.13u
 xbk_off bkg lower vin vin sg13_lv_pmos w=0.3u l=0.13u
 xbk_d bkg bkg vin vin sg13_lv_pmos w=2u l=1u
-xbk_t0 bkt bkg vin vin sg13_lv_pmos w=2u l=1u         ; same as xbs_o0
+xbk_t0 bkt bkg vin vin sg13_lv_pmos w=0.25u l=1u      ; same legs as xbs_o
+xbk_t1 bkt bkg bkl1 vin sg13_lv_pmos w=0.25u l=1u
+xbk_t2 bkt bkg bkl2 vin sg13_lv_pmos w=0.5u l=1u
+xbk_t3 bkt bkg bkl3 vin sg13_lv_pmos w=1u l=1u
+xbk_s1 bkl1 en16 vin vin sg13_lv_pmos w=0.5u l=0.13u
+xbk_s2 bkl2 en8 vin vin sg13_lv_pmos w=0.5u l=0.13u
+xbk_s3 bkl3 en4 vin vin sg13_lv_pmos w=1u l=0.13u
 xbk_a vlo vlo bkt vin sg13_lv_pmos w=32u l=0.5u       ; W: weak inversion at 5 uA for a sharp stop
 xbk_b bkm rail bkt vin sg13_lv_pmos w=32u l=0.5u      ; same as xbk_a
 xbk_md bkm bkm bkds vss sg13_lv_nmos w=20u l=0.5u     ; W: saturated with 0.1 V across xbk_mo
