@@ -72,7 +72,7 @@ xcl_pass up vin vlo vss sg13_lv_nmos w=1u l=0.13u     ; W, L: same as the driver
 * SLEW BOOST
 * While a comparator reports VOUT outside the window, a current about sixteen times that of the
 * output stage carries VLO across its range in about 1 us. With 60 uA the loops hunted at 0.2 V. Each half is off, its gates pulled to the rails, while its
-* flag or aen is low. The source half also stops once at_ceiling is asserted (cfb low).
+* flag or aen is low. The source half also stops once VLO nears the ceiling (cfb low).
 
 * enable gates, minimum size
 xbo_up_pa raiseb above vin vin sg13_lv_pmos w=0.3u l=0.13u
@@ -144,6 +144,34 @@ xff_ip at_floor ff vin vin sg13_lv_pmos w=0.3u l=1u   ; L: limits the crowbar cu
 xff_in at_floor ff vss vss sg13_lv_nmos w=0.3u l=1u   ; same as xff_ip
 
 * CEILING FLAG
+* at_ceiling marks the upper edge of the park band, where one unit carries about 0.37 of its current
+* at the floor flag. With the flag at the end of the pull-down's range (near 0.74 V at typical, 3% of
+* that current) PARK kept the heavier load's code after a load fall. The reference lies 0.47
+* of the way from a copy of vfloor to the gate voltage of a switch-length replica carrying 1.0 to
+* 1.9 uA, so it follows the switch threshold over the corners.
+
+* band reference
+* xpr_bot and xpr_src are a copy of vfloor whose own resistor is the lower leg of the divider.
+xpr_src band pbias vin vin sg13_lv_pmos w=2u l=2u     ; W: 2 uA, same as xfl_src
+xpr_bot band bandsw vss rppd w=0.5u l=320u            ; L: 165 kOhm, same as xfl_res
+xpr_sw bandsw aen vss vss sg13_lv_nmos w=2u l=0.13u   ; W: opens the reference in power-down, under 1 mV of error
+xpr_rep prep prep vin vin sg13_lv_pmos w=1u l=0.13u   ; L: same as the unit switch; W: sets the band edge near 0.37 of the floor current
+xpr_top prep band vss rppd w=0.5u l=360u              ; L: 186 kOhm, puts band 0.47 of the way up
+
+* band comparator
+* The reference branch feeds the mirror, so pk falls and at_ceiling rises as VLO climbs past band.
+xpk_tail ps pbias vin vin sg13_lv_pmos w=1u l=2u      ; W: 1 uA
+xpk_sense vss vlo ps vin sg13_lv_pmos w=2u l=1u
+xpk_ref pm band ps vin sg13_lv_pmos w=2u l=1u         ; same as xpk_sense
+xpk_md pm pm vss vss sg13_lv_nmos w=1u l=2u
+xpk_mo pk pm vss vss sg13_lv_nmos w=1u l=2u
+xpk_bias pk pbias vin vin sg13_lv_pmos w=0.5u l=2u    ; W: half the tail, so the flag turns at VLO = band
+xpk_off pk aen vin vin sg13_lv_pmos w=0.3u l=0.13u
+xpk_ip at_ceiling pk vin vin sg13_lv_pmos w=0.3u l=1u ; L: limits the crowbar current near the threshold
+xpk_in at_ceiling pk vss vss sg13_lv_nmos w=0.3u l=1u ; same as xpk_ip
+
+* boost stop
+* This comparator turns just under the ceiling and stops the source half of the boost (cfb low).
 xcr_rep vin vin vceil vss sg13_lv_nmos w=1u l=0.13u   ; copy of the driver pull-down, gate at VIN
 xcr_sink vceil nbias vss vss sg13_lv_nmos w=0.4u l=2u ; W: 1 uA, puts vceil just under the ceiling
 xcf_tail cs nbias vss vss sg13_lv_nmos w=0.4u l=2u    ; W: 1 uA
@@ -155,6 +183,4 @@ xcf_bias cf nbias vss vss sg13_lv_nmos w=0.2u l=2u    ; W: half the tail
 xcf_off cf aenb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcf_ip cfb cf vin vin sg13_lv_pmos w=0.3u l=1u        ; L: limits the crowbar current near the threshold
 xcf_in cfb cf vss vss sg13_lv_nmos w=0.3u l=1u        ; same as xcf_ip
-xcf_op at_ceiling cfb vin vin sg13_lv_pmos w=0.3u l=0.13u
-xcf_on at_ceiling cfb vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends codra_ea
