@@ -73,6 +73,8 @@ xcl_pass up vin vlo vss sg13_lv_nmos w=1u l=0.13u     ; W, L: same as the driver
 * While a comparator reports VOUT outside the window, a current about sixteen times that of the
 * output stage carries VLO across its range in about 1 us. With 60 uA the loops hunted at 0.2 V. Each half is off, its gates pulled to the rails, while its
 * flag or aen is low. The source half also stops once VLO nears the ceiling (cfb low).
+* The current halves above codes 4, 8 and 16 (10, 5, 2.5 and 1.25 uA), so that one decision moves
+* the array current by about as much at every code, through the damping resistor at once.
 
 * enable gates, minimum size
 xbo_up_pa raiseb above vin vin sg13_lv_pmos w=0.3u l=0.13u
@@ -157,10 +159,9 @@ xff_in at_floor ff vss vss sg13_lv_nmos w=0.3u l=1u   ; same as xff_ip
 
 * CEILING FLAG
 * at_ceiling marks the upper edge of the park band, where one unit carries about 0.37 of its current
-* at the floor flag. With the flag at the end of the pull-down's range (near 0.74 V at typical, 3% of
-* that current) PARK kept the heavier load's code after a load fall. The reference lies 0.47
-* of the way from a copy of vfloor to the gate voltage of a switch-length replica carrying 1.0 to
-* 1.9 uA, so it follows the switch threshold over the corners.
+* at the floor flag, so that PARK sheds units after the load falls. The reference lies 0.47 of the
+* way from a copy of vfloor to the gate voltage of a switch-length replica carrying 1.0 to 1.9 uA,
+* so it follows the switch threshold over the corners.
 
 * band reference
 * xpr_bot and xpr_src are a copy of vfloor whose own resistor is the lower leg of the divider.
