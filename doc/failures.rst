@@ -701,21 +701,35 @@ At slow_cold the kick bench starts with VLO at 0.16 V, and the 1.25 uA boost tak
    * - typical, 10 to 5 mA
      - 14, 14
      - 0.62 mV
+   * - typical, 10 to 0.5 mA
+     - 14, 2
+     - 0.53 mV
    * - slow_cold, 10 to 5 mA
      - 22.6 on average, 24
      - 0.61 mV
+   * - slow_cold, 10 to 0.5 mA
+     - 22.6 on average, 3
+     - 9.37 mV, VOUT moving by 6.8 mV
    * - fast_hot, 10 to 5 mA
      - 7, 7
      - 0.35 mV
    * - fast_hot, 10 to 0.5 mA
      - 7, 1
      - 0.057 mV
+   * - fast transistors, 1.14 V, 85 C, 10 to 5 mA
+     - 17, 17
+     - 3.17 mV
    * - fast transistors, 1.14 V, 85 C, 10 to 0.5 mA
      - 17, 2
      - 2.50 mV
-   * - phase margin at fast_hot and 0.5 mA after 10 mA
-     - 1
-     - 54.1 deg
+   * - phase margin at 0.5 mA after 10 mA, typical, slow_cold, fast_hot
+     - 2, 3, 1
+     - 73.4, 83.2 and 54.1 deg
+   * - phase margin at 5 mA after 10 mA, same corners
+     -
+     - 92.7, 95.6 and 87.5 deg
+
+The slow_cold point at 0.5 mA is the closest to its limit. Those runs took 40 to 44 minutes each with six or seven other runs on the cores, and a 3 us copy of the typical deck took 896 s of CPU against 838 s for the circuit before the change.
 
 
 Load-fall runs stopped at slow_cold with xtrtol 7
