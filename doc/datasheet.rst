@@ -118,8 +118,8 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - the clean-clone CI run of commit 21ee1ec (``.ci/run``, SIGNOFF OPEN), the results table in README.md; every figure of this table that the two runs share is the same in both, except the regulation bench's
    * - CI f23135e
      - the clean-clone CI run of commit f23135e (``.ci/run``)
-   * - CI d81e2d6
-     - the clean-clone CI run of commit d81e2d6 (``.ci/run``, SIGNOFF OPEN), for the load-fall rows
+   * - sim a7bad85
+     - ``signoff sim signoff/codra.toml BENCH --corner CORNER``, one corner and point at a time, on commit a7bad85, for the load-fall rows and the phase margin after 10 mA
    * - datasheet
      - ``signoff sim signoff/codra.toml BENCH --corner typical`` (psrr, accuracy, loopgain, array_dc) and the flow bench on the working tree on top of commit b23968a, for this datasheet. The only change to a bench is that the parked-code deck writes its data files.
    * - model f683567
@@ -147,18 +147,18 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - CI 21ee1ec
    * - VOUT error, closed loop, 3 to 4 us after 10 mA falls to 5 mA in 1 us
      - 15 mV
-     - 85.4 mV (missed)
-     - 107.9 mV (missed)
-     - 105.7 mV (missed); 0.76 mV at 1.14 V
+     - 0.62 mV
+     - 0.61 mV
+     - 0.35 mV; 3.17 mV at 1.14 V
      - schematic
-     - CI d81e2d6
+     - sim a7bad85
    * - the same, falling to 0.5 mA
      - 15 mV
-     - 73.2 mV (missed)
-     - 0.75 mV
-     - 38.6 mV (missed); 18.8 mV at 1.14 V (missed)
+     - 0.53 mV
+     - 9.37 mV
+     - 0.057 mV; 2.50 mV at 1.14 V
      - schematic
-     - CI d81e2d6
+     - sim a7bad85
    * - VOUT error at the parked code, 0.5 to 10 mA, 20 samples
      - 15 mV
      - 0.45 to 3.70 mV
@@ -189,11 +189,11 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - CI f23135e
    * - phase margin at 0.5 and 5 mA at the code that PARK keeps after 10 mA
      - at least 45 deg
-     - 45.9 and 92.7 deg
-     - 60.7 and 95.6 deg
-     - 32.7 and 87.5 deg (missed)
+     - 73.4 and 92.7 deg
+     - 83.2 and 95.6 deg
+     - 54.1 and 87.5 deg
      - schematic
-     - CI d81e2d6
+     - sim a7bad85
    * - undershoot for 1 to 5 mA in 1 us
      - 50 mV
      - 57.8 mV (missed)
