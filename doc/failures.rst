@@ -670,6 +670,8 @@ At 14 units each comparator decision, which moves VLO by the boost's 10 uA throu
 
 Attempt 1 gave at_ceiling its own comparator at a park-band edge, a reference 0.47 of the way from vfloor to a PMOS replica's threshold gate voltage, and kept the old comparator for the boost alone (branch ceiling-band, commit f3ea05c, doc/records.rst, Park band for at_ceiling). The flag turns where a unit carries 0.37 to 0.39 of its floor current at all four corners, and in DC searches PARK then keeps code 1 at fast_hot and code 2 at 1.14 V after 10 to 0.5 mA. It does not mend typical from 10 to 5 mA, where code 14 lies inside the band. The kick bench there cycles from code 10 at 5 mA and from code 16 at 10 mA, so PARK would need a band ratio under 1.51 at 5 mA, while with any ratio under 2 it hunts between codes 1 and 2 near one floor unit of load. A band alone cannot meet both, and the boost's step is the second cause. In the closed loop (the same comparator on top of commit b6493cb, branch band-closed-loop, commit 861588c, ``signoff sim`` one corner at a time) the band took the code down to 1 or 2 after 10 to 0.5 mA, with 6.60 mV at typical, 0.36 mV at fast_hot and 2.07 mV at fast_hot and 1.14 V, and the search's phase margin at 0.5 mA after 10 mA read 73.4, 86.2 and 54.1 deg (typical, slow_cold, fast_hot). From 10 to 5 mA at typical the code stayed at 15 and VOUT cycled as before (85.23 mV). The fix is not built, and the rows stay on signoff/pending. The attempt was not run with mismatch, at the other load-fall points, or against the other rows.
 
+Attempt 2 (commits b9656e7 to d3bf7b9, reverted by the commit after them) rebuilt attempt 1's band comparator from its record and split the boost's current into legs that en4, en8 and en16 switch off as the code climbs (10, 5, 2.5 and 1.25 uA), so that one decision moves the array current by about as much at every code. On the kick bench at typical, code 12 at 5 mA cycled by 151.7 mV with 10 uA and settled to 4.6 mV with 5 uA, and with the legs codes 14 and 20 at 5 mA, 24 at 10 mA and 7 at fast_hot settled (0.4 to 2.6 mV). With ``signoff sim`` on commit a7bad85 every load-fall point was met (0.62 and 0.53 mV at typical, 0.61 and 9.37 mV at slow_cold, 0.35 and 0.057 mV at fast_hot, 3.17 and 2.50 mV at 1.14 V, for 5 and 0.5 mA), the phase margin after 10 mA read 73.4, 83.2 and 54.1 deg at 0.5 mA, model_agreement 0.06% at fast_hot, and the regulation bench 3.07 and 12.5 mV at typical and fast_hot. The regulation run at slow_cold did not finish within its 200-minute guard (163 CPU-minutes when it was stopped, with up to ten runs on the 8 cores), so it was reverted before landing. The floor timer's climb is slower with the legs, because after each added unit VOUT stays above the window longer (about 0.5 us a step instead of 0.36 us). That costs simulation time at slow_cold, where the climb is longest. On the same day a 3 us copy of the load-fall deck took 838 s of CPU on the circuit before the change and 896 s with it, against about 480 s in earlier records, so this machine was also slower. The change waits for a regulation run at slow_cold that finishes.
+
 Load-fall runs stopped at slow_cold with xtrtol 7
 -------------------------------------------------
 
