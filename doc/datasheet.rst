@@ -100,7 +100,8 @@ Operation
 PD must be high while VIN ramps and is released once VIN is within 1.14 to 1.32 V. When PD falls, the release is synchronised in two stages. The controller then spends 8 cycles in BIAS, where the bias, the divider, the amplifier and the comparators start, and enters TRACK:
 
 - TRACK adds a unit while VOUT is below the window (0.9825 to 1.0182 V) and removes one while it is above, at most one step every 3 cycles and never below code 1. It parks on the first sample after "below" that no longer reads "below", or after 4 samples inside the window.
-- PARK freezes the code, and the amplifier alone holds VOUT at 1.0 V. A unit is added when VOUT is below the window with at_floor, or when at_floor has held for 32 cycles with VOUT not above the window. A unit is removed when VOUT is above the window and at_ceiling has held for 4 cycles, or when at_ceiling holds for 16 cycles. Every step returns the controller to TRACK. Note that at_ceiling turns only near the NAND pull-down's pass limit, where a unit carries about 3% of its current at the floor, so after the load falls PARK keeps the code of the heavier load and VOUT can leave the window (the load-fall rows below).
+- PARK freezes the code, and the amplifier alone holds VOUT at 1.0 V. A unit is added when VOUT is below the window with at_floor, or when at_floor has held for 32 cycles with VOUT not above the window. A unit is removed when VOUT is above the window and at_ceiling has held for 4 cycles, or when at_ceiling holds for 16 cycles. Every step returns the controller to TRACK. at_floor is asserted where a unit carries its full current at the floor of VLO, and at_ceiling where it carries about 0.37 of it, so after the load falls PARK removes units until each carries more than that.
+- While a comparator reports VOUT outside the window, the amplifier's slew boost drives VLO with 10 uA up to code 4, 5 uA up to code 8, 2.5 uA up to code 16 and 1.25 uA above, so that one decision moves the array current by about as much at every code.
 - PD high resets the controller, gates CLK, opens the divider and discharges VREFF and VLO.
 
 Electrical characteristics
@@ -117,8 +118,8 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - the clean-clone CI run of commit 21ee1ec (``.ci/run``, SIGNOFF OPEN), the results table in README.md; every figure of this table that the two runs share is the same in both, except the regulation bench's
    * - CI f23135e
      - the clean-clone CI run of commit f23135e (``.ci/run``)
-   * - CI d81e2d6
-     - the clean-clone CI run of commit d81e2d6 (``.ci/run``, SIGNOFF OPEN), for the load-fall rows
+   * - sim a7bad85
+     - ``signoff sim signoff/codra.toml BENCH --corner CORNER``, one corner and point at a time, on commit a7bad85, for the load-fall rows and the phase margin after 10 mA
    * - datasheet
      - ``signoff sim signoff/codra.toml BENCH --corner typical`` (psrr, accuracy, loopgain, array_dc) and the flow bench on the working tree on top of commit b23968a, for this datasheet. The only change to a bench is that the parked-code deck writes its data files.
    * - model f683567
@@ -146,18 +147,18 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - CI 21ee1ec
    * - VOUT error, closed loop, 3 to 4 us after 10 mA falls to 5 mA in 1 us
      - 15 mV
-     - 85.4 mV (missed)
-     - 107.9 mV (missed)
-     - 105.7 mV (missed); 0.76 mV at 1.14 V
+     - 0.62 mV
+     - 0.61 mV
+     - 0.35 mV; 3.17 mV at 1.14 V
      - schematic
-     - CI d81e2d6
+     - sim a7bad85
    * - the same, falling to 0.5 mA
      - 15 mV
-     - 73.2 mV (missed)
-     - 0.75 mV
-     - 38.6 mV (missed); 18.8 mV at 1.14 V (missed)
+     - 0.53 mV
+     - 9.37 mV
+     - 0.057 mV; 2.50 mV at 1.14 V
      - schematic
-     - CI d81e2d6
+     - sim a7bad85
    * - VOUT error at the parked code, 0.5 to 10 mA, 20 samples
      - 15 mV
      - 0.45 to 3.70 mV
@@ -188,11 +189,11 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - CI f23135e
    * - phase margin at 0.5 and 5 mA at the code that PARK keeps after 10 mA
      - at least 45 deg
-     - 45.9 and 92.7 deg
-     - 60.7 and 95.6 deg
-     - 32.7 and 87.5 deg (missed)
+     - 73.4 and 92.7 deg
+     - 83.2 and 95.6 deg
+     - 54.1 and 87.5 deg
      - schematic
-     - CI d81e2d6
+     - sim a7bad85
    * - undershoot for 1 to 5 mA in 1 us
      - 50 mV
      - 57.8 mV (missed)

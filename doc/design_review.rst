@@ -140,7 +140,7 @@ The plan was reviewed twice by hand calculation before design work, first agains
    * - 26
      - After a load falls, PARK keeps the heavier load's units, as at_ceiling turns at the NAND's pass limit.
      - misses function and phase margin
-     - Not built; a band edge alone fails at typical.
+     - at_ceiling at 0.37 of a unit's floor current; boost legs halve above codes 4, 8 and 16.
      - fall_error, fall_error_low_supply, phase_margin_after_fall
 
 Figures of the covering rows

@@ -1036,6 +1036,34 @@ The band mends the two light-load cases: 0.5 mA after 10 mA now parks at code 1 
      - 45.9, 60.7 and 32.7 deg
      - 73.4, 86.2 and 54.1 deg (codes 2, 3 and 1)
 
+The branches above are not in the project's repository any more. The same comparator was built again from this record on main (commit b9656e7, benches/unit_band.sp), and ``unit_band`` gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - at_floor turns
+     - at_ceiling turns
+     - fraction of the floor current
+   * - typical
+     - 0.300 V, 771 uA
+     - 0.518 V, 287 uA
+     - 0.373
+   * - slow_cold
+     - 0.276 V, 404 uA
+     - 0.438 V, 146 uA
+     - 0.362
+   * - fast_hot
+     - 0.319 V, 1728 uA
+     - 0.625 V, 648 uA
+     - 0.375
+   * - fast_hot at 1.14 V
+     - 0.303 V, 693 uA
+     - 0.547 V, 265 uA
+     - 0.383
+
+Its branches draw 4.1 uA from VIN with VLO low, 4.6 uA with VLO at the ceiling and 7.0 uA at the trip point (typical, from a zero-volt source in a copy of the run's netlist), and 0.5 nA in power-down. ``signoff sim signoff/codra.toml ea --corner typical`` reads 52.915 dB and -0.121 mV, as before it.
+
 Load-fall bench settings
 ------------------------
 

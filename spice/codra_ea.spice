@@ -1,4 +1,4 @@
-.subckt codra_ea fbin vreff vlo at_floor at_ceiling below above aen nbias pbias vfloor vin vss
+.subckt codra_ea fbin vreff vlo at_floor at_ceiling below above aen en4 en8 en16 nbias pbias vfloor vin vss
 
 * POWER-DOWN
 xpd_ip aenb aen vin vin sg13_lv_pmos w=0.3u l=0.13u
@@ -72,7 +72,9 @@ xcl_pass up vin vlo vss sg13_lv_nmos w=1u l=0.13u     ; W, L: same as the driver
 * SLEW BOOST
 * While a comparator reports VOUT outside the window, a current about sixteen times that of the
 * output stage carries VLO across its range in about 1 us. With 60 uA the loops hunted at 0.2 V. Each half is off, its gates pulled to the rails, while its
-* flag or aen is low. The source half also stops once at_ceiling is asserted (cfb low).
+* flag or aen is low. The source half also stops once VLO nears the ceiling (cfb low).
+* The current halves above codes 4, 8 and 16 (10, 5, 2.5 and 1.25 uA), so that one decision moves
+* the array current by about as much at every code, through the damping resistor at once.
 
 * enable gates, minimum size
 xbo_up_pa raiseb above vin vin sg13_lv_pmos w=0.3u l=0.13u
@@ -97,7 +99,13 @@ xbs_ref bsg nbias bss vss sg13_lv_nmos w=4u l=2u      ; W: 10 uA, same as xin_ta
 xbs_en bss raise vss vss sg13_lv_nmos w=1u l=0.13u
 xbs_off bsg raise vin vin sg13_lv_pmos w=0.3u l=0.13u
 xbs_d bsg bsg vin vin sg13_lv_pmos w=2u l=1u
-xbs_o0 bsd bsg vin vin sg13_lv_pmos w=2u l=1u         ; W: 10 uA, so VLO moves about 7 mV a clock cycle and the loops do not hunt
+xbs_o0 bsd bsg vin vin sg13_lv_pmos w=0.25u l=1u      ; W: 1.25 uA, the part kept at every code
+xbs_o1 bsd bsg bsl1 vin sg13_lv_pmos w=0.25u l=1u     ; W: 1.25 uA up to code 16
+xbs_o2 bsd bsg bsl2 vin sg13_lv_pmos w=0.5u l=1u      ; W: 2.5 uA up to code 8
+xbs_o3 bsd bsg bsl3 vin sg13_lv_pmos w=1u l=1u        ; W: 5 uA up to code 4
+xbs_s1 bsl1 en16 vin vin sg13_lv_pmos w=0.5u l=0.13u
+xbs_s2 bsl2 en8 vin vin sg13_lv_pmos w=0.5u l=0.13u
+xbs_s3 bsl3 en4 vin vin sg13_lv_pmos w=1u l=0.13u
 xbs_pass0 bsd vin vlo vss sg13_lv_nmos w=4u l=0.13u   ; four xbs_pass give sixteen times xcl_pass
 xbs_pass1 bsd vin vlo vss sg13_lv_nmos w=4u l=0.13u
 xbs_pass2 bsd vin vlo vss sg13_lv_nmos w=4u l=0.13u
@@ -112,7 +120,13 @@ xbk_ref bkg nbias bks vss sg13_lv_nmos w=4u l=2u      ; W: 10 uA, same as xin_ta
 xbk_en bks lower vss vss sg13_lv_nmos w=1u l=0.13u
 xbk_off bkg lower vin vin sg13_lv_pmos w=0.3u l=0.13u
 xbk_d bkg bkg vin vin sg13_lv_pmos w=2u l=1u
-xbk_t0 bkt bkg vin vin sg13_lv_pmos w=2u l=1u         ; same as xbs_o0
+xbk_t0 bkt bkg vin vin sg13_lv_pmos w=0.25u l=1u      ; same legs as xbs_o
+xbk_t1 bkt bkg bkl1 vin sg13_lv_pmos w=0.25u l=1u
+xbk_t2 bkt bkg bkl2 vin sg13_lv_pmos w=0.5u l=1u
+xbk_t3 bkt bkg bkl3 vin sg13_lv_pmos w=1u l=1u
+xbk_s1 bkl1 en16 vin vin sg13_lv_pmos w=0.5u l=0.13u
+xbk_s2 bkl2 en8 vin vin sg13_lv_pmos w=0.5u l=0.13u
+xbk_s3 bkl3 en4 vin vin sg13_lv_pmos w=1u l=0.13u
 xbk_a vlo vlo bkt vin sg13_lv_pmos w=32u l=0.5u       ; W: weak inversion at 5 uA for a sharp stop
 xbk_b bkm rail bkt vin sg13_lv_pmos w=32u l=0.5u      ; same as xbk_a
 xbk_md bkm bkm bkds vss sg13_lv_nmos w=20u l=0.5u     ; W: saturated with 0.1 V across xbk_mo
@@ -144,6 +158,33 @@ xff_ip at_floor ff vin vin sg13_lv_pmos w=0.3u l=1u   ; L: limits the crowbar cu
 xff_in at_floor ff vss vss sg13_lv_nmos w=0.3u l=1u   ; same as xff_ip
 
 * CEILING FLAG
+* at_ceiling marks the upper edge of the park band, where one unit carries about 0.37 of its current
+* at the floor flag, so that PARK sheds units after the load falls. The reference lies 0.47 of the
+* way from a copy of vfloor to the gate voltage of a switch-length replica carrying 1.0 to 1.9 uA,
+* so it follows the switch threshold over the corners.
+
+* band reference
+* xpr_bot and xpr_src are a copy of vfloor whose own resistor is the lower leg of the divider.
+xpr_src band pbias vin vin sg13_lv_pmos w=2u l=2u     ; W: 2 uA, same as xfl_src
+xpr_bot band bandsw vss rppd w=0.5u l=320u            ; L: 165 kOhm, same as xfl_res
+xpr_sw bandsw aen vss vss sg13_lv_nmos w=2u l=0.13u   ; W: opens the reference in power-down, under 1 mV of error
+xpr_rep prep prep vin vin sg13_lv_pmos w=1u l=0.13u   ; L: same as the unit switch; W: sets the band edge near 0.37 of the floor current
+xpr_top prep band vss rppd w=0.5u l=360u              ; L: 186 kOhm, puts band 0.47 of the way up
+
+* band comparator
+* The reference branch feeds the mirror, so pk falls and at_ceiling rises as VLO climbs past band.
+xpk_tail ps pbias vin vin sg13_lv_pmos w=1u l=2u      ; W: 1 uA
+xpk_sense vss vlo ps vin sg13_lv_pmos w=2u l=1u
+xpk_ref pm band ps vin sg13_lv_pmos w=2u l=1u         ; same as xpk_sense
+xpk_md pm pm vss vss sg13_lv_nmos w=1u l=2u
+xpk_mo pk pm vss vss sg13_lv_nmos w=1u l=2u
+xpk_bias pk pbias vin vin sg13_lv_pmos w=0.5u l=2u    ; W: half the tail, so the flag turns at VLO = band
+xpk_off pk aen vin vin sg13_lv_pmos w=0.3u l=0.13u
+xpk_ip at_ceiling pk vin vin sg13_lv_pmos w=0.3u l=1u ; L: limits the crowbar current near the threshold
+xpk_in at_ceiling pk vss vss sg13_lv_nmos w=0.3u l=1u ; same as xpk_ip
+
+* boost stop
+* This comparator turns just under the ceiling and stops the source half of the boost (cfb low).
 xcr_rep vin vin vceil vss sg13_lv_nmos w=1u l=0.13u   ; copy of the driver pull-down, gate at VIN
 xcr_sink vceil nbias vss vss sg13_lv_nmos w=0.4u l=2u ; W: 1 uA, puts vceil just under the ceiling
 xcf_tail cs nbias vss vss sg13_lv_nmos w=0.4u l=2u    ; W: 1 uA
@@ -155,6 +196,4 @@ xcf_bias cf nbias vss vss sg13_lv_nmos w=0.2u l=2u    ; W: half the tail
 xcf_off cf aenb vss vss sg13_lv_nmos w=0.15u l=0.13u
 xcf_ip cfb cf vin vin sg13_lv_pmos w=0.3u l=1u        ; L: limits the crowbar current near the threshold
 xcf_in cfb cf vss vss sg13_lv_nmos w=0.3u l=1u        ; same as xcf_ip
-xcf_op at_ceiling cfb vin vin sg13_lv_pmos w=0.3u l=0.13u
-xcf_on at_ceiling cfb vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends codra_ea
