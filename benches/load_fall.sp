@@ -28,13 +28,7 @@ cvco vout 0 5p
 .include $ROOT/benches/shunt.inc
 
 .control
-* SIMULATOR SETTINGS
-* reltol 1e-3 and xtrtol 5 take about a third of the CPU of the project's settings. They move a
-* code step by a clock cycle or two, which a plateau read 3 us after the edge does not see, but in
-* a marginal case they can decide whether a cycle starts. With xtrtol 7 the slow_cold run stopped on
-* a timestep too small at 4.15 us.
-option reltol=1e-3
-set xtrtol=5
+.include $ROOT/benches/closed_loop_settings.inc
 
 save v(vin_source) v(vout) v(xdut.xcore.vlo) v(xdut.parked) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3)
 + v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.en8) v(xdut.en9) v(xdut.en10)

@@ -27,6 +27,7 @@ cvco vout 0 5p
 .include $ROOT/benches/shunt.inc
 
 .control
+.include $ROOT/benches/closed_loop_settings.inc
 save v(vin_source) i(vvin) v(vout) v(xdut.parked)
 tran 0.1n 3u 0 1n
 * VOUT at the release, where PD falls through half the supply

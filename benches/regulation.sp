@@ -31,6 +31,7 @@ cvco vout 0 5p
 .include $ROOT/benches/shunt.inc
 
 .control
+.include $ROOT/benches/closed_loop_settings.inc
 save v(vin_source) v(vout) v(xdut.xcore.vlo) v(xdut.parked) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3)
 + v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.en8) v(xdut.en9) v(xdut.en10)
 + v(xdut.en11) v(xdut.en12) v(xdut.en13) v(xdut.en14) v(xdut.en15) v(xdut.en16) v(xdut.en17)
