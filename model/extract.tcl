@@ -147,6 +147,7 @@ cvco vout 0 5p
 
 .control
 set num_threads=1
+.include $root/benches/closed_loop_settings.inc
 save v(vout) v(xdut.xcore.vlo) v(xdut.xcore.xea.vcz) v(xdut.xcore.vreff) v(xdut.below) v(xdut.above) v(xdut.parked) [join $en { }]
 tran 0.1n $step_stop 0 1n
 let code = ([join $code_sum { + }]) / $vdd
