@@ -732,7 +732,8 @@ At slow_cold the kick bench starts with VLO at 0.16 V, and the 1.25 uA boost tak
 The slow_cold point at 0.5 mA is the closest to its limit. Those runs took 40 to 44 minutes each with six or seven other runs on the cores, and a 3 us copy of the typical deck took 896 s of CPU against 838 s for the circuit before the change.
 
 
-Attempt 2 (commits b9656e7 to d3bf7b9, reverted by the commit after them) rebuilt attempt 1's band comparator from its record and split the boost's current into legs that en4, en8 and en16 switch off as the code climbs (10, 5, 2.5 and 1.25 uA), so that one decision moves the array current by about as much at every code. On the kick bench at typical, code 12 at 5 mA cycled by 151.7 mV with 10 uA and settled to 4.6 mV with 5 uA, and with the legs codes 14 and 20 at 5 mA, 24 at 10 mA and 7 at fast_hot settled (0.4 to 2.6 mV). With ``signoff sim`` on commit a7bad85 every load-fall point was met (0.62 and 0.53 mV at typical, 0.61 and 9.37 mV at slow_cold, 0.35 and 0.057 mV at fast_hot, 3.17 and 2.50 mV at 1.14 V, for 5 and 0.5 mA), the phase margin after 10 mA read 73.4, 83.2 and 54.1 deg at 0.5 mA, model_agreement 0.06% at fast_hot, and the regulation bench 3.07 and 12.5 mV at typical and fast_hot. The regulation run at slow_cold did not finish within its 200-minute guard (163 CPU-minutes when it was stopped, with up to ten runs on the 8 cores), so it was reverted before landing. The floor timer's climb is slower with the legs, because after each added unit VOUT stays above the window longer (about 0.5 us a step instead of 0.36 us). That costs simulation time at slow_cold, where the climb is longest. On the same day a 3 us copy of the load-fall deck took 838 s of CPU on the circuit before the change and 896 s with it, against about 480 s in earlier records, so this machine was also slower. The change waits for a regulation run at slow_cold that finishes.
+Attempt 2 was reverted once (commit 2f4db6e), because its regulation run at slow_cold did not finish within the 200-minute guard (163 CPU-minutes when it was stopped, with up to ten runs on the 8 cores). With the legs the floor timer's climb is slower, since after each added unit VOUT stays above the window longer (about 0.5 us a step instead of 0.36 us), and the climb is longest at slow_cold. The closed-loop benches then took the load-fall bench's simulator settings (doc/records.rst, Simulator settings for the closed-loop benches), and with them the same run finished in 54 minutes with 11.05 mV of error, no PARK exit and 2.05 mV of ripple (``signoff sim`` on commit fdf9808), so attempt 2 was restored.
+
 
 Load-fall runs stopped at slow_cold with xtrtol 7
 -------------------------------------------------

@@ -242,6 +242,40 @@ The reference reproduces the CI figure. The undershoot moves by less than 0.1 mV
 
 We did not run the regulation bench, the other corners, or ``abstol`` and ``vntol`` apart. ``reltol=1e-3`` with ``xtrtol=7`` cuts the time points of both benches by a factor of 3.6 and their CPU by 3.3 to 4.4. Before it replaces the project's setting, the regulation bench should be run at the three corners with both settings, and the looser setting should be kept off the comparator, divider and noise benches, whose figures are a millivolt or less on short runs, so it belongs in the closed-loop decks or in a configuration of their own rather than in ``[spice]`` for every bench.
 
+The regulation bench was then run at the three corners with reltol 1e-3 and xtrtol 5, the load-fall bench's settings, on the circuit of commit e5dbf46 (``signoff sim`` on commit 37fdcde, eight runs on the cores). Against the clean-clone CI run of commit d81e2d6, with the project's settings, it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - error_mv, project's settings
+     - error_mv, closed-loop settings
+     - ripple_mv, project's, closed-loop
+     - park_exits
+     - CPU (s)
+   * - typical
+     - 1.136
+     - 1.195
+     - 1.05, 1.05
+     - 0, 0
+     - 2824
+   * - slow_cold
+     - 8.76
+     - 8.66
+     - 2.52, 2.51
+     - 0, 0
+     - 2985
+   * - fast_hot
+     - 60.9
+     - 61.8
+     - 0.19, 0.18
+     - 0, 0
+     - 2876
+
+The load step at slow_cold gave 53.293 mV (53.29 in that CI run) in 957 s of CPU, and the wake-up at slow_cold 2.11 us instead of 2.47 us, because a late unit lands a few cycles earlier. The closed-loop decks (regulation, load step, wake-up, quiescent, load fall) and the model bench's transistor step now take these settings from benches/closed_loop_settings.inc, and the block benches keep the project's.
+
+On the same day the cpu bench with these settings took 280 s of CPU for 6738 time points at typical with nine other runs on the cores, 2.4 times the CPU per time point of the table above, so this machine was slower. Variants of it with KLU, ``method=trap``, ``abstol=1e-10``, ``reltol=2e-3`` or ``xtrtol=6`` took 258 to 310 s, and ``chgtol=1e-13`` stopped on a timestep too small at 0.495 us, so none of them was taken.
+
 Divider taps after a VOUT step
 ------------------------------
 
