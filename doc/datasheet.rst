@@ -114,12 +114,10 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
 
    * - run
      - what
-   * - CI 21ee1ec
-     - the clean-clone CI run of commit 21ee1ec (``.ci/run``, SIGNOFF OPEN), the results table in README.md; every figure of this table that the two runs share is the same in both, except the regulation bench's
+   * - CI a61c802
+     - the clean-clone CI run of commit a61c802 (``.ci/run``), the results table in README.md
    * - CI f23135e
-     - the clean-clone CI run of commit f23135e (``.ci/run``)
-   * - sim a7bad85
-     - ``signoff sim signoff/codra.toml BENCH --corner CORNER``, one corner and point at a time, on commit a7bad85, for the load-fall rows and the phase margin after 10 mA
+     - the clean-clone CI run of commit f23135e (``.ci/run``), on the circuit before the park band and the boost legs, for the blocks that they did not change
    * - datasheet
      - ``signoff sim signoff/codra.toml BENCH --corner typical`` (psrr, accuracy, loopgain, array_dc) and the flow bench on the working tree on top of commit b23968a, for this datasheet. The only change to a bench is that the parked-code deck writes its data files.
    * - model f683567
@@ -140,116 +138,116 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - run
    * - VOUT error, closed loop, settled at 0.5, 5 and 10 mA
      - 15 mV
-     - 1.14 mV
-     - 8.76 mV
-     - 60.9 mV (missed)
+     - 3.07 mV
+     - 11.05 mV
+     - 12.49 mV
      - schematic
-     - CI 21ee1ec
+     - CI a61c802
    * - VOUT error, closed loop, 3 to 4 us after 10 mA falls to 5 mA in 1 us
      - 15 mV
      - 0.62 mV
      - 0.61 mV
      - 0.35 mV; 3.17 mV at 1.14 V
      - schematic
-     - sim a7bad85
+     - CI a61c802
    * - the same, falling to 0.5 mA
      - 15 mV
      - 0.53 mV
      - 9.37 mV
      - 0.057 mV; 2.50 mV at 1.14 V
      - schematic
-     - sim a7bad85
+     - CI a61c802
    * - VOUT error at the parked code, 0.5 to 10 mA, 20 samples
      - 15 mV
-     - 0.45 to 3.70 mV
-     - 0.22 to 4.04 mV
-     - 0.80 to 4.57 mV
+     - 0.18 to 5.04 mV
+     - 0.43 to 5.39 mV
+     - 1.08 to 5.90 mV
      - schematic
-     - CI f23135e
+     - CI a61c802
    * - PSRR at 1 kHz, 5 mA, code frozen
      - at least 30 dB
      - 29.0 dB (missed)
      - 26.5 dB (missed)
      - 23.2 dB (missed)
      - schematic
-     - CI f23135e
+     - CI a61c802
    * - PSRR at 100 kHz, 5 mA, code frozen (stretch)
      - at least 20 dB
      - 3.4 dB (missed)
      - 3.2 dB (missed)
      - 3.8 dB (missed)
      - schematic
-     - CI f23135e
+     - CI a61c802
    * - phase margin of the analog loop at 0.5 and 10 mA
      - at least 45 deg
      - 85.2 and 92.6 deg
      - 88.8 and 94.1 deg
      - 54.1 and 92.0 deg
      - schematic
-     - CI f23135e
+     - CI a61c802
    * - phase margin at 0.5 and 5 mA at the code that PARK keeps after 10 mA
      - at least 45 deg
      - 73.4 and 92.7 deg
      - 83.2 and 95.6 deg
      - 54.1 and 87.5 deg
      - schematic
-     - sim a7bad85
+     - CI a61c802
    * - undershoot for 1 to 5 mA in 1 us
      - 50 mV
-     - 57.8 mV (missed)
-     - 53.3 mV (missed)
-     - 50.6 mV (missed)
+     - 56.0 mV (missed)
+     - 52.6 mV (missed)
+     - 40.9 mV
      - schematic
-     - CI f23135e
+     - CI a61c802
    * - model's undershoot against the transistors'
      - 20%
-     - 5.19% (54.5 against 57.5 mV)
-     - 1.39% (51.5 against 52.3 mV)
-     - 15.8% (48.4 against 57.5 mV)
+     - 5.29% (52.4 against 55.3 mV)
+     - 12.2% (47.1 against 53.7 mV)
+     - 0.23% (40.9 against 41.0 mV)
      - model and schematic
-     - CI f23135e
+     - CI a61c802
    * - wake-up from the PD release to within 2% of 1.0 V, 5 mA
      - 2 us
-     - 1.92 us, missed with 1 pF on IBIAS
+     - 1.75 us
      - 2.47 us (missed)
-     - 1.34 us
+     - 1.39 us
      - schematic
-     - CI f23135e
+     - CI a61c802
    * - peak-to-peak VOUT over the settled 5 mA window (stretch)
      - 5 mV
-     - 1.05 mV
-     - 2.52 mV
-     - 0.19 mV
+     - 1.23 mV
+     - 2.05 mV
+     - 0.28 mV
      - schematic
-     - CI 21ee1ec
+     - CI a61c802
    * - VOUT at the PD release, worst of the four closed-loop benches
      - within 10 mV
      - 0.03 mV
      - 0.0002 mV
      - 3.07 mV
      - schematic
-     - CI f23135e
+     - CI a61c802
    * - quiescent current at 0 mA (analog blocks, divider and drivers)
      - 300 uA
-     - 168.2 uA
+     - 167.0 uA
      - not run
      - not run
      - schematic
-     - CI f23135e
+     - CI a61c802
    * - supply current in power-down, VOUT at 0 V, CLK running
      - 10 uA
      - 1.25 uA
      - 1.10 uA
-     - 5.73 uA
+     - 5.74 uA
      - schematic, controller as kit-cell transistors
-     - CI f23135e
+     - CI a61c802
    * - array current, 32 units, VLO at the 0.2 V floor, VOUT at 1.0 V
      - at least 15 mA
      - 31.74 mA
      - 16.97 mA
      - 68.18 mA
      - extracted
-     - CI f23135e
+     - CI a61c802
    * - array leakage, every unit off, VOUT at 0 V
      -
      - 0.019 uA
@@ -263,46 +261,46 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - -2.72 to 2.15 mV
      - -2.90 to 2.67 mV
      - schematic
-     - CI f23135e
+     - CI a61c802
    * - comparator resolve time, 1 mV past the trip point
      - 4 ns
      - 0.66 ns
      - 0.92 ns
      - 0.47 ns
      - schematic
-     - CI f23135e
+     - CI a61c802
    * - comparator latency on a 0.6 mV/ns ramp, 2 mV past the trip point
      - 15 ns
      - 14.99 ns
      - 16.0 ns (missed)
      - 14.2 ns
      - schematic
-     - CI f23135e
+     - CI a61c802
    * - amplifier DC gain to VLO
      - at least 50 dB
      - 52.9 dB
-     - 52.3 dB
-     - 45.7 dB (missed)
+     - 52.3 dB, from the DC part of a run that then stopped
+     - 45.8 dB (missed)
      - schematic
-     - CI f23135e
+     - CI a61c802
    * - amplifier input offset, mean and 3 sigma
      - 4 mV
      - -2.08 to 2.26 mV
      - -2.01 to 2.17 mV
-     - -3.27 to 1.26 mV
+     - -3.20 to 1.21 mV
      - schematic
-     - CI f23135e
+     - CI a61c802
    * - divider tap error 10 ns after a 20 mV VOUT step
      - 2%
      - 0.37%
      - 1.33%
      - 1.33% (taps lag)
      - schematic
-     - CI f23135e
+     - CI a61c802
 
-"CI f23135e" is the clean-clone CI run of commit f23135e (``.ci/run``, SIGNOFF OPEN), whose results table is in README.md. The quiescent current is a row at typical alone, as the specification states it. The closed-loop error and the peak to peak are from the regulation bench of commit 94d0f17 and later, which holds the 5 mA plateau until 8 us and measures it from 7 to 8 us and 10 mA from 11.1 to 12.1 us. Its old window (5.5 to 6.5 us) read 5.51 mV in CI f23135e, which was VOUT settling after the floor timer's last step, and the new window still holds 2.5 mV of that tail (design failures, Ripple row reading a settling tail at slow_cold). VOUT settles after each floor-timer step with a time constant near 2 us at slow_cold.
+The quiescent current is a row at typical alone, as the specification states it. The closed-loop error and the peak to peak are from the regulation bench, which holds the 5 mA plateau until 8 us and measures it from 7 to 8 us and 10 mA from 11.1 to 12.1 us. VOUT settles after each floor-timer step with a time constant near 2 us at slow_cold, and the 5 mA window still holds part of that tail (design failures, Ripple row reading a settling tail at slow_cold).
 
-The undershoot, the comparator latency, the amplifier at fast_hot, the supply rejection at 1 kHz and the wake-up at slow_cold are the open work of the loop dynamics and the amplifier, which signoff/pending describes. The supply rejection stays under 3 dB from about 110 kHz to 10 MHz at 5 mA and to 22 MHz at 10 mA (see the curve below), so the stretch row at 100 kHz is far from met.
+The undershoot at typical and slow_cold, the comparator latency, the amplifier at fast_hot, the supply rejection at 1 kHz and the wake-up at slow_cold are the open work of the loop dynamics and the amplifier, which signoff/pending describes. The amplifier bench's slew transient at slow_cold stops on a timestep too small at the bias input since the boost legs were added, so that run gives the DC gain but no row value. The supply rejection stays under 3 dB from about 110 kHz to 10 MHz at 5 mA and to 22 MHz at 10 mA (see the curve below), so the stretch row at 100 kHz is far from met.
 
 Controller
 ----------
@@ -335,7 +333,7 @@ Behaviour at 0 mA
 The 15 mV window of the specification applies from 0.5 mA, but the macro delivers 0 to 10 mA, so VOUT at 0 mA matters too. An enabled unit near the amplifier's ceiling still conducts tens of microamps, so the divider carries a minimum load of about 86 uA that keeps one unit in regulation.
 
 - After steps from 10 to 0.5 mA and from 0.5 to 0 mA (100 ns edges), VOUT at 0 mA stays between 0.9986 and 1.0005 V at typical, 0.9984 and 1.0032 V at slow_cold and 0.9943 and 1.0038 V at fast_hot (``make step-down`` on commit 6b33115, records).
-- With no load from the wake-up, VOUT strays up to 21.6 mV from 1.0 V over the quiescent bench's averaging window at typical (CI f23135e), outside the comparator window of -17.5 to +18.2 mV.
+- With no load from the wake-up, VOUT stays between 0.9852 and 0.9931 V over the quiescent bench's averaging window (2 to 3 us) at typical (CI a61c802), inside the comparator window of -17.5 to +18.2 mV.
 - The release from 10 to 0.5 mA in 100 ns overshoots by 186.9, 130.1 and 302.1 mV (typical, slow_cold, fast_hot, same runs), so VOUT reaches 1.30 V at fast_hot.
 
 No row binds this behaviour, and it is listed as zero_load_hunting in signoff/pending.
@@ -343,7 +341,7 @@ No row binds this behaviour, and it is listed as zero_load_hunting in signoff/pe
 Fast load edges
 ---------------
 
-No row binds a load edge faster than 1 us, but a VCO that changes band draws one. The regulation bench steps the load through 100 ns edges, and in CI f23135e VOUT fell to these minima:
+No row binds a load edge faster than 1 us, but a VCO that changes band draws one. The regulation bench steps the load through 100 ns edges, and in CI a61c802 VOUT fell to these minima:
 
 .. list-table::
    :header-rows: 1
@@ -353,13 +351,13 @@ No row binds a load edge faster than 1 us, but a VCO that changes band draws one
      - slow_cold
      - fast_hot
    * - 0.5 to 5 mA in 100 ns
-     - 0.437 V
-     - 0.441 V
-     - 0.425 V
+     - 0.417 V
+     - 0.445 V
+     - 0.341 V
    * - 5 to 10 mA in 100 ns
-     - 0.838 V
-     - 0.905 V
+     - 0.756 V
      - 0.760 V
+     - 0.773 V
 
 The controller adds at most one unit every 3 cycles, and the amplifier's boost moves VLO in about 0.6 us, so neither follows a 100 ns edge of 4.5 mA, and Cout carries it. On the model the 0.5 to 5 mA edge dips 480 to 510 mV with the rules as built and 410 to 650 mV with every candidate rule tried (recorded runs, PARK up-step rule on the model). A load that changes faster than about 1 us takes VOUT out of the window, so a band switch of the VCO should ramp its current over about 1 us.
 

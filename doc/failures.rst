@@ -739,3 +739,8 @@ Load-fall runs stopped at slow_cold with xtrtol 7
 -------------------------------------------------
 
 The load-fall deck first ran with reltol 1e-3 and xtrtol 7, and both slow_cold runs stopped at 4.146 us on "Timestep too small", with VOUT at 1.014 V, code 24 and no edge near. The cause is the looser truncation tolerance on the XSPICE devices. Copies cut to 4.6 us passed that point with either setting alone and with xtrtol 5, so the deck runs with reltol 1e-3 and xtrtol 5 (doc/records.rst, Load-fall bench settings).
+
+Amplifier bench stops at slow_cold with the boost legs
+-------------------------------------------------------
+
+In the clean-clone CI run of commit a61c802 the amplifier bench's nominal run at slow_cold read its DC gain (52.34 dB) and then stopped in the slew transient on "Timestep too small" at node ibias, at 1.84 us, 0.84 us after the bench asserts "above" with every boost leg on (en4, en8 and en16 tied low). ``signoff sim signoff/codra.toml ea --corner slow_cold`` on the same commit stops at the same point. The typical and fast_hot runs finish, and so did the slow_cold run in the CI run of commit d81e2d6, before the legs and the park band, so the legs' mirror from nbias or the park-band comparator is the likely cause. It was not looked into further, the amplifier_gain row gives no value at slow_cold until it is, and the row stays on signoff/pending for fast_hot.
