@@ -300,7 +300,7 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
 
 The quiescent current is a row at typical alone, as the specification states it. The closed-loop error and the peak to peak are from the regulation bench, which holds the 5 mA plateau until 8 us and measures it from 7 to 8 us and 10 mA from 11.1 to 12.1 us. VOUT settles after each floor-timer step with a time constant near 2 us at slow_cold, and the 5 mA window still holds part of that tail (design failures, Ripple row reading a settling tail at slow_cold).
 
-The undershoot at typical and slow_cold, the comparator latency, the amplifier at fast_hot, the supply rejection at 1 kHz and the wake-up at slow_cold are the open work of the loop dynamics and the amplifier, which signoff/pending describes. The amplifier bench's slew transient at slow_cold stops on a timestep too small at the bias input since the boost legs were added, so that run gives the DC gain but no row value. The supply rejection stays under 3 dB from about 110 kHz to 10 MHz at 5 mA and to 22 MHz at 10 mA (see the curve below), so the stretch row at 100 kHz is far from met.
+The undershoot at typical and slow_cold, the comparator latency, the amplifier at fast_hot, the supply rejection at 1 kHz and the wake-up at slow_cold are the open work of the loop dynamics and the amplifier, which signoff/pending describes. The supply rejection stays under 3 dB from about 110 kHz to 10 MHz at 5 mA and to 22 MHz at 10 mA (see the curve below), so the stretch row at 100 kHz is far from met.
 
 Controller
 ----------

@@ -746,3 +746,8 @@ Amplifier bench stops at slow_cold with the boost legs
 In the clean-clone CI run of commit a61c802 the amplifier bench's nominal run at slow_cold read its DC gain (52.34 dB) and then stopped in the slew transient on "Timestep too small" at node ibias, at 1.84 us, 0.84 us after the bench asserts "above" with every boost leg on (en4, en8 and en16 tied low). ``signoff sim signoff/codra.toml ea --corner slow_cold`` on the same commit stops at the same point. The typical and fast_hot runs finish, and so did the slow_cold run in the CI run of commit d81e2d6, before the legs and the park band.
 
 A copy of the deck that writes ibias, nbias, VLO and at_ceiling (in build/study, not committed, on commit 94c2471) shows what happens first. The boost carries VLO from 0.16 V to 0.61 V by 1.69 us, and from there VLO cycles between about 0.57 and 0.62 V with a period near 65 ns, as the boost's source half stops at its threshold and starts again. Each turn moves nbias, from which the legs are mirrored, by about 20 mV (0.411 to 0.451 V) and ibias with it, and the run stops on the third turn. So the boost's stop hunts at the top of VLO's range at slow_cold and kicks the shared bias node. The closed-loop benches do not drive VLO to that stop with "above" held, which is why they did not show it. It is not mended. The amplifier_gain row gives no value at slow_cold until it is, and the row stays on signoff/pending for fast_hot.
+
+CI past the landing bound
+-------------------------
+
+The landing CI run of commit b24303d, whose circuit and benches were those of e5dbf46, went past 7200 s and did not land, although e5dbf46 itself had landed in 6503 s. On 2026-12-25 and 2026-12-26 this machine took 2.3 to 2.4 times the CPU of earlier runs for the same work (doc/records.rst, Simulator settings for the closed-loop benches). The closed-loop decks and the model bench's transistor step now run with reltol 1e-3 and xtrtol 5, which cut the regulation run from about 165 to about 50 CPU-minutes. The clean-clone CI run of commit a61c802, with the park band and the boost legs as well, still took 8880 s and 1067 CPU-minutes on this machine, so the bound is not met (ci_wall and ci_cpu in signoff/pending).

@@ -272,9 +272,9 @@ The regulation bench was then run at the three corners with reltol 1e-3 and xtrt
      - 0, 0
      - 2876
 
-The load step at slow_cold gave 53.293 mV (53.29 in that CI run) in 957 s of CPU, and the wake-up at slow_cold 2.11 us instead of 2.47 us, because a late unit lands a few cycles earlier. The closed-loop decks (regulation, load step, wake-up, quiescent, load fall) and the model bench's transistor step now take these settings from benches/closed_loop_settings.inc, and the block benches keep the project's.
+The load step at slow_cold gave 53.293 mV (53.29 in that CI run) in 957 s of CPU, and the wake-up at slow_cold 2.11 us instead of 2.47 us. That waveform was not read, so why the wake-up moved is not known. The closed-loop decks (regulation, load step, wake-up, quiescent, load fall) and the model bench's transistor step now take these settings from benches/closed_loop_settings.inc, and the block benches keep the project's.
 
-On the same day the cpu bench with these settings took 280 s of CPU for 6738 time points at typical with nine other runs on the cores, 2.4 times the CPU per time point of the table above, so this machine was slower. Variants of it with KLU, ``method=trap``, ``abstol=1e-10``, ``reltol=2e-3`` or ``xtrtol=6`` took 258 to 310 s, and ``chgtol=1e-13`` stopped on a timestep too small at 0.495 us, so none of them was taken.
+On the same day the cpu bench with these settings (a study copy on commit 37fdcde) took 280 s of CPU for 6738 time points at typical with nine other runs on the cores, 2.4 times the CPU per time point of the table above, so this machine was slower. Variants of it with KLU, ``method=trap``, ``abstol=1e-10``, ``reltol=2e-3`` or ``xtrtol=6`` took 258 to 310 s, and ``chgtol=1e-13`` stopped on a timestep too small at 0.495 us, so none of them was taken.
 
 Divider taps after a VOUT step
 ------------------------------
