@@ -28,13 +28,15 @@ rforce vout_force vout 1
 
 .control
 save v(vin_source) i(vvin)
-tran 0.1n 400n
+* The supply current is flat from 50 ns on (within 0.2% at every corner in the CI run of commit
+* a61c802), so the window starts at 100 ns.
+tran 0.1n 200n
 let supply = v(vin_source)[0]
 set wr_singlescale
 set wr_vecnames
 option numdgt = 7
 let current = -i(vvin)
 wrdata powerdown.dat current
-echo "window 200e-9 400e-9" > powerdown.par
+echo "window 100e-9 200e-9" > powerdown.par
 .endc
 .end
