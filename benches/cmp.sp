@@ -2,12 +2,13 @@ CODRA comparators and clock buffer on the divider taps and the reference filter
 .include $ROOT/spice/wire_loads.spice
 .param ramp=1 step=0 trip_lo=0 trip_hi=0 resolve=1
 .param latency=0 phase=0 lead=100n slope={0.6m/0.7/1n} excursion=150m beyond=40m hold=50n
-.param settle=100n half=240n gap=400n span=8m overdrive=1m
+.param settle=100n half=240n gap=400n span=8m overdrive=1m test_latency=0
 .param lo_ratio={57/80} hi_ratio={55/80}
 .csparam settle={settle}
 .csparam half={half}
 .csparam gap={gap}
 .csparam resolve={resolve}
+.csparam test_latency={test_latency}
 .csparam lead={lead}
 .csparam slope={slope}
 .csparam excursion={excursion}
@@ -101,7 +102,15 @@ let half_vdd = @vcmp[dc] / 2
 * their mean.
 let t_lo = settle
 let t_hi = settle + 2 * half + gap
-let tstop = t_hi + 2 * half + 10n
+
+* The offset row reads the lower comparator, so a mismatch sample (resolve = 0) stops after its ramp.
+if resolve = 1
+  let tstop = t_hi + 2 * half + 10n
+  set ramped = ( below above )
+else
+  let tstop = t_lo + 2 * half + 10n
+  set ramped = ( below )
+end
 tran 10p $&tstop 0 0.5n
 let first_edge = 0
 meas tran first_edge when v(ckg)=$&half_vdd rise=1
@@ -112,8 +121,11 @@ let ramp_ok[1] = 1
 let in_time = vector(2)
 let in_time[0] = 1
 let in_time[1] = 1
+if resolve = 0
+  let ramp_ok[1] = 0
+end
 let k = 0
-foreach cmp below above
+foreach cmp $ramped
   if k = 0
     set pos = vreff
     set neg = fb_lo
@@ -200,8 +212,11 @@ end
 
 * RESOLVE, KICKBACK AND CURRENT
 * The offset row runs the ramp alone, because it alone takes mismatch samples. A late decision in
-* the ramp still gives usable trip points, and the resolve run measures its delay.
+* the ramp still gives usable trip points, and the resolve run measures its delay. The latency
+* row has a run of its own (test_latency = 1), so that the resolve rows' run stays short.
+set timed = 0
 if resolve = 1 and ramp_ok[0] + ramp_ok[1] = 2
+  set timed = 1
   alterparam ramp = 0
   alterparam step = 1
   set trip_below = "$&offset_below"
@@ -210,6 +225,8 @@ if resolve = 1 and ramp_ok[0] + ramp_ok[1] = 2
   set vout_above = "$&vout_hi"
   alterparam trip_lo = $vout_below
   alterparam trip_hi = $vout_above
+end
+if $timed = 1 and test_latency = 0
   reset
   let tstop = settle + 800n
   tran 10p $&tstop 0 0.5n
@@ -315,8 +332,10 @@ if resolve = 1 and ramp_ok[0] + ramp_ok[1] = 2
   echo "below_iq_ua = $&below_iq_ua"
   echo "above_iq_ua = $&above_iq_ua"
   echo "clkbuf_iq_ua = $&clkbuf_iq_ua"
+end
 
-  * LATENCY
+* LATENCY
+if $timed = 1 and test_latency = 1
   * Time from the input passing 2 mV beyond the trip point found by the ramp to the decision, on a
   * 0.6 mV/ns ramp that starts 150 mV away. The ramps move by a quarter of a clock period from run to
   * run, so that the crossing falls early and late in the cycle.

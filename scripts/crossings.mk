@@ -6,6 +6,10 @@ CROSSING_BENCHES  ?= cmp ea bias array_dc divider ctrl_cosim
 CROSSING_JOBS     ?= 3
 CROSSING_RUNS     := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossing/$(corner)/$(bench)))
 CROSSING_SOURCES  := spice benches rtl
+comma             := ,
+
+# The comparator bench measures its latency in a run of its own.
+crossing_at = $(if $(filter cmp,$(1)),--at test_latency=0$(comma)1)
 
 .PHONY: crossings $(CROSSING_RUNS)
 
@@ -22,8 +26,8 @@ crossings: $(CIRCUIT)
 	cat $(CROSSINGS_OUT)/commit.txt; \
 	for run in $(patsubst crossing/%,%,$(CROSSING_RUNS)); do \
 	  corner=$$(dirname $$run); bench=$$(basename $$run); \
-	  log=$(CROSSINGS_OUT)/$$run/spec/$$bench/$$corner/run.log; \
-	  grep -s -E "^[a-z_0-9]+ = [^ ]+$$" $$log | awk -v run="$$corner $$bench" '{ print run, $$1, $$3 }' | grep . \
+	  logs=$$(ls $(CROSSINGS_OUT)/$$run/spec/$$bench/$$corner*/run.log 2>/dev/null); \
+	  grep -s -h -E "^[a-z_0-9]+ = [^ ]+$$" $$logs /dev/null | awk -v run="$$corner $$bench" '{ print run, $$1, $$3 }' | grep . \
 	    || echo "$$corner $$bench no_figures $$(grep -h "^$$bench $$corner:" $(CROSSINGS_OUT)/$$run.log)"; \
 	  grep -q "^run failed" $(CROSSINGS_OUT)/$$run.log && echo "$$corner $$bench run_failed"; \
 	done > $(CROSSINGS_OUT)/figures.txt; \
@@ -33,9 +37,9 @@ crossings: $(CIRCUIT)
 # one folder per run
 $(CROSSING_RUNS): crossing/%:
 	@mkdir -p $(CROSSINGS_OUT)/$(*D)
-	@{ echo "run: $(SIGNOFF) sim $(CROSSINGS) $(*F) --corner $(*D) -j 1 --out $(CROSSINGS_OUT)/$*"; \
+	@{ echo "run: $(SIGNOFF) sim $(CROSSINGS) $(*F) --corner $(*D) $(call crossing_at,$(*F)) -j 1 --out $(CROSSINGS_OUT)/$*"; \
 	   echo "commit: $$(git rev-parse --short HEAD)"; \
 	   for file in $$(git diff --name-only HEAD -- $(CROSSING_SOURCES)); do \
 	     echo "changed: $$file $$(git hash-object $$file | cut -c1-7)"; done; } > $(CROSSINGS_OUT)/$*.log
-	$(SIGNOFF) sim $(CROSSINGS) $(*F) --corner $(*D) -j 1 --out $(CROSSINGS_OUT)/$* >> $(CROSSINGS_OUT)/$*.log 2>&1 \
+	$(SIGNOFF) sim $(CROSSINGS) $(*F) --corner $(*D) $(call crossing_at,$(*F)) -j 1 --out $(CROSSINGS_OUT)/$* >> $(CROSSINGS_OUT)/$*.log 2>&1 \
 	  || { echo "run failed" >> $(CROSSINGS_OUT)/$*.log; exit 1; }
