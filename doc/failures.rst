@@ -745,7 +745,11 @@ Amplifier bench stops at slow_cold with the boost legs
 
 In the clean-clone CI run of commit a61c802 the amplifier bench's nominal run at slow_cold read its DC gain (52.34 dB) and then stopped in the slew transient on "Timestep too small" at node ibias, at 1.84 us, 0.84 us after the bench asserts "above" with every boost leg on (en4, en8 and en16 tied low). ``signoff sim signoff/codra.toml ea --corner slow_cold`` on the same commit stops at the same point. The typical and fast_hot runs finish, and so did the slow_cold run in the CI run of commit d81e2d6, before the legs and the park band.
 
-A copy of the deck that writes ibias, nbias, VLO and at_ceiling (in build/study, not committed, on commit 94c2471) shows what happens first. The boost carries VLO from 0.16 V to 0.61 V by 1.69 us, and from there VLO cycles between about 0.57 and 0.62 V with a period near 65 ns, as the boost's source half stops at its threshold and starts again. Each turn moves nbias, from which the legs are mirrored, by about 20 mV (0.411 to 0.451 V) and ibias with it, and the run stops on the third turn. So the boost's stop hunts at the top of VLO's range at slow_cold and kicks the shared bias node. The closed-loop benches do not drive VLO to that stop with "above" held, which is why they did not show it. It is not mended. The amplifier_gain row gives no value at slow_cold until it is, and the row stays on signoff/pending for fast_hot.
+A copy of the deck that writes ibias, nbias, VLO and at_ceiling (in build/study, not committed, on commit 94c2471) shows what happens first. The boost carries VLO from 0.16 V to 0.61 V by 1.69 us, and from there VLO cycles between about 0.57 and 0.62 V with a period near 65 ns, as the boost's source half stops at its threshold and starts again. Each turn moves nbias, from which the legs are mirrored, by about 20 mV (0.411 to 0.451 V) and ibias with it, and the run stops on the third turn. So the boost's stop hunts at the top of VLO's range at slow_cold and kicks the shared bias node.
+
+A second probe copy (VLO, vcz, vceil, cfb, raise, nbias and ibias, on commit 7f6626c) showed the cause. The stop comparator sensed VLO, and VLO carries the boost's own drop across the 8.2 kOhm damping resistor. Near the ceiling the running boost lifted VLO over vceil, and once the boost stopped VLO fell back under it by that drop (0.620 to 0.585 V within 7 ns at 1748 ns, with vcz at 0.567 V), so the boost restarted about 24 ns later. vcz gained only about 10 mV a turn, so the stop kept re-arming. Each raise edge switched the source mirror's reference (xbs_ref) at its source and kicked nbias by about 30 mV, and the solver failed at node ibias on the third restart. The same relay ran at typical (11 further edges) and fast_hot (17), and on commit d81e2d6 before the legs, without stopping those runs. At typical it made the falling slew read 2.83 us and the boost current 2.84 uA, because the falling edge's start fell inside the relay.
+
+The comparator now senses vcz, the capacitor side of the resistor, which the boost's drop does not move, so the source half stops once for each "above" (commit 6f82981). vcz equals VLO at DC, so every DC and AC figure of the ea bench is unchanged (gain 52.915, 52.344 and 45.756 dB at typical, slow_cold and fast_hot), and the slow_cold run finishes. The falling slew reads 0.642, 0.709 and 0.590 us. VLO now peaks 5 to 15 mV above the DC ceiling before it settles, because the stop waits for vcz (0.779 V against 0.773 V at typical). At fast_hot the stop still chatters once through the nbias kick (stop, restart 2.6 ns later, stop). The kick itself comes from switching the boost references at their sources, which design review 16 asks to avoid, and it stays open with the loop's rules.
 
 CI past the landing bound
 -------------------------
