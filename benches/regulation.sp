@@ -1,4 +1,4 @@
-CODRA closed loop: wake into 0.5 mA, then 5 and 10 mA
+CODRA closed loop: wake into 0.5 mA, then 5 and 10 mA, and fall back to 5 mA
 .include $ROOT/spice/codra.spice
 .include $ROOT/spice/codra_ctrl.spice
 
@@ -17,11 +17,14 @@ vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 rpd pd_source pd 1k
 
 * VCO LOAD
-* 0.5 mA from release, 5 mA from 3 us and 10 mA from 8 us, each edge 100 ns
+* 0.5 mA from release, 5 mA from 3 us and 10 mA from 8 us, each edge 100 ns, then 5 mA again from
+* 12.1 to 13.1 us
 * After each edge PARK adds the last units on the floor timer, one every 32 cycles or more, which
 * took until 4.6 us at slow_cold and 5 mA. VOUT then settles on the linear loop with a time
-* constant near 2 us, so the 5 mA plateau is held 3.9 us after the edge before its window.
-vprofile profile 0 pwl(0 0.5m 3u 0.5m 3.1u 5m 8u 5m 8.1u 10m)
+* constant near 2 us, so the 5 mA plateau is held 3.9 us after the edge before its window. The
+* plateau after the fall is read from 3 us after the edge, where the lighter load's code and VLO
+* have had time to settle.
+vprofile profile 0 pwl(0 0.5m 3u 0.5m 3.1u 5m 8u 5m 8.1u 10m 12.1u 10m 13.1u 5m)
 * The VCO draws its current only while it has a supply: the load falls linearly with VOUT
 * below 0.8 V, so VOUT has a DC path in power-down and is never pulled below 0 V.
 bload vout 0 i = v(profile) * min(1, max(v(vout), 0) / 0.8)
@@ -37,7 +40,7 @@ save v(vin_source) v(vout) v(xdut.xcore.vlo) v(xdut.parked) v(xdut.en0) v(xdut.e
 + v(xdut.en11) v(xdut.en12) v(xdut.en13) v(xdut.en14) v(xdut.en15) v(xdut.en16) v(xdut.en17)
 + v(xdut.en18) v(xdut.en19) v(xdut.en20) v(xdut.en21) v(xdut.en22) v(xdut.en23) v(xdut.en24)
 + v(xdut.en25) v(xdut.en26) v(xdut.en27) v(xdut.en28) v(xdut.en29) v(xdut.en30) v(xdut.en31)
-tran 0.1n 12.1u 0 1n
+tran 0.1n 17.1u 0 1n
 * VOUT at the release, where PD falls through half the supply
 meas tran vout_release find v(vout) at = 100.5n
 let vout_release_mv = vout_release * 1000
@@ -51,7 +54,7 @@ end
 let parked = v(xdut.parked)
 
 * WAVEFORMS FOR THE MEASUREMENT
-* settled windows: the last microsecond of each plateau
+* settled windows: the last microsecond of each rising plateau, and the one after the fall
 let supply = v(vin_source)[0]
 set wr_singlescale
 set wr_vecnames
@@ -61,5 +64,6 @@ wrdata regulation.dat v(vout) vlo code parked
 echo "vdd $&supply" > regulation.par
 echo "windows 2e-6 3e-6 7e-6 8e-6 11.1e-6 12.1e-6" >> regulation.par
 echo "ripple_window 7e-6 8e-6" >> regulation.par
+echo "fall 16.1e-6 17.1e-6" >> regulation.par
 .endc
 .end

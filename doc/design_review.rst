@@ -141,7 +141,7 @@ The plan was reviewed twice by hand calculation before design work, first agains
      - After a load falls, PARK keeps the heavier load's units, as at_ceiling turns at the NAND's pass limit.
      - misses function and phase margin
      - at_ceiling at 0.37 of a unit's floor current; boost legs halve above codes 4, 8 and 16.
-     - fall_error, fall_error_low_supply, phase_margin_after_fall
+     - fall_error, fall_error_5ma, fall_error_low_supply, phase_margin_after_fall
 
 Figures of the covering rows
 ----------------------------

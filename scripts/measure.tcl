@@ -194,21 +194,29 @@ proc measure_regulation {columns parameters} {
     }
     lassign [parameter $parameters ripple_window 2] start stop
     set ripple [expr {[window_max $times $vout $start $stop] - [window_min $times $vout $start $stop]}]
-    return [list error_mv [expr {1000 * $error}] ripple_mv [expr {1000 * $ripple}] park_exits $exits {*}$figures]
+    lappend figures error_mv [expr {1000 * $error}] ripple_mv [expr {1000 * $ripple}] park_exits $exits
+
+    # fall from the last plateau
+    if {[dict exists $parameters fall]} {
+        set heavy [lrange $windows end-1 end]
+        foreach {name value} [fall_figures $columns $heavy [parameter $parameters fall 2] $threshold] {
+            lappend figures fall_$name $value
+        }
+    }
+    return $figures
 }
 
 # Worst error and peak to peak on the light plateau, and the code on both plateaus, so that a
 # miss shows whether PARK kept the heavy load's units.
-proc measure_load_fall {columns parameters} {
+proc fall_figures {columns heavy light threshold} {
     set times [column $columns time]
     set vout [column $columns v(vout)]
     set code [column $columns code]
-    lassign [parameter $parameters heavy 2] heavy_start heavy_stop
-    lassign [parameter $parameters light 2] start stop
+    lassign $heavy heavy_start heavy_stop
+    lassign $light start stop
     if {$heavy_stop > $start} {
         error "the heavy plateau ends at $heavy_stop, after the light one starts at $start"
     }
-    set threshold [expr {[parameter $parameters vdd] / 2}]
     set swing [expr {[window_max $times $vout $start $stop] - [window_min $times $vout $start $stop]}]
     return [list error_mv [expr {1000 * [window_error $times $vout $start $stop]}] \
         swing_mv [expr {1000 * $swing}] \
@@ -216,6 +224,11 @@ proc measure_load_fall {columns parameters} {
         code_heavy [window_mean $times $code $heavy_start $heavy_stop] \
         code_light [window_mean $times $code $start $stop] \
         vlo_light_v [window_mean $times [column $columns vlo] $start $stop]]
+}
+
+proc measure_load_fall {columns parameters} {
+    set threshold [expr {[parameter $parameters vdd] / 2}]
+    return [fall_figures $columns [parameter $parameters heavy 2] [parameter $parameters light 2] $threshold]
 }
 
 proc measure_load_step {columns parameters} {

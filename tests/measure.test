@@ -104,6 +104,15 @@ test fall-codes {the code on each plateau} -body {
     list [format %.2f [dict get $figures code_heavy]] [format %.2f [dict get $figures code_light]]
 } -result {14.00 9.00}
 
+test fall-after-regulation {the regulation run's fall is read against its last plateau} -body {
+    set columns [table v(vout) {expr {$t > 11.5e-6 && $t < 11.6e-6 ? 1.006 : ($t > 11.8e-6 && $t < 11.9e-6 ? 0.983 : 1.0)}} \
+        vlo {expr {0.45}} code {expr {$t < 11e-6 ? 14 : 9}} parked {expr {1.2}}]
+    set figures [measure_regulation $columns [dict create vdd 1.2 windows {3e-6 4e-6 7e-6 8e-6 9e-6 10e-6} \
+        ripple_window {7e-6 8e-6} fall {11e-6 12e-6}]]
+    list [format %.3f [dict get $figures error_mv]] [format %.3f [dict get $figures fall_error_mv]] \
+        [format %.2f [dict get $figures fall_code_heavy]] [format %.2f [dict get $figures fall_code_light]]
+} -result {0.000 17.000 14.00 9.00}
+
 test fall-windows-overlap {a heavy plateau that ends inside the light one is an error} -body {
     measure_load_fall [table v(vout) {expr {1.0}} vlo {expr {0.45}} code {expr {7}} parked {expr {1.2}}] \
         [dict create vdd 1.2 heavy {4e-6 9.5e-6} light {9e-6 10e-6}]

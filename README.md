@@ -86,6 +86,8 @@ The phase-margin, supply-rejection and accuracy figures come from the parked-cod
 
 The closed-loop decks (regulation, load step, wake-up, quiescent and load fall) and the model bench's transistor step run with reltol 1e-3 and xtrtol 5 from benches/closed_loop_settings.inc, and the block benches keep the project's reltol 1e-4. Without xtrtol, ngspice holds trtol at 1 in a circuit with XSPICE devices (the controller's cosimulation and its bridges). These settings take about a third of the CPU, and the regulation bench at the three corners gave the same figures within 0.9 mV and no PARK exit with either (doc/records.rst, Simulator settings for the closed-loop benches). The bench time-outs are about twice the longest run seen, as guards against a hang.
 
+Each unit's switch is drawn as four single-finger devices of 4.06 um, so that the extracted array holds 288 MOSFETs instead of 432 and every simulation of the whole circuit evaluates a fifth fewer devices. The regulation bench ends with the fall from 10 to 5 mA (the fall_error_5ma row), so the load-fall bench runs only the fall to 0.5 mA at the three corners and both falls at 1.14 V. The comparator's offset samples ramp the lower comparator alone, and its latency has a run of its own, so the planted clock-buffer fault reruns only the short resolve run. The accuracy samples skip the small-signal sweeps (benches/accuracy.sp), and the power-down bench stops at 200 ns.
+
 The machine that ran CI on 2026-12-25 and 2026-12-26 took 2.3 to 2.4 times the CPU of earlier runs for the same work (doc/records.rst, Simulator settings for the closed-loop benches, and the accuracy samples of the runs below). At that speed CI takes about 150 minutes, over the 120 minutes at which a run does not land, and a closed-loop microsecond of the whole circuit costs about 250 s of CPU with eight runs on the cores. Both bounds are listed in signoff/pending (ci_cpu, ci_wall).
 
 | CI run (`.ci/run`, clean clone, empty HOME) | wall time | CPU time (user and system) | verdict |
