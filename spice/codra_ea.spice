@@ -72,7 +72,7 @@ xcl_pass up vin vlo vss sg13_lv_nmos w=1u l=0.13u     ; W, L: same as the driver
 * SLEW BOOST
 * While a comparator reports VOUT outside the window, a current about sixteen times that of the
 * output stage carries VLO across its range in about 1 us. With 60 uA the loops hunted at 0.2 V. Each half is off, its gates pulled to the rails, while its
-* flag or aen is low. The source half also stops near the ceiling (cfb low).
+* flag or aen is low. The source half also stops once VLO nears the ceiling (cfb low).
 * The current halves above codes 4, 8 and 16 (10, 5, 2.5 and 1.25 uA), so that one decision moves
 * the array current by about as much at every code, through the damping resistor at once.
 
@@ -185,13 +185,11 @@ xpk_in at_ceiling pk vss vss sg13_lv_nmos w=0.3u l=1u ; same as xpk_ip
 
 * boost stop
 * This comparator turns just under the ceiling and stops the source half of the boost (cfb low).
-* It senses vcz, because the boost's own drop across xcz lifts VLO and lets it fall again when the
-* boost stops, which would restart the boost and make the stop hunt.
 xcr_rep vin vin vceil vss sg13_lv_nmos w=1u l=0.13u   ; copy of the driver pull-down, gate at VIN
 xcr_sink vceil nbias vss vss sg13_lv_nmos w=0.4u l=2u ; W: 1 uA, puts vceil just under the ceiling
 xcf_tail cs nbias vss vss sg13_lv_nmos w=0.4u l=2u    ; W: 1 uA
 xcf_ref vin vceil cs vss sg13_lv_nmos w=2u l=1u
-xcf_sense cm vcz cs vss sg13_lv_nmos w=2u l=1u        ; same as xcf_ref
+xcf_sense cm vlo cs vss sg13_lv_nmos w=2u l=1u        ; same as xcf_ref
 xcf_md cm cm vin vin sg13_lv_pmos w=1u l=2u
 xcf_mo cf cm vin vin sg13_lv_pmos w=1u l=2u
 xcf_bias cf nbias vss vss sg13_lv_nmos w=0.2u l=2u    ; W: half the tail
