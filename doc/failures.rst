@@ -749,9 +749,13 @@ A copy of the deck that writes ibias, nbias, VLO and at_ceiling (in build/study,
 
 A second probe copy (VLO, vcz, vceil, cfb, raise, nbias and ibias, on commit 7f6626c) showed the cause. The stop comparator sensed VLO, and VLO carries the boost's own drop across the 8.2 kOhm damping resistor. Near the ceiling the running boost lifted VLO over vceil, and once the boost stopped VLO fell back under it by that drop (0.620 to 0.585 V within 7 ns at 1748 ns, with vcz at 0.567 V), so the boost restarted about 24 ns later. vcz gained only about 10 mV a turn, so the stop kept re-arming. Each raise edge switched the source mirror's reference (xbs_ref) at its source and kicked nbias by about 30 mV, and the solver failed at node ibias on the third restart. The same relay ran at typical (11 further edges) and fast_hot (17), and on commit d81e2d6 before the legs, without stopping those runs. At typical it made the falling slew read 2.83 us and the boost current 2.84 uA, because the falling edge's start fell inside the relay.
 
-The comparator now senses vcz, the capacitor side of the resistor, which the boost's drop does not move, so the source half stops once for each "above" (commit 6f82981). vcz equals VLO at DC, so every DC and AC figure of the ea bench is unchanged (gain 52.915, 52.344 and 45.756 dB at typical, slow_cold and fast_hot), and the slow_cold run finishes. The falling slew reads 0.642, 0.709 and 0.590 us. VLO now peaks 5 to 15 mV above the DC ceiling before it settles, because the stop waits for vcz (0.779 V against 0.773 V at typical). At fast_hot the stop still chatters once through the nbias kick (stop, restart 2.6 ns later, stop). The kick itself comes from switching the boost references at their sources, which design review 16 asks to avoid, and it stays open with the loop's rules.
+Sensing vcz, the capacitor side of the resistor, which the boost's drop does not move, stops the source half once for each "above" (commit 6f82981). vcz equals VLO at DC, so every DC and AC figure of the ea bench stayed the same (gain 52.915, 52.344 and 45.756 dB at typical, slow_cold and fast_hot), the slow_cold run finished, and the falling slew read 0.642, 0.709 and 0.590 us. VLO then peaks 5 to 15 mV above the DC ceiling before it settles, because the stop waits for vcz. In the clean-clone CI run of commit 5147a3b, with this change and the four-finger array, the regulation run at slow_cold followed another path from 0.9 us into the wake-up (VLO peaked at 0.5115 V instead of 0.5052 V), parked at code 4 at 0.5 mA with VLO about 1.5 mV higher than before, and PARK removed a unit at 2.02 us, inside the settled window. VOUT dipped by 30.9 mV, so the function row read 30.9 mV at slow_cold with one PARK exit, and the wake-up at slow_cold did not settle within its 2.6 us run. The change was taken back (commit 37bef81), so the amplifier bench stops at slow_cold again. Code 4 at 0.5 mA and slow_cold sits inside the park band (a unit carries 0.125 mA against 0.37 of its 0.53 mA floor current), so PARK's step down is due there, and a unit removed at that load takes VOUT out of the window. The kick on nbias comes from switching the boost references at their sources, which design review 16 asks to avoid, and it stays open with the loop's rules.
 
 CI past the landing bound
 -------------------------
 
 The landing CI run of commit b24303d, whose circuit and benches were those of e5dbf46, went past 7200 s and did not land, although e5dbf46 itself had landed in 6503 s. On 2026-12-25 and 2026-12-26 this machine took 2.3 to 2.4 times the CPU of earlier runs for the same work (doc/records.rst, Simulator settings for the closed-loop benches). The closed-loop decks and the model bench's transistor step now run with reltol 1e-3 and xtrtol 5, which cut the regulation run from about 165 to about 50 CPU-minutes. The clean-clone CI run of commit a61c802, with the park band and the boost legs as well, still took 8880 s and 1067 CPU-minutes on this machine, so the bound is not met (ci_wall and ci_cpu in signoff/pending).
+
+A profile of the cpu bench at typical (perf, 30 s) put 57% of the time in psp103.osdi and 16% in libm under it, so a closed-loop run costs about what its MOSFET count does, and the extracted array held 432 of the macro's 689 MOSFETs, 288 of them the switches' 2 um fingers. A copy of that deck's extracted netlist with each unit's parallel fingers merged into one device ran 0.4 us in 245 s of CPU instead of 367 s, with the same VOUT to 7 digits. Each unit's switch is now drawn as four single-finger devices of 4.06 um (commits 7189bce and e56f850), with a source and a drain column of its own each, so that every Metal2 stripe still carries a quarter of the unit's current (1.9 mA/um at the fast_hot floor, as before). The extracted array holds 288 MOSFETs and carries 31.72, 17.01 and 67.92 mA at the floor (31.74, 16.97 and 68.18 before). The 10 us load-fall run at slow_cold and 0.5 mA took 39.1 minutes of CPU with this drawing and 47.5 with the old one, each with four to six other runs on the cores. We first drew one four-finger device, whose two inner source stripes each carried half the unit's current (3.8 mA/um at the floor), and split it for that reason.
+
+The benches were cut where a run computed nothing that a row reads: the comparator's offset samples ramp the lower comparator alone, its latency has a run of its own, the accuracy samples skip the small-signal sweeps, the power-down bench stops at 200 ns, and the regulation run ends with the fall to 5 mA, which takes three 10 us load-fall runs out. Each change gave the figures of the CI run of commit a61c802 at typical, where the row reads the same simulation (the commit messages give them).
