@@ -9,9 +9,6 @@ foreach cell {codra_switch codra_pullup codra_pulldown codra_unit codra_unit_dum
 # FLOORPLAN (um)
 # Every unit is drawn in the top row's orientation, with y = 0 at its spine
 # edge. The bottom row is the same cell flipped about the spine centre line.
-# The switch is four single-finger devices, each with its own source and
-# drain column, so that no Metal2 stripe carries more than a quarter of the
-# unit current. At the fast_hot floor that is 2.13 mA / 4 / 0.28 um = 1.9 mA/um.
 set pitch        4.90  ;# unit pitch
 set column0      0.30  ;# first switch contact column, keeps M2 off the unit edge
 set pulldown_y   0.60  ;# NMOS diffusion bottom, room for the gate via pads
@@ -104,7 +101,7 @@ proc place {device x y} {
 # The kit's own via stacks fail the Metal2 area and Metal1 spacing rules, so
 # every via is left off and drawn by hand.
 set bare {l 0.13 viasrc 0 viadrn 0 viagate 0 doports 0 guard 0}
-set switch [device codra_switch sg13_lv_pmos p [dict merge $bare [list w $finger nf 1 conn_gates 1 topc 0 botc 1]]]
+set switch [device codra_switch sg13_lv_pmos p [dict merge $bare [list w $finger nf 4 conn_gates 1 topc 0 botc 1]]]
 set pullup [device codra_pullup sg13_lv_pmos p [dict merge $bare {l 0.64 w 0.5 nf 2 conn_gates 0 topc 0 botc 0}]]
 set pulldown [device codra_pulldown sg13_lv_nmos n [dict merge $bare {w 1 nf 2 conn_gates 0 topc 0 botc 1}]]
 
@@ -115,23 +112,19 @@ proc column {j} {
 }
 
 # UNIT CELL
-# Columns are counted on the switch, which has columns 0 to 7, drains on
-# the even ones and sources on the odd ones. The NAND's first column sits on
-# switch column 1. The pull-up's 0.64 um gates put its contacts two switch
-# columns apart, so its VIN contacts line up with switch sources 1 and 5 and
-# its output sits on column 3. The pull-down has ON at column 1.5 and EN at
-# 2.5, the pull-up ON at 2 and EN at 4.
+# Columns are counted on the switch, which has columns 0 to 4. The NAND's
+# first column sits on switch column 1. The pull-up's 0.64 um gates put its
+# contacts two switch columns apart, so its VIN contacts sit on switch
+# source 1 and on column 5 beyond the switch, and its output on column 3.
+# The pull-down has ON at column 1.5 and EN at 2.5, the pull-up ON at 2 and
+# EN at 4.
 proc unit {cell dummy} {
     global switch pullup pulldown pulldown_y pullup_y switch_y finger
     global tap_y vout_y vin_y vlo_y enable_end spine_half on_half via2_band
     load $cell
 
     # devices
-    # Neighbouring switches sit one column apart, which leaves their
-    # diffusions exactly the 0.21 um minimum apart.
-    foreach j {0 2 4 6} {
-        place $switch [column $j] $switch_y
-    }
+    place $switch [column 0] $switch_y
     place $pullup [column 1] $pullup_y
     place $pulldown [column 1] $pulldown_y
 
@@ -142,9 +135,6 @@ proc unit {cell dummy} {
     set pullup_contact [list [expr {$pullup_y + 0.07}] [expr {$pullup_y + 0.43}]]
     set pulldown_contact [list [expr {$pulldown_y + 0.07}] [expr {$pulldown_y + 0.93}]]
     set pad_y [expr {$pulldown_y - 0.30}]
-
-    # switch gate bar across the four devices
-    paint_box metal1 [column 0] $bar_bottom [column 7] $bar_top
 
     # NAND gates: poly joins NMOS and PMOS fingers
     # ON rises straight into the long pull-up gate, which covers column 1.5.
@@ -164,10 +154,13 @@ proc unit {cell dummy} {
     paint_box metal1 [expr {$x1 - 0.13}] [expr {$pulldown_y + 1.15}] [expr {$x2 + 0.13}] [expr {$pulldown_y + 1.35}]
     paint_box metal1 [expr {$x2 - 0.13}] [expr {$pulldown_y + 1.15}] [expr {$x2 + 0.13}] $bar_top
 
-    # switch sources and drains on Metal2
-    for {set j 0} {$j <= 7} {incr j} {
+    # switch sources and drains on Metal2, and the pull-up's column 5 to VIN
+    set switch_end [expr {[llength [dict get $switch columns]] - 1}]
+    for {set j 0} {$j <= 5} {incr j} {
         set x [column $j]
-        via via1 [expr {$x - 0.10}] [expr {$contact_bottom + 0.05}] [expr {$x + 0.10}] [expr {$contact_top - 0.05}]
+        if {$j <= $switch_end} {
+            via via1 [expr {$x - 0.10}] [expr {$contact_bottom + 0.05}] [expr {$x + 0.10}] [expr {$contact_top - 0.05}]
+        }
         set source [expr {$j % 2 == 1}]
         if {$dummy && $j in {1 2 3}} {
             set start [expr {$pulldown_y + 0.10}]
