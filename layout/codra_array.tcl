@@ -9,14 +9,13 @@ foreach cell {codra_switch codra_pullup codra_pulldown codra_unit codra_unit_dum
 # FLOORPLAN (um)
 # Every unit is drawn in the top row's orientation, with y = 0 at its spine
 # edge. The bottom row is the same cell flipped about the spine centre line.
-set pitch        4.90  ;# unit pitch
+set pitch        4.90  ;# unit pitch, 0.5 um of diffusion between switches
 set column0      0.30  ;# first switch contact column, keeps M2 off the unit edge
 set pulldown_y   0.60  ;# NMOS diffusion bottom, room for the gate via pads
 set pullup_y     2.30  ;# PMOS diffusion bottom, NWell 0.35 clear of the NMOS
 set switch_y     3.60  ;# switch diffusion bottom, gate pads 0.25 clear of the NAND poly
-set finger       4.06  ;# switch finger width
-set well_y       {1.95 9.00}     ;# one NWell for the pull-ups, the switches and the tie
-set tap_y        {8.20 8.70}     ;# VIN well tie, clear of the switch pSD
+set well_y       {1.95 6.90}     ;# one NWell for the pull-ups, the switches and the tie
+set tap_y        {6.10 6.60}     ;# VIN well tie, clear of the switch pSD
 set vout_y       {7.00 15.00}    ;# 8 um of Metal3 at 2 mA/um carries a row's 16 mA from one end
 set vin_y        {15.60 23.60}   ;# same as VOUT, 0.6 um apart for the wide-metal rule
 set spine_half   3.00            ;# unit origin above the spine centre
@@ -101,7 +100,7 @@ proc place {device x y} {
 # The kit's own via stacks fail the Metal2 area and Metal1 spacing rules, so
 # every via is left off and drawn by hand.
 set bare {l 0.13 viasrc 0 viadrn 0 viagate 0 doports 0 guard 0}
-set switch [device codra_switch sg13_lv_pmos p [dict merge $bare [list w $finger nf 4 conn_gates 1 topc 0 botc 1]]]
+set switch [device codra_switch sg13_lv_pmos p [dict merge $bare {w 2 nf 8 conn_gates 1 topc 0 botc 1}]]
 set pullup [device codra_pullup sg13_lv_pmos p [dict merge $bare {l 0.64 w 0.5 nf 2 conn_gates 0 topc 0 botc 0}]]
 set pulldown [device codra_pulldown sg13_lv_nmos n [dict merge $bare {w 1 nf 2 conn_gates 0 topc 0 botc 1}]]
 
@@ -112,14 +111,13 @@ proc column {j} {
 }
 
 # UNIT CELL
-# Columns are counted on the switch, which has columns 0 to 4. The NAND's
-# first column sits on switch column 1. The pull-up's 0.64 um gates put its
-# contacts two switch columns apart, so its VIN contacts sit on switch
-# source 1 and on column 5 beyond the switch, and its output on column 3.
-# The pull-down has ON at column 1.5 and EN at 2.5, the pull-up ON at 2 and
-# EN at 4.
+# Columns are counted on the switch. The NAND's first column sits on switch
+# column 1. The pull-up's 0.64 um gates put its contacts two switch columns
+# apart, so its VIN contacts line up with switch sources 1 and 5 and its
+# output sits on column 3. The pull-down has ON at column 1.5 and EN at 2.5,
+# the pull-up ON at 2 and EN at 4.
 proc unit {cell dummy} {
-    global switch pullup pulldown pulldown_y pullup_y switch_y finger
+    global switch pullup pulldown pulldown_y pullup_y switch_y
     global tap_y vout_y vin_y vlo_y enable_end spine_half on_half via2_band
     load $cell
 
@@ -129,7 +127,7 @@ proc unit {cell dummy} {
     place $pulldown [column 1] $pulldown_y
 
     set contact_bottom [expr {$switch_y + 0.07}]
-    set contact_top [expr {$switch_y + $finger - 0.07}]
+    set contact_top [expr {$switch_y + 1.93}]
     set bar_bottom [expr {$switch_y - 0.30}]
     set bar_top [expr {$switch_y - 0.14}]
     set pullup_contact [list [expr {$pullup_y + 0.07}] [expr {$pullup_y + 0.43}]]
@@ -154,13 +152,10 @@ proc unit {cell dummy} {
     paint_box metal1 [expr {$x1 - 0.13}] [expr {$pulldown_y + 1.15}] [expr {$x2 + 0.13}] [expr {$pulldown_y + 1.35}]
     paint_box metal1 [expr {$x2 - 0.13}] [expr {$pulldown_y + 1.15}] [expr {$x2 + 0.13}] $bar_top
 
-    # switch sources and drains on Metal2, and the pull-up's column 5 to VIN
-    set switch_end [expr {[llength [dict get $switch columns]] - 1}]
-    for {set j 0} {$j <= 5} {incr j} {
+    # switch sources and drains on Metal2
+    for {set j 0} {$j <= 8} {incr j} {
         set x [column $j]
-        if {$j <= $switch_end} {
-            via via1 [expr {$x - 0.10}] [expr {$contact_bottom + 0.05}] [expr {$x + 0.10}] [expr {$contact_top - 0.05}]
-        }
+        via via1 [expr {$x - 0.10}] [expr {$contact_bottom + 0.05}] [expr {$x + 0.10}] [expr {$contact_top - 0.05}]
         set source [expr {$j % 2 == 1}]
         if {$dummy && $j in {1 2 3}} {
             set start [expr {$pulldown_y + 0.10}]

@@ -6,7 +6,7 @@ xpd_on gate on mid vss sg13_lv_nmos w=1u l=0.13u   ; W: stack under 5 kOhm at VL
 xpd_en mid en vlo vss sg13_lv_nmos w=1u l=0.13u    ; W: same as xpd_on
 
 * switch
-xsw vout gate vin vin sg13_lv_pmos w=16.24u l=0.13u ng=4 ; W: 0.53 mA at ss, 1.14 V, VLO = 0.2 V, so 32 units give 15 mA. NG: four fingers keep the extracted device count low for the closed-loop benches, and W is 1.5% over 16 um because a wider finger carries less current per um
+xsw vout gate vin vin sg13_lv_pmos w=16u l=0.13u ng=8 ; W: 0.53 mA at ss, 1.14 V, VLO = 0.2 V, so 32 units give 15 mA
 .ends codra_unit
 
 .subckt codra_array en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
