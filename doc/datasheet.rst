@@ -421,4 +421,4 @@ Array layout
 
 .. image:: img/codra_array_layout.png
 
-codra_array as drawn by layout/codra_array.tcl in Magic, plotted by ``make layout-png`` with diffusion, poly, the well and Metal1 to Metal3. It covers 6352.1 um² and holds 874.4 fF of extracted wiring capacitance (CI 5147a3b).
+codra_array as drawn by layout/codra_array.tcl in Magic, plotted by ``make layout-png`` with diffusion, poly, the well and Metal1 to Metal3. It covers 6352.1 um² and holds 856.5 fF of extracted wiring capacitance (CI f23135e).
