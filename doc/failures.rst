@@ -756,7 +756,7 @@ CI past the landing bound
 
 The landing CI run of commit b24303d, whose circuit and benches were those of e5dbf46, went past 7200 s and did not land, although e5dbf46 itself had landed in 6503 s. On 2026-12-25 and 2026-12-26 this machine took 2.3 to 2.4 times the CPU of earlier runs for the same work (doc/records.rst, Simulator settings for the closed-loop benches). The closed-loop decks and the model bench's transistor step now run with reltol 1e-3 and xtrtol 5, which cut the regulation run from about 165 to about 50 CPU-minutes. The clean-clone CI run of commit a61c802, with the park band and the boost legs as well, still took 8880 s and 1067 CPU-minutes on this machine, so the bound is not met (ci_wall and ci_cpu in signoff/pending).
 
-A profile of the cpu bench at typical (perf, 30 s) put 57% of the time in psp103.osdi and 16% in libm under it, so a closed-loop run costs about what its MOSFET count does, and the extracted array held 432 of the macro's 689 MOSFETs, 288 of them the switches' 2 um fingers. A copy of that deck's extracted netlist with each unit's parallel fingers merged into one device ran 0.4 us in 245 s of CPU instead of 367 s, with the same VOUT to 7 digits. We drew each unit's switch as four single-finger devices of 4.06 um (commits 7189bce and e56f850), each with a source and a drain column of its own, so that every Metal2 stripe still carried a quarter of the unit's current (1.9 mA/um at the fast_hot floor, as before). The extracted array then held 288 MOSFETs and carried 31.72, 17.01 and 67.92 mA at the floor (31.74, 16.97 and 68.18 before). The 10 us load-fall run at slow_cold and 0.5 mA took 39.1 minutes of CPU with this drawing and 47.5 with the old one, each with four to six other runs on the cores, and in the clean-clone CI run of commit 3c120c0 the closed-loop benches took about 28% less CPU per simulated microsecond than in that of commit a61c802. We first drew one four-finger device, whose two inner source stripes each carried half the unit's current (3.8 mA/um at the floor), and split it for that reason. The drawing moved the closed-loop waveforms at slow_cold: PARK removed a unit inside the regulation bench's 0.5 mA window (PARK's step down at 0.5 mA leaves the window at slow_cold, below), and in the clean-clone CI run of commit 3c120c0, with the boost stop back on VLO, the regulation run at slow_cold stopped on a timestep too small at 12.37 us, in the fall from 10 to 5 mA, and the 0.5 mA load-fall run at 3.16 us. The cause of those stops was not read. The drawing was taken back (commits b6cc5ae and 68bf1d1), so the circuit is again that of commit a61c802.
+A profile of the cpu bench at typical (perf, 30 s) put 57% of the time in psp103.osdi and 16% in libm under it, so a closed-loop run costs about what its MOSFET count does, and the extracted array held 432 of the macro's 689 MOSFETs, 288 of them the switches' 2 um fingers. A copy of that deck's extracted netlist with each unit's parallel fingers merged into one device ran 0.4 us in 245 s of CPU instead of 367 s, with the same VOUT to 7 digits. We drew each unit's switch as four single-finger devices of 4.06 um (commits 7189bce and e56f850), each with a source and a drain column of its own, so that every Metal2 stripe still carried a quarter of the unit's current (1.9 mA/um at the fast_hot floor, as before). The extracted array then held 288 MOSFETs and carried 31.72, 17.01 and 67.92 mA at the floor (31.74, 16.97 and 68.18 before). The 10 us load-fall run at slow_cold and 0.5 mA took 39.1 minutes of CPU with this drawing and 47.5 with the old one, each with four to six other runs on the cores, and in the clean-clone CI run of commit 5147a3b, stopped after about 60 minutes, the regulation, load-step and wake-up runs took 28 to 39% less CPU per simulated microsecond than in that of commit a61c802. We first drew one four-finger device, whose two inner source stripes each carried half the unit's current (3.8 mA/um at the floor), and split it for that reason. The drawing moved the closed-loop waveforms at slow_cold: PARK removed a unit inside the regulation bench's 0.5 mA window (PARK's step down at 0.5 mA leaves the window at slow_cold, below), and in the clean-clone CI run of commit 3c120c0, with the boost stop back on VLO, the regulation run at slow_cold stopped on a timestep too small at 12.37 us, in the fall from 10 to 5 mA, and the 0.5 mA load-fall run at 3.16 us. The cause of those stops was not read. The drawing was taken back (commits b6cc5ae and 68bf1d1), so the circuit is again that of commit a61c802.
 
 The benches were cut where a run computed nothing that a row reads: the comparator's offset samples ramp the lower comparator alone, its latency has a run of its own, the accuracy samples skip the small-signal sweeps, the power-down bench stops at 200 ns, and the regulation run ends with the fall to 5 mA, which takes three 10 us load-fall runs out. Each change gave the figures of the CI run of commit a61c802 at typical, where the row reads the same simulation (the commit messages give them).
 
