@@ -359,7 +359,7 @@ No row binds a load edge faster than 1 us, but a VCO that changes band draws one
      - 0.760 V
      - 0.773 V
 
-The controller adds at most one unit every 3 cycles, and the amplifier's boost moves VLO in about 0.6 us, so neither follows a 100 ns edge of 4.5 mA, and Cout carries it. On the model the 0.5 to 5 mA edge dips 480 to 510 mV with the rules as built and 410 to 650 mV with every candidate rule tried (recorded runs, PARK up-step rule on the model). A load that changes faster than about 1 us takes VOUT out of the window, so a band switch of the VCO should ramp its current over about 1 us.
+The controller adds at most one unit every 3 cycles, and the amplifier's boost moves VLO in about 0.6 us, so neither follows a 100 ns edge of 4.5 mA, and Cout carries it. On the model the 0.5 to 5 mA edge dips 480 to 510 mV with the rules as built and 410 to 650 mV with every candidate rule tried (recorded runs, PARK up-step rule on the model). A rising load that changes faster than about 1 us takes VOUT out of the window, so a band switch of the VCO that raises its current should ramp it over about 1 us. A falling load leaves the window even over 1 us: a fall from 10 mA over 1 us takes VOUT first above the window, because at the codes that 10 mA holds the boost lifts VLO with only 2.5 uA (codes 9 to 16) or 1.25 uA (above code 16), and then below it while PARK and TRACK shed the heavier load's units one at a time. The load-fall rows (fall_error, fall_error_5ma and fall_error_low_supply) apply such a fall and read VOUT only from 3 us after it ends, and no row binds VOUT during the fall.
 
 Curves
 ------
