@@ -249,6 +249,66 @@ proc measure_wakeup {columns parameters} {
     return [list settle_us [expr {1e6 * ($last - $release)}]]
 }
 
+# Steps down that PARK takes: the code falls by one at an edge where "parked" was high 3 ns
+# before. Each is read as the worst |VOUT - 1 V| over the read time that follows it; a step too
+# late for a whole read is counted as unread, and a run with no step read is an error.
+proc measure_shed {columns parameters} {
+    set times [column $columns time]
+    set vout [column $columns v(vout)]
+    set code [column $columns code]
+    set parked [column $columns parked]
+    set threshold [expr {[parameter $parameters vdd] / 2}]
+    set release [parameter $parameters release]
+    set read [parameter $parameters read]
+    set end [lindex $times end]
+    set steps {}
+    set previous_code {}
+    set history {}
+    foreach t $times c $code p $parked {
+        if {$previous_code ne "" && $c < $previous_code - 0.5 && $t > $release} {
+            # parked 3 ns before the step: the last point at or before that time
+            set was_parked 0
+            foreach {ht hp} $history {
+                if {$ht <= $t - 3e-9} {
+                    set was_parked [expr {$hp > $threshold}]
+                }
+            }
+            if {$was_parked} {
+                lappend steps $t
+            }
+        }
+        set previous_code $c
+        lappend history $t $p
+        # keep about 10 ns of history
+        while {[llength $history] > 2 && [lindex $history 2] < $t - 10e-9} {
+            set history [lrange $history 2 end]
+        }
+    }
+    set worst -1.0
+    set worst_time 0.0
+    set worst_before 0.0
+    set count 0
+    set unread 0
+    foreach t $steps {
+        if {$t + $read > $end} {
+            incr unread
+            continue
+        }
+        set error [window_error $times $vout $t [expr {$t + $read}]]
+        incr count
+        if {$error > $worst} {
+            set worst $error
+            set worst_time $t
+            set worst_before [window_mean $times $vout [expr {$t - 10e-9}] $t]
+        }
+    }
+    if {$count == 0} {
+        error "PARK took no step down early enough to be read over [expr {1e6 * $read}] us"
+    }
+    return [list shed_error_mv [expr {1000 * $worst}] sheds $count sheds_unread $unread \
+        worst_shed_us [expr {1e6 * $worst_time}] vout_before_worst_v $worst_before]
+}
+
 proc measure_current {columns parameters name} {
     lassign [parameter $parameters window 2] start stop
     set current [window_mean [column $columns time] [column $columns current] $start $stop]
@@ -262,6 +322,7 @@ proc measure {bench folder} {
         regulation { return [measure_regulation $columns $parameters] }
         load_step { return [measure_load_step $columns $parameters] }
         load_fall { return [measure_load_fall $columns $parameters] }
+        shed { return [measure_shed $columns $parameters] }
         wakeup { return [measure_wakeup $columns $parameters] }
         quiescent { return [measure_current $columns $parameters iq_ua] }
         powerdown { return [measure_current $columns $parameters ivin_ua] }

@@ -118,6 +118,31 @@ test fall-windows-overlap {a heavy plateau that ends inside the light one is an 
         [dict create vdd 1.2 heavy {4e-6 9.5e-6} light {9e-6 10e-6}]
 } -returnCodes error -match glob -result {the heavy plateau ends*}
 
+set shed_parameters [dict create vdd 1.2 release 100e-9 read 0.5e-6]
+
+# PARK steps 5 to 4 at 4 us and 4 to 3 at 6 us; TRACK steps 3 to 2 at 8 us with parked low
+proc shed_case {vout_shape} {
+    return [measure_shed [table v(vout) $vout_shape vlo {expr {0.45}} \
+        code {expr {$t < 4e-6 ? 5 : ($t < 6e-6 ? 4 : ($t < 8e-6 ? 3 : 2))}} \
+        parked {expr {$t >= 7.9e-6 ? 0.0 : 1.2}}] $::shed_parameters]
+}
+
+test shed-worst {the worst dip after a PARK step, the step that TRACK takes left out} -body {
+    set figures [shed_case {expr {$t > 4.1e-6 && $t < 4.2e-6 ? 0.975 : ($t > 6.2e-6 && $t < 6.3e-6 ? 0.958 : ($t > 8.1e-6 && $t < 8.2e-6 ? 0.9 : 1.0))}}]
+    list [format %.3f [dict get $figures shed_error_mv]] [dict get $figures sheds] \
+        [format %.2f [dict get $figures worst_shed_us]]
+} -result {42.000 2 6.00}
+
+test shed-read-only-after {a dip later than the read time after the step does not count} -body {
+    set figures [shed_case {expr {$t > 4.6e-6 && $t < 4.7e-6 ? 0.9 : 1.004}}]
+    format %.3f [dict get $figures shed_error_mv]
+} -result 4.000
+
+test shed-none {a run in which PARK takes no step down is an error} -body {
+    measure_shed [table v(vout) {expr {1.0}} vlo {expr {0.45}} code {expr {5}} parked {expr {1.2}}] \
+        $::shed_parameters
+} -returnCodes error -match glob -result {PARK took no step down*}
+
 test current-mean {time average over uneven steps} -body {
     set columns [dict create time {0 1e-6 1.5e-6 3e-6} current {10e-6 10e-6 30e-6 30e-6}]
     set figures [measure_current $columns [dict create window {1e-6 3e-6}] iq_ua]
