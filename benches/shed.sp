@@ -18,11 +18,11 @@ vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 rpd pd_source pd 1k
 
 * VCO LOAD
-* 3 mA from the release, which parks at a code with VLO inside the park band at every corner, then a
-* linear fall to 0.5 mA from 3 to 5.5 us, held for 1 us. At 1 mA/us the fall is 45 times slower
-* than the 100 ns edge of the load-step row, and it carries each code through the band edge where
-* at_ceiling turns (unit_band: 287, 146 and 648 uA a unit at typical, slow_cold and fast_hot), so PARK
-* sheds units one at a time with the load nearly steady.
+* 3 mA from the release, then a linear fall to 0.5 mA from 3 to 5.5 us, held for 1 us. At 1 mA/us the
+* fall is 45 times slower than the 100 ns edge of the load-step row, and it carries each code through
+* the band edge where at_ceiling turns (unit_band: 287, 146 and 648 uA a unit at typical, slow_cold and
+* fast_hot). While the load falls, VOUT rides near the upper edge of the comparator window, so most
+* steps are taken on "above"; at slow_cold the last ones fall in the hold, with VOUT inside the window.
 vprofile profile 0 pwl(0 3m 3u 3m 5.5u 0.5m)
 bload vout 0 i = v(profile) * min(1, max(v(vout), 0) / 0.8)
 cvco vout 0 5p

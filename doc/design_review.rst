@@ -142,6 +142,11 @@ The plan was reviewed twice by hand calculation before design work, first agains
      - misses function and phase margin
      - at_ceiling at 0.37 of a unit's floor current; boost legs halve above codes 4, 8 and 16.
      - fall_error, fall_error_5ma, fall_error_low_supply, phase_margin_after_fall
+   * - 27
+     - A unit that PARK sheds at the band edge still carries up to 0.37 of its floor current, and VOUT falls 26 to 70 mV before "below" and the sink boost act.
+     - misses function
+     - Not built yet.
+     - shed_error row (shed bench, pending)
 
 Figures of the covering rows
 ----------------------------

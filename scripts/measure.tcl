@@ -250,8 +250,10 @@ proc measure_wakeup {columns parameters} {
 }
 
 # Steps down that PARK takes: the code falls by one at an edge where "parked" was high 3 ns
-# before. Each is read as the worst |VOUT - 1 V| over the read time that follows it; a step too
-# late for a whole read is counted as unread, and a run with no step read is an error.
+# before. Each is read as the worst |VOUT - 1 V| over the read time that follows it, from the
+# first point at which VOUT is no more than 15 mV above 1 V, because a falling load holds VOUT
+# above the window before most steps; a step after which VOUT stays higher is read whole. A step
+# too late for a whole read is counted as unread, and a run with no step read is an error.
 proc measure_shed {columns parameters} {
     set times [column $columns time]
     set vout [column $columns v(vout)]
@@ -294,7 +296,18 @@ proc measure_shed {columns parameters} {
             incr unread
             continue
         }
-        set error [window_error $times $vout $t [expr {$t + $read}]]
+        set stop [expr {$t + $read}]
+        set start $t
+        foreach u $times v $vout {
+            if {$u >= $t && $u <= $stop && $v <= 1.015} {
+                set start $u
+                break
+            }
+        }
+        if {$start >= $stop} {
+            set start $t
+        }
+        set error [window_error $times $vout $start $stop]
         incr count
         if {$error > $worst} {
             set worst $error

@@ -138,6 +138,16 @@ test shed-read-only-after {a dip later than the read time after the step does no
     format %.3f [dict get $figures shed_error_mv]
 } -result 4.000
 
+test shed-from-window {VOUT above the window before the step counts only once it is back inside} -body {
+    set figures [shed_case {expr {$t > 3.9e-6 && $t < 4.05e-6 ? 1.024 : ($t > 4.2e-6 && $t < 4.3e-6 ? 0.99 : 1.0)}}]
+    format %.3f [dict get $figures shed_error_mv]
+} -result 10.000
+
+test shed-stays-high {a step after which VOUT stays above the window is read whole} -body {
+    set figures [shed_case {expr {$t > 3.9e-6 && $t < 4.6e-6 ? 1.024 : 1.0}}]
+    format %.3f [dict get $figures shed_error_mv]
+} -result 24.000
+
 test shed-none {a run in which PARK takes no step down is an error} -body {
     measure_shed [table v(vout) {expr {1.0}} vlo {expr {0.45}} code {expr {5}} parked {expr {1.2}}] \
         $::shed_parameters
