@@ -146,7 +146,7 @@ The plan was reviewed twice by hand calculation before design work, first agains
      - A unit that PARK sheds at the band edge still carries up to 0.37 of its floor current, and VOUT falls 26 to 70 mV before "below" and the sink boost act.
      - misses function
      - Not built yet.
-     - shed_error row (shed bench, pending)
+     - shed_dip row (shed bench, pending)
 
 Figures of the covering rows
 ----------------------------

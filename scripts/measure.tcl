@@ -250,10 +250,9 @@ proc measure_wakeup {columns parameters} {
 }
 
 # Steps down that PARK takes: the code falls by one at an edge where "parked" was high 3 ns
-# before. Each is read as the worst |VOUT - 1 V| over the read time that follows it, from the
-# first point at which VOUT is no more than 15 mV above 1 V, because a falling load holds VOUT
-# above the window before most steps; a step after which VOUT stays higher is read whole. A step
-# too late for a whole read is counted as unread, and a run with no step read is an error.
+# before. Each is read as the lowest VOUT under 1 V over the read time that follows it, since a
+# falling load holds VOUT near the upper edge of the window before most steps. A step too late for
+# a whole read is counted as unread, and a run with no step read is an error.
 proc measure_shed {columns parameters} {
     set times [column $columns time]
     set vout [column $columns v(vout)]
@@ -286,7 +285,7 @@ proc measure_shed {columns parameters} {
             set history [lrange $history 2 end]
         }
     }
-    set worst -1.0
+    set worst {}
     set worst_time 0.0
     set worst_before 0.0
     set count 0
@@ -296,21 +295,10 @@ proc measure_shed {columns parameters} {
             incr unread
             continue
         }
-        set stop [expr {$t + $read}]
-        set start $t
-        foreach u $times v $vout {
-            if {$u >= $t && $u <= $stop && $v <= 1.015} {
-                set start $u
-                break
-            }
-        }
-        if {$start >= $stop} {
-            set start $t
-        }
-        set error [window_error $times $vout $start $stop]
+        set dip [expr {1.0 - [window_min $times $vout $t [expr {$t + $read}]]}]
         incr count
-        if {$error > $worst} {
-            set worst $error
+        if {$worst eq "" || $dip > $worst} {
+            set worst $dip
             set worst_time $t
             set worst_before [window_mean $times $vout [expr {$t - 10e-9}] $t]
         }
@@ -318,7 +306,7 @@ proc measure_shed {columns parameters} {
     if {$count == 0} {
         error "PARK took no step down early enough to be read over [expr {1e6 * $read}] us"
     }
-    return [list shed_error_mv [expr {1000 * $worst}] sheds $count sheds_unread $unread \
+    return [list shed_dip_mv [expr {1000 * $worst}] sheds $count sheds_unread $unread \
         worst_shed_us [expr {1e6 * $worst_time}] vout_before_worst_v $worst_before]
 }
 

@@ -127,26 +127,21 @@ proc shed_case {vout_shape} {
         parked {expr {$t >= 7.9e-6 ? 0.0 : 1.2}}] $::shed_parameters]
 }
 
-test shed-worst {the worst dip after a PARK step, the step that TRACK takes left out} -body {
+test shed-worst {the deepest dip after a PARK step, the step that TRACK takes left out} -body {
     set figures [shed_case {expr {$t > 4.1e-6 && $t < 4.2e-6 ? 0.975 : ($t > 6.2e-6 && $t < 6.3e-6 ? 0.958 : ($t > 8.1e-6 && $t < 8.2e-6 ? 0.9 : 1.0))}}]
-    list [format %.3f [dict get $figures shed_error_mv]] [dict get $figures sheds] \
+    list [format %.3f [dict get $figures shed_dip_mv]] [dict get $figures sheds] \
         [format %.2f [dict get $figures worst_shed_us]]
 } -result {42.000 2 6.00}
 
 test shed-read-only-after {a dip later than the read time after the step does not count} -body {
-    set figures [shed_case {expr {$t > 4.6e-6 && $t < 4.7e-6 ? 0.9 : 1.004}}]
-    format %.3f [dict get $figures shed_error_mv]
+    set figures [shed_case {expr {$t > 4.6e-6 && $t < 4.7e-6 ? 0.9 : 0.996}}]
+    format %.3f [dict get $figures shed_dip_mv]
 } -result 4.000
 
-test shed-from-window {VOUT above the window before the step counts only once it is back inside} -body {
+test shed-high-not-read {VOUT above 1 V after a step is not a dip} -body {
     set figures [shed_case {expr {$t > 3.9e-6 && $t < 4.05e-6 ? 1.024 : ($t > 4.2e-6 && $t < 4.3e-6 ? 0.99 : 1.0)}}]
-    format %.3f [dict get $figures shed_error_mv]
+    format %.3f [dict get $figures shed_dip_mv]
 } -result 10.000
-
-test shed-stays-high {a step after which VOUT stays above the window is read whole} -body {
-    set figures [shed_case {expr {$t > 3.9e-6 && $t < 4.6e-6 ? 1.024 : 1.0}}]
-    format %.3f [dict get $figures shed_error_mv]
-} -result 24.000
 
 test shed-none {a run in which PARK takes no step down is an error} -body {
     measure_shed [table v(vout) {expr {1.0}} vlo {expr {0.45}} code {expr {5}} parked {expr {1.2}}] \
