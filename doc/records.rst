@@ -1132,3 +1132,47 @@ The load-fall bench runs 10 us of the whole circuit at eight points in CI, so it
      - 0.476
 
 With xtrtol 7 both slow_cold runs stopped at 4.146 us on "Timestep too small", with VOUT at 1.014 V, code 24 and no edge near. Copies cut to 4.6 us passed that point with reltol 1e-3 alone, with xtrtol 7 alone, with reltol 5e-4 and xtrtol 7 (662 s of wall time) and with reltol 1e-3 and xtrtol 5 (597 s), all four at code 28 and VOUT 1.0148 V at 4.6 us. The bench keeps the last, and its slow_cold runs then finished (1282 s of wall time for the pair, run together): 107.88 mV at 5 mA and 0.75 mV at 0.5 mA, with the code at 26.5 on average over the heavy window and 28 on the light one. The settings can still decide a marginal case. At fast_hot from 10 to 0.5 mA, at code 7 where the parked-code search reads about 33 deg of phase margin, the deck with xtrtol 7 settled to 1.04 mV, while with xtrtol 5 in the clean-clone CI run of commit d81e2d6 VOUT cycled by 68.6 mV (38.57 mV). The six other points that were also run outside CI agree with those runs within 0.1 mV, and the low-supply point at 5 mA was run in CI alone (0.76 mV).
+
+Step down by PARK: feedforward studies
+--------------------------------------
+
+Runs of the shed bench (``signoff sim signoff/codra.toml shed --corner CORNER --samples 0``) on study branches that are not on main, on 2026-12-26. Each figure is the shed_dip reading, the deepest VOUT under 1.0 V in the 0.5 us after a step down by PARK, worst over the run's steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - typical
+     - slow_cold
+     - fast_hot
+   * - main (commit d8eb994)
+     - 32.4 mV
+     - 27.4 mV
+     - 69.9 mV
+   * - PARK steps down on the 16-cycle at_ceiling rule alone, never on "above" (branch study-shed-rule, commit b9778df)
+     - 31.1 mV
+     - 28.0 mV
+     - 67.7 mV
+   * - ideal sink pulse, k = 60 mV (branch study-shed-pulse, commit c520f73)
+     - 15.1 mV
+     - 27.7 mV
+     - 54.8 mV
+   * - ideal sink pulse, k = 120 and 200 mV (same commit)
+     - not run
+     - not run
+     - 46.9 and 19.2 mV
+   * - both, k = 60 mV at typical and 120 mV at fast_hot (branch study-shed-rulepulse, commit 950bfb1)
+     - 25.6 mV
+     - not run
+     - 32.1 mV
+
+The ideal pulse is a sink from VLO of dv / 8.2 kOhm that starts at each step down and decays with the time constant of the damping resistor and the compensation capacitors (120.5 ns), so that VLO moves down by dv at once and stays there, with dv = k ln((n + 1) / n) for the code n after the step. With k = 200 mV at fast_hot VOUT rises to 1.030 V after the dip. With the 16-cycle rule alone every step at fast_hot is taken with VOUT inside the window (0.9916 and 1.0036 V before the steps), and the dips stay, so they come from the step and not from the falling load.
+
+A first transistor cut (branch study-shed-ff, commit 71474fc) holds buckets of 0.2, 0.2, 0.4 and 0.8 pF at vss while parked, shares them onto vcz when parked is low with at_ceiling high and "above" low, and switches the legs with en16, en8 and en4 as the boost's. On that branch's own copy of the blocks before the cut (commit dbe699c, and 5003c95 with xtrtol 4 at fast_hot) the lowest VOUT after a step was 0.960, 0.971 and 0.923 V, and with the cut 0.985, 0.993 and 0.943 V (commit 71474fc, and 15fe9bb with xtrtol 4 at fast_hot, where xtrtol 5 stopped both decks on a timestep too small). In a 3 us wake-up into a steady 0.45 mA at slow_cold the cut kept the step's low point at 0.9955 V but lifted VOUT 18 mV above 1.0 V, because the bucket moved vcz by 34.5 mV where about 28 mV was needed.
+
+Read from these runs:
+
+- An AC run on the extracted array gives VLO about 50 fF per enabled unit and 37 fF of wire, so VLO follows vcz within about 3 ns and a feedforward's charge belongs on vcz, the 14.7 pF side of the damping resistor.
+- The move of VLO that a step needs at the band edge is about 0.7 / n of (VLO - vfloor) at every corner (0.68, 0.72 and 0.69), against 0.28, 0.26 and 0.34 of VLO itself, so a feedforward referred to vfloor follows the corners.
+- A step taken on "above" comes with the source boost's drop of 10 uA through the 8.2 kOhm resistor at codes up to 4, which lifts VLO by about 80 mV as the unit goes. At fast_hot the dip is the sum of both, and the source boost must stop at the step.
+- One bucket size serves codes 1 to 4, whose need differs by 4 to 1, so the code needs legs down to code 1.
