@@ -1,4 +1,4 @@
-CODRA closed loop: a load that drifts down through the park band, so that PARK sheds units with VOUT settled
+CODRA closed loop: a load that drifts down through the park band, so that PARK sheds units one at a time
 .include $ROOT/spice/codra.spice
 .include $ROOT/spice/codra_ctrl.spice
 
