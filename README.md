@@ -88,7 +88,7 @@ The closed-loop decks (regulation, load step, wake-up, quiescent, load fall and 
 
 The regulation bench ends with the fall from 10 to 5 mA (the fall_error_5ma row), so the load-fall bench runs only the fall to 0.5 mA at the three corners and both falls at 1.14 V. The comparator's offset samples ramp the lower comparator alone, and its latency has a run of its own, so the planted clock-buffer fault reruns only the short resolve run. The accuracy samples skip the small-signal sweeps (benches/accuracy.sp), and the power-down bench stops at 200 ns.
 
-The machine that ran CI on 2026-12-25 and 2026-12-26 took 2.3 to 2.4 times the CPU of earlier runs for the same work (doc/records.rst, Simulator settings for the closed-loop benches, and the accuracy samples of the runs below). At that speed CI took 148 minutes on commit a61c802, over the 120 minutes at which a run does not land, and a closed-loop microsecond of the whole circuit costs about 250 s of CPU with eight runs on the cores. With the cut benches the landing run of commit 6607bfb took 108 minutes, still over the project's own bound of 45 minutes, and both bounds are listed in signoff/pending (ci_cpu, ci_wall).
+The machine that ran CI on 2026-12-25 and 2026-12-26 took 2.3 to 2.4 times the CPU of earlier runs for the same work (doc/records.rst, Simulator settings for the closed-loop benches, and the accuracy samples of the runs below). At that speed CI took 148 minutes on commit a61c802, over the 120 minutes at which a run does not land, and a closed-loop microsecond of the whole circuit costs about 250 s of CPU with eight runs on the cores. With the cut benches the landing run of commit 6607bfb took 108 minutes, and the run of commit c28f1ae, with the shed bench, took 80 minutes and 615 CPU-minutes on a machine that ran the slow_cold regulation run in under an hour. Both are over the project's own bounds of 45 minutes and 200 CPU-minutes, which signoff/pending lists (ci_cpu, ci_wall).
 
 | CI run (`.ci/run`, clean clone, empty HOME) | wall time | CPU time (user and system) | verdict |
 |---|---|---|---|
@@ -108,6 +108,7 @@ The machine that ran CI on 2026-12-25 and 2026-12-26 took 2.3 to 2.4 times the C
 | commit 5147a3b, with the four-finger array, the boost stop on vcz and the cut benches | stopped after about 62 minutes, once the regulation run at slow_cold had read 30.9 mV | not measured | no verdict line; function and park_exits had failed at slow_cold (design failures, PARK's step down at 0.5 mA leaves the window at slow_cold) |
 | commit 3c120c0, as 5147a3b with the boost stop back on VLO | stopped after about 60 minutes | not measured | no verdict line; the regulation and 0.5 mA load-fall runs at slow_cold had stopped on a timestep too small |
 | commit 6607bfb (the landing run), with the cut benches on the circuit of a61c802 | 6459 s | not reported | passed |
+| commit c28f1ae, with the shed bench, cloned into a `mktemp -d` folder with ../shared beside it | 4826 s | 615 min (36743 s user, 167 s system) | SIGNOFF OPEN: every failure (psrr_1k, undershoot, wakeup, shed_dip, comparator_latency, amplifier_gain at slow_cold) on the pending list |
 
 The run of commit a61c802 spent its time as below, taken from each run folder's first and last file times (each ngspice run holds one core, and the sum, 1041 minutes, is near the 1067 CPU-minutes that GNU time measured). The planted faults took another 922 s of wall time after the rows.
 
