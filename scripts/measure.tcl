@@ -249,10 +249,10 @@ proc measure_wakeup {columns parameters} {
     return [list settle_us [expr {1e6 * ($last - $release)}]]
 }
 
-# Steps down that PARK takes: the code falls by one at an edge where "parked" was high 3 ns
-# before. Each is read as the lowest VOUT under 1 V over the read time that follows it, since a
-# falling load holds VOUT near the upper edge of the window before most steps. A step too late for
-# a whole read is counted as unread, and a run with no step read is an error.
+# Steps down that PARK takes: the code falls by one at an edge where "parked" was high over the
+# 10 to 3 ns before it. Each is read as the lowest VOUT under 1 V over the read time that follows
+# it, since a falling load holds VOUT near the upper edge of the window before most steps. A step
+# too late for a whole read is counted as unread, and a run with no step read is an error.
 proc measure_shed {columns parameters} {
     set times [column $columns time]
     set vout [column $columns v(vout)]
@@ -264,26 +264,12 @@ proc measure_shed {columns parameters} {
     set end [lindex $times end]
     set steps {}
     set previous_code {}
-    set history {}
-    foreach t $times c $code p $parked {
-        if {$previous_code ne "" && $c < $previous_code - 0.5 && $t > $release} {
-            # parked 3 ns before the step: the last point at or before that time
-            set was_parked 0
-            foreach {ht hp} $history {
-                if {$ht <= $t - 3e-9} {
-                    set was_parked [expr {$hp > $threshold}]
-                }
-            }
-            if {$was_parked} {
-                lappend steps $t
-            }
+    foreach t $times c $code {
+        if {$previous_code ne "" && $c < $previous_code - 0.5 && $t > $release
+                && [window_mean $times $parked [expr {$t - 10e-9}] [expr {$t - 3e-9}]] > $threshold} {
+            lappend steps $t
         }
         set previous_code $c
-        lappend history $t $p
-        # keep about 10 ns of history
-        while {[llength $history] > 2 && [lindex $history 2] < $t - 10e-9} {
-            set history [lrange $history 2 end]
-        }
     }
     set worst {}
     set worst_time 0.0
