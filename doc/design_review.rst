@@ -143,7 +143,7 @@ The plan was reviewed twice by hand calculation before design work, first agains
      - at_ceiling at 0.37 of a unit's floor current; boost legs halve above codes 4, 8 and 16.
      - fall_error, fall_error_5ma, fall_error_low_supply, phase_margin_after_fall
    * - 27
-     - A unit that PARK sheds at the band edge still carries up to 0.37 of its floor current, and VOUT falls 26 to 70 mV before "below" and the sink boost act.
+     - A unit that PARK sheds at the band edge still carries up to 0.37 of its floor current, and VOUT falls 27 to 70 mV (CI c28f1ae) before "below" and the sink boost act.
      - misses function
      - Not built yet.
      - shed_dip row (shed bench, pending)
