@@ -145,7 +145,7 @@ The run of commit a61c802 spent its time as below, taken from each run folder's 
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (with libvvp for d_cosim), Verilator 5 for the model and the controller bench, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the controller's routed flow, Magic, netgen and KLayout for the drawn array, tclsh 8.6, and gnuplot and $PYTHON_EXE with its klayout module for the plots. `signoff` judges every row of the specification from the benches; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists each unmet row and each part not built yet with its reason. The newest clean-clone CI run that reached its verdict (commit a61c802, in the table under Simulation cost) ended in SIGNOFF OPEN, and the macro is not signed off.
+The project needs `signoff`, the sign-off command installed on the build machine, besides ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 (with libvvp for d_cosim), Verilator 5 for the model and the controller bench, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the controller's routed flow, Magic, netgen and KLayout for the drawn array, tclsh 8.6, and gnuplot and $PYTHON_EXE with its klayout module for the plots. `signoff` judges every row of the specification from the benches; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists each unmet row and each part not built yet with its reason. The newest clean-clone CI run (commit c28f1ae, in the table under Simulation cost) ended in SIGNOFF OPEN, and the macro is not signed off.
 
 ## Running
 
