@@ -1165,6 +1165,26 @@ Runs of the shed bench (``signoff sim signoff/codra.toml shed --corner CORNER --
      - 25.6 mV
      - not run
      - 32.1 mV
+   * - bucket at a copy of vfloor on vcz while parked is low, 7.9 and 4.5 pF at codes 1 and 2 (branch shed-bucket, 2026-12-27)
+     - 10.5 mV
+     - -3.0 mV
+     - 29.8 mV
+   * - the same bucket shared for a 40 ns pulse from the fall of parked (branch shed-bucket2)
+     - 9.8 mV
+     - 6.8 mV
+     - 29.0 mV
+   * - the pulse with the source boost held off during it (branch shed-bucket3)
+     - 46.1 mV
+     - 32.1 mV
+     - 26.9 mV
+   * - the pulse, 11.5 pF at code 1 (branch shed-bucket5)
+     - not run
+     - not run
+     - stopped at 5.19 us, 19.3 mV before it
+   * - the pulse, 11.5 and 6.3 pF at codes 1 and 2 (branch shed-bucket6, the circuit on main)
+     - 9.8 mV
+     - not run (no step reaches code 2)
+     - 11.0 mV
 
 The ideal pulse is a sink from VLO of dv / 8.2 kOhm that starts at each step down and decays with the time constant of the damping resistor and the compensation capacitors (120.5 ns), so that VLO moves down by dv at once and stays there, with dv = k ln((n + 1) / n) for the code n after the step. With k = 200 mV at fast_hot VOUT rises to 1.030 V after the dip. With the 16-cycle rule alone every step at fast_hot is taken with VOUT inside the window (0.9916 and 1.0036 V before the steps), and the dips stay, so they come from the step and not from the falling load.
 
@@ -1176,3 +1196,9 @@ Read from these runs:
 - The move of VLO that a step needs at the band edge is about 0.7 / n of (VLO - vfloor) at every corner (0.68, 0.72 and 0.69), against 0.28, 0.26 and 0.34 of VLO itself, so a feedforward referred to vfloor follows the corners.
 - A step taken on "above" comes with the source boost's drop of 10 uA through the 8.2 kOhm resistor at codes up to 4, which lifts VLO by about 80 mV as the unit goes. At fast_hot the dip is the sum of both, and the source boost must stop at the step.
 - One bucket size serves codes 1 to 4, whose need differs by 4 to 1, so the code needs legs down to code 1.
+
+The bucket rows are runs on 2026-12-27 of branches from commit 7f55a31 (the circuit of commit a61c802 with the shed bench). A negative figure means that VOUT stayed above 1.0 V in the 0.5 us after every step. Read from them:
+
+- With the bucket, VLO moves within about 10 ns of the step. At fast_hot the step from 2 to 1 moved VLO by 93 mV with 7.9 pF, and VOUT kept falling until "below" and the sink boost took VLO a further 30 mV down; 11.5 pF moved it by 121 mV and left a dip of 6.1 mV.
+- A step taken on "above" still comes with the source boost's lift of VLO for 10 to 20 ns. Holding the boost off for the pulse kept VOUT above the window longer, and at typical TRACK's next step came 30 ns after PARK's, so two units went at once (VOUT 0.954 V).
+- The share also acts at a step up. In the sign-off run on branch shed-bucket5 (``make rtl test layout`` and ``signoff run`` in its worktree, stopped unfinished) the load-step undershoot read 50.9, 52.2 and 44.0 mV (typical, slow_cold, fast_hot) against 56.0, 52.6 and 40.9 mV in the clean-clone CI run of commit c28f1ae, and the wake-up 1.66, 2.26 and 1.39 us against 1.75, 2.47 and 1.39 us.
