@@ -89,7 +89,7 @@ cabove above 0 3f
 * WIRING
 * The top level's wire loads, with the nets of the other blocks grounded.
 xwires 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 aen 0 ckg ck below above 0 0 0 fb fb_lo fb_hi vreff nbias pbias vfloor 0 codra_wires
++ 0 aen ckg ck below above 0 0 0 fb fb_lo fb_hi vreff nbias pbias vfloor 0 codra_wires
 
 .control
 save ckg below above vreff fb_lo fb_hi vout vcmp#branch vcmp_hi#branch vclk#branch

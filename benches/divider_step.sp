@@ -36,7 +36,7 @@ xdiv vout fb fb_lo fb_hi aen 0 codra_divider
 * LOADS ON THE TAPS
 xbelow vreff fb_lo ck below vin_cmp 0 codra_cmp
 xabove fb_hi vreff ck above vin_cmp 0 codra_cmp
-xea fb vreff vlo at_floor at_ceiling below above vin aen 0 0 0 0 0 0 nbias pbias vfloor vin 0 codra_ea
+xea fb vreff vlo at_floor at_ceiling below above aen 0 0 0 nbias pbias vfloor vin 0 codra_ea
 .ic v(xbelow.run)=0 v(xabove.run)=0
 
 * controller flip-flops
@@ -47,7 +47,7 @@ cabove above 0 3f
 * The top level's wire loads, with the array's nets grounded. VLO sits on a clamp here, because the
 * amplifier runs open, and its load does not reach the input pair.
 xwires 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 aen 0 ckg ck below above at_floor at_ceiling vlo fb fb_lo fb_hi vreff nbias pbias vfloor 0 codra_wires
++ 0 aen ckg ck below above at_floor at_ceiling vlo fb fb_lo fb_hi vreff nbias pbias vfloor 0 codra_wires
 
 .control
 save vout fb fb_lo fb_hi below above

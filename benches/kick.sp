@@ -6,7 +6,7 @@ CODRA at a fixed code with the comparators and the slew boost live, kicked by a 
 
 xdut en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ on aen vin ckg below above at_floor at_ceiling fb fb vref ibias vout vin 0 codra_core
++ on aen ckg below above at_floor at_ceiling fb fb vref ibias vout vin 0 codra_core
 
 * SUPPLY AND INPUTS
 vvin vin_source 0 {vdd}

@@ -221,16 +221,6 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
     return 1.0;
   endfunction
 
-  // shed feedforward bucket chosen by the code after the step, in pF (codra_ea's xsf_c legs)
-  function automatic real bucket_pf(input logic [31:0] enabled);
-    if (!enabled[1]) return 11.5;
-    if (!enabled[2]) return 6.3;
-    if (!enabled[3]) return 3.1;
-    if (!enabled[8]) return 1.7;
-    if (!enabled[16]) return 0.83;
-    return 0.45;
-  endfunction
-
   function automatic real clip(input real x, input real limit);
     if (x > limit) return limit;
     if (x < -limit) return -limit;
@@ -275,7 +265,6 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
   real boost_scale;
   real i_fast;          // fixed help into VOUT while below, out of it while above
   real tau_fast;
-  real bucket_ref;      // the bucket's charge level, a copy of the floor reference
 
   // STATE
   real vout;
@@ -290,7 +279,6 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
   real boost_up;        // source current into VLO
   real boost_down;      // sink current out of VLO
   real fast;            // fixed help into VOUT
-  logic parked_last;
   int  code_seen;       // code acting on VLO's charge
   int  code_active;     // code acting on the array current
   int  code_pending;
@@ -380,7 +368,6 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
     boost_scale   = param_or("boost_scale", 1.0);
     i_fast        = param_or("fast_ua", 0.0) * 1e-6;
     tau_fast      = param_or("fast_tau_ns", 2.0) * 1e-9;
-    bucket_ref    = param("floor_flag_v");
 
     unit_vlo_first  = param("unit_vlo_first_v");
     unit_vlo_step   = param("unit_vlo_step_v");
@@ -408,7 +395,6 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
     decision_due = -1.0; below_next = 1'b0; above_next = 1'b0;
     below = 1'b0; above = 1'b0; at_floor = 1'b0; at_ceiling = 1'b0;
     i_array = 0.0; clk_last = 1'b0;
-    parked_last = 1'b0;
     vout_v = 0.0;
 
     if ($value$plusargs("start_vout=%f", start_vout)) begin
@@ -508,13 +494,6 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
         below = 1'b0;
         above = 1'b0;
       end
-
-      // shed feedforward
-      // As parked falls, the bucket at the floor reference shares its charge with vcz at once, which
-      // moves VLO by (vcz - vfloor) Cb / (Cc + Cb).
-      if (parked_last && !parked && aen)
-        vcz = (c_comp * vcz + bucket_pf(en) * 1e-12 * bucket_ref) / (c_comp + bucket_pf(en) * 1e-12);
-      parked_last = parked;
 
       // slew boost
       target   = (aen && above) ? boost_scale * boost_share(en) * boost_at(vlo, 0) : 0.0;

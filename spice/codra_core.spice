@@ -5,7 +5,7 @@
 
 .subckt codra_core en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ on aen parked ckg below above at_floor at_ceiling fb fbin vref ibias vout vin vss
++ on aen ckg below above at_floor at_ceiling fb fbin vref ibias vout vin vss
 
 * POWER STAGE
 xarray en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
@@ -13,8 +13,7 @@ xarray en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + on vlo vin vout vss codra_array
 
 * ANALOG LOOP
-xea fbin vreff vlo at_floor at_ceiling below above parked aen en1 en2 en3 en4 en8 en16 nbias pbias vfloor
-+ vin vss codra_ea
+xea fbin vreff vlo at_floor at_ceiling below above aen en4 en8 en16 nbias pbias vfloor vin vss codra_ea
 xbias ibias vref aen vreff nbias pbias vfloor vin vss codra_bias
 xdiv vout fb fb_lo fb_hi aen vss codra_divider
 
@@ -62,5 +61,5 @@ xcout33 vout vss cap_cmim w=70u l=70u
 * WIRING
 xwires en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ on aen parked ckg ck below above at_floor at_ceiling vlo fb fb_lo fb_hi vreff nbias pbias vfloor vss codra_wires
++ on aen ckg ck below above at_floor at_ceiling vlo fb fb_lo fb_hi vreff nbias pbias vfloor vss codra_wires
 .ends codra_core

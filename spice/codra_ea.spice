@@ -1,5 +1,4 @@
-.subckt codra_ea fbin vreff vlo at_floor at_ceiling below above parked aen en1 en2 en3 en4 en8 en16 nbias pbias vfloor vin
-+ vss
+.subckt codra_ea fbin vreff vlo at_floor at_ceiling below above aen en4 en8 en16 nbias pbias vfloor vin vss
 
 * POWER-DOWN
 xpd_ip aenb aen vin vin sg13_lv_pmos w=0.3u l=0.13u
@@ -144,77 +143,6 @@ xbk_moff bkm lowerb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xcc0 vcz vin cap_cmim w=70u l=70u                     ; 2 x 7.35 pF puts the crossover near 110 kHz at 5 mA, for 30 dB of rejection at 1 kHz
 xcc1 vcz vin cap_cmim w=70u l=70u
 xcz vlo vcz vss rppd w=1u l=30u                       ; L: 8.2 kOhm, zero near 1.3 MHz; 3.1 kOhm still cycled at fast_hot
-
-* SHED FEEDFORWARD
-* A unit that PARK sheds at the band edge still carries about 0.37 of its floor current, and the
-* remaining n - 1 units make it up once VLO has fallen by about 0.7/n of (VLO - vfloor), n being the
-* code before the step. As parked falls, a bucket held at a copy of vfloor is shared with vcz for
-* about 30 ns, which moves vcz by (vcz - vfloor) Cb / (Cc + Cb) within about 10 ns, so VLO moves
-* before VOUT leaves the window. With Cb = Cc 0.7 / (n - 0.7) the move is the one the step needs,
-* and it follows the corners through vfloor and the band. The legs drop out as the code rises. At a
-* step up VLO sits at the floor, so the share moves it by little. The pulse keeps the bucket off vcz
-* in the wake-up's TRACK, and the bucket refills outside it.
-
-* bucket reference, a copy of vfloor at ten times its current
-xsf_src0 vfc pbias vin vin sg13_lv_pmos w=2u l=2u     ; W: 2 uA, same as xfl_src, ten in all
-xsf_src1 vfc pbias vin vin sg13_lv_pmos w=2u l=2u
-xsf_src2 vfc pbias vin vin sg13_lv_pmos w=2u l=2u
-xsf_src3 vfc pbias vin vin sg13_lv_pmos w=2u l=2u
-xsf_src4 vfc pbias vin vin sg13_lv_pmos w=2u l=2u
-xsf_src5 vfc pbias vin vin sg13_lv_pmos w=2u l=2u
-xsf_src6 vfc pbias vin vin sg13_lv_pmos w=2u l=2u
-xsf_src7 vfc pbias vin vin sg13_lv_pmos w=2u l=2u
-xsf_src8 vfc pbias vin vin sg13_lv_pmos w=2u l=2u
-xsf_src9 vfc pbias vin vin sg13_lv_pmos w=2u l=2u
-xsf_res vfc vss vss rppd w=0.5u l=32u                 ; L: 16.5 kOhm, a tenth of xfl_res; refills 11.5 pF in about 0.2 us
-
-* share pulse from the fall of parked: NOR of parked and parkedb delayed by 40 ns
-xsf_pbp parkedb parked vin vin sg13_lv_pmos w=0.3u l=0.13u
-xsf_pbn parkedb parked vss vss sg13_lv_nmos w=0.15u l=0.13u
-xsf_dr parkedb pdly vss rppd w=0.5u l=194u            ; L: 100 kOhm
-xsf_dc pdly vss cap_cmim w=16.3u l=16.3u              ; 0.4 pF, 40 ns with xsf_dr
-xsf_gpa gm parked vin vin sg13_lv_pmos w=0.6u l=0.13u
-xsf_gpb fire pdly gm vin sg13_lv_pmos w=0.6u l=0.13u
-xsf_gna fire parked vss vss sg13_lv_nmos w=0.15u l=0.13u
-xsf_gnb fire pdly vss vss sg13_lv_nmos w=0.15u l=0.13u
-xsf_fbp fireb fire vin vin sg13_lv_pmos w=0.3u l=0.13u
-xsf_fbn fireb fire vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-* leg selects, high up to codes 1, 2, 3, 8 and 16
-xsf_s1p sel1 en1 vin vin sg13_lv_pmos w=0.3u l=0.13u
-xsf_s1n sel1 en1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xsf_s2p sel2 en2 vin vin sg13_lv_pmos w=0.3u l=0.13u
-xsf_s2n sel2 en2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xsf_s3p sel3 en3 vin vin sg13_lv_pmos w=0.3u l=0.13u
-xsf_s3n sel3 en3 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xsf_s8p sel8 en8 vin vin sg13_lv_pmos w=0.3u l=0.13u
-xsf_s8n sel8 en8 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xsf_s16p sel16 en16 vin vin sg13_lv_pmos w=0.3u l=0.13u
-xsf_s16n sel16 en16 vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-* buckets
-* The code after the step selects Cb = 11.5, 6.3, 3.1, 1.7, 0.83 and 0.45 pF (codes 1, 2, 3, 4 to 8,
-* 9 to 16 and above) against 7.9, 4.5, 3.1, 2.4 to 1.2, 1.1 to 0.63 and 0.6 to 0.33 pF from 0.7/n.
-* The steps to codes 1 and 2 need more than 0.7/n, as a unit's current grows faster than linearly
-* with its gate drive: at fast_hot about 0.46 and 0.30 of (VLO - vfloor).
-xsf_share vcz fire share vss sg13_lv_nmos w=8u l=0.13u ; W: with xsf_e1, shares 11.5 pF within about 10 ns
-xsf_c0 share vss cap_cmim w=17.3u l=17.3u             ; 0.45 pF at every code
-xsf_c16 b16 vss cap_cmim w=15.9u l=15.9u              ; 0.38 pF up to code 16
-xsf_c8 b8 vss cap_cmim w=24.1u l=24.1u                ; 0.87 pF up to code 8
-xsf_c3 b3 vss cap_cmim w=30.5u l=30.5u                ; 1.4 pF up to code 3
-xsf_c2 b2 vss cap_cmim w=46.2u l=46.2u                ; 3.2 pF up to code 2
-xsf_c1 b1 vss cap_cmim w=58.9u l=58.9u                ; 5.2 pF at code 1
-xsf_e16 share sel16 b16 vss sg13_lv_nmos w=1u l=0.13u ; W: leg switches in proportion to their buckets
-xsf_e8 share sel8 b8 vss sg13_lv_nmos w=1u l=0.13u
-xsf_e3 share sel3 b3 vss sg13_lv_nmos w=4u l=0.13u
-xsf_e2 share sel2 b2 vss sg13_lv_nmos w=4u l=0.13u
-xsf_e1 share sel1 b1 vss sg13_lv_nmos w=8u l=0.13u
-xsf_r0 share fireb vfc vss sg13_lv_nmos w=1u l=0.13u  ; refill switches, open during the pulse
-xsf_r16 b16 fireb vfc vss sg13_lv_nmos w=1u l=0.13u
-xsf_r8 b8 fireb vfc vss sg13_lv_nmos w=1u l=0.13u
-xsf_r3 b3 fireb vfc vss sg13_lv_nmos w=1u l=0.13u
-xsf_r2 b2 fireb vfc vss sg13_lv_nmos w=1u l=0.13u
-xsf_r1 b1 fireb vfc vss sg13_lv_nmos w=2u l=0.13u
 
 * FLOOR FLAG
 * The comparators sense VLO on a gate. A branch that takes more than half of its tail outruns the

@@ -2,7 +2,7 @@
 
 .subckt codra_wires en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ on aen parked ckg ck below above at_floor at_ceiling vlo fb fb_lo fb_hi vreff nbias pbias vfloor vss
++ on aen ckg ck below above at_floor at_ceiling vlo fb fb_lo fb_hi vreff nbias pbias vfloor vss
 
 * controller to the drawn array, whose own wiring comes from its extraction
 cw_array_en0 en0 vss 15f ; 100 um from the controller
@@ -44,7 +44,6 @@ cw_ea_fb fb vss 15f
 cw_ea_vreff vreff vss 15f
 cw_ea_at_floor at_floor vss 15f
 cw_ea_at_ceiling at_ceiling vss 15f
-cw_ea_parked parked vss 15f
 cw_ea_nbias nbias vss 15f
 cw_ea_pbias pbias vss 15f
 cw_ea_vfloor vfloor vss 15f
