@@ -302,7 +302,7 @@ The quiescent current is a row at typical alone, as the specification states it.
 
 The undershoot at typical and slow_cold, the comparator latency, the amplifier at fast_hot, the supply rejection at 1 kHz and the wake-up at slow_cold are the open work of the loop dynamics and the amplifier, which signoff/pending describes. The supply rejection stays under 3 dB from about 110 kHz to 10 MHz at 5 mA and to 22 MHz at 10 mA (see the curve below), so the stretch row at 100 kHz is far from met.
 
-The regulation bench's windows hold no step down, so its error row does not show what a removed unit does. A unit that PARK removes at at_ceiling still carries about 0.37 of its floor current. As parked falls, the amplifier shares a bucket held at a copy of vfloor with its compensation node for about 30 ns, which moves VLO within about 10 ns by what the remaining units need (about 0.7/n of VLO's height above vfloor for a step from code n, more at codes 2 and 1), before VOUT leaves the window. On the shed bench, where 3 mA falls to 0.5 mA at 1 mA/us, the deepest VOUT under 1.0 V after a step down is 9.8 mV at typical and 11.0 mV at fast_hot (signoff sim of the circuit on its study branch, recorded runs, Step down by PARK: feedforward studies) against 15 mV. A run that holds the load steady near a band edge and then drifts it slowly through the edge is not built (shed_in_window on signoff/pending).
+The regulation bench's windows hold no step down, so its error row does not show what a removed unit does. A unit that PARK removes at at_ceiling still carries about 0.37 of its floor current, and VOUT falls until it has crossed the window's lower edge and "below" has passed the comparator latency. On the shed bench, where 3 mA falls to 0.5 mA at 1 mA/us, VOUT falls to 0.968, 0.973 and 0.930 V after a step down (typical, slow_cold, fast_hot; signoff sim on commit d8eb994, and the same in the clean-clone CI run of commit c28f1ae), and at slow_cold also after a step taken with the load held at 0.5 mA, so the main function is not held when the load drifts down through a band edge. This is the shed_dip row on signoff/pending.
 
 Controller
 ----------

@@ -145,8 +145,8 @@ The plan was reviewed twice by hand calculation before design work, first agains
    * - 27
      - A unit that PARK sheds at the band edge still carries up to 0.37 of its floor current, and VOUT falls 27 to 70 mV (CI c28f1ae) before "below" and the sink boost act.
      - misses function
-     - A bucket at a copy of vfloor shares with vcz for 30 ns as parked falls, sized by the code after the step.
-     - shed_dip row (shed bench)
+     - Not built yet.
+     - shed_dip row (shed bench, pending)
 
 Figures of the covering rows
 ----------------------------
