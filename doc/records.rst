@@ -1165,23 +1165,23 @@ Runs of the shed bench (``signoff sim signoff/codra.toml shed --corner CORNER --
      - 25.6 mV
      - not run
      - 32.1 mV
-   * - bucket at a copy of vfloor on vcz while parked is low, 7.9 and 4.5 pF at codes 1 and 2 (branch shed-bucket, 2026-12-27)
+   * - bucket at a copy of vfloor on vcz while parked is low, 7.9 and 4.5 pF at codes 1 and 2 (branch shed-bucket, commit 892a838)
      - 10.5 mV
      - -3.0 mV
      - 29.8 mV
-   * - the same bucket shared for a 40 ns pulse from the fall of parked (branch shed-bucket2)
+   * - the same bucket shared for a 40 ns pulse from the fall of parked (branch shed-bucket2, commit ec39473)
      - 9.8 mV
      - 6.8 mV
      - 29.0 mV
-   * - the pulse with the source boost held off during it (branch shed-bucket3)
+   * - the pulse with the source boost held off during it (branch shed-bucket3, commit 30eb696)
      - 46.1 mV
      - 32.1 mV
      - 26.9 mV
-   * - the pulse, 11.5 pF at code 1 (branch shed-bucket5)
+   * - the pulse, 11.5 pF at code 1 (branch shed-bucket5, commit a47f407)
      - not run
      - not run
      - stopped at 5.19 us, 19.3 mV before it
-   * - the pulse, 11.5 and 6.3 pF at codes 1 and 2 (branch shed-bucket6)
+   * - the pulse, 11.5 and 6.3 pF at codes 1 and 2 (branch shed-bucket6, commit 2104dca)
      - 9.8 mV
      - not run (no step reaches code 2)
      - 11.0 mV
@@ -1201,4 +1201,4 @@ The bucket rows are runs on 2026-12-27 of branches from commit 7f55a31 (the circ
 
 - With the bucket, VLO moves within about 10 ns of the step. At fast_hot the step from 2 to 1 moved VLO by 93 mV with 7.9 pF, and VOUT kept falling until "below" and the sink boost took VLO a further 30 mV down; 11.5 pF moved it by 121 mV and left a dip of 6.1 mV.
 - A step taken on "above" still comes with the source boost's lift of VLO for 10 to 20 ns. Holding the boost off for the pulse kept VOUT above the window longer, and at typical TRACK's next step came 30 ns after PARK's, so two units went at once (VOUT 0.954 V).
-- The share also acts at a step up and at a step down of the wake-up. In the sign-off run on branch shed-bucket5 (``make rtl test layout`` and ``signoff run`` in its worktree, stopped unfinished) the load-step undershoot read 50.9, 52.2 and 44.0 mV (typical, slow_cold, fast_hot) against 56.0, 52.6 and 40.9 mV in the clean-clone CI run of commit c28f1ae, the wake-up 1.66, 2.26 and 1.39 us against 1.75, 2.47 and 1.39 us, and the regulation run's error 8.35, 10.67 and 49.24 mV against 3.07, 11.05 and 12.49 mV. At fast_hot TRACK parked at code 4 after the 0.5 to 5 mA edge, and code 4 cycled by 81.0 mV there, so the feedforward stayed off main.
+- The share also acts at a step up and at a step down of the wake-up. In the sign-off run on branch shed-bucket5 (commit a47f407, ``make rtl test layout`` and ``signoff run`` in its worktree, stopped unfinished) the load-step undershoot read 50.9, 52.2 and 44.0 mV (typical, slow_cold, fast_hot) against 56.0, 52.6 and 40.9 mV in the clean-clone CI run of commit c28f1ae, the wake-up 1.66, 2.26 and 1.39 us against 1.75, 2.47 and 1.39 us, and the regulation run's error 8.35, 10.67 and 49.24 mV against 3.07, 11.05 and 12.49 mV. At fast_hot TRACK parked at code 4 after the 0.5 to 5 mA edge, and code 4 cycled by 81.0 mV there, so the feedforward stayed off main.
