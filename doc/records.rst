@@ -1201,4 +1201,4 @@ The bucket rows are runs on 2026-12-27 of branches from commit 7f55a31 (the circ
 
 - With the bucket, VLO moves within about 10 ns of the step. At fast_hot the step from 2 to 1 moved VLO by 93 mV with 7.9 pF, and VOUT kept falling until "below" and the sink boost took VLO a further 30 mV down; 11.5 pF moved it by 121 mV and left a dip of 6.1 mV.
 - A step taken on "above" still comes with the source boost's lift of VLO for 10 to 20 ns. Holding the boost off for the pulse kept VOUT above the window longer, and at typical TRACK's next step came 30 ns after PARK's, so two units went at once (VOUT 0.954 V).
-- The share also acts at a step up and at a step down of the wake-up. In the sign-off run on branch shed-bucket5 (commit a47f407, ``make rtl test layout`` and ``signoff run`` in its worktree, stopped unfinished) the load-step undershoot read 50.9, 52.2 and 44.0 mV (typical, slow_cold, fast_hot) against 56.0, 52.6 and 40.9 mV in the clean-clone CI run of commit c28f1ae, the wake-up 1.66, 2.26 and 1.39 us against 1.75, 2.47 and 1.39 us, and the regulation run's error 8.35, 10.67 and 49.24 mV against 3.07, 11.05 and 12.49 mV. At fast_hot TRACK parked at code 4 after the 0.5 to 5 mA edge, and code 4 cycled by 81.0 mV there, so the feedforward stayed off main.
+- The share also acts at a step up and at a step down of the wake-up. In the sign-off run on branch shed-bucket5 (commit a47f407, ``make rtl test layout`` and ``signoff run`` in its worktree, stopped unfinished) the load-step undershoot read 50.9, 52.2 and 44.0 mV (typical, slow_cold, fast_hot) against 56.0, 52.6 and 40.9 mV in the clean-clone CI run of commit c28f1ae, the wake-up 1.66, 2.26 and 1.39 us against 1.75, 2.47 and 1.39 us, and the regulation run's error 8.35, 10.67 and 49.24 mV against 3.07, 11.05 and 12.49 mV. At fast_hot TRACK parked at code 4 after the 0.5 to 5 mA edge, as it does without the feedforward, but code 4 then cycled by 81.0 mV instead of settling, so the feedforward stayed off main. The regulation run at fast_hot of the 11.5 and 6.3 pF version (commit 2104dca, ``signoff sim``) took the same path to code 4, cycled between 0.954 and 1.049 V, and stopped on a timestep too small at 4.16 us.
