@@ -1185,6 +1185,10 @@ Runs of the shed bench (``signoff sim signoff/codra.toml shed --corner CORNER --
      - 9.8 mV
      - not run (no step reaches code 2)
      - 11.0 mV
+   * - the same, shared only with at_ceiling high, so not at a step up (branch shed-bucket7, commit 1969d9a)
+     - 8.7 mV
+     - not run
+     - 11.0 mV
 
 The ideal pulse is a sink from VLO of dv / 8.2 kOhm that starts at each step down and decays with the time constant of the damping resistor and the compensation capacitors (120.5 ns), so that VLO moves down by dv at once and stays there, with dv = k ln((n + 1) / n) for the code n after the step. With k = 200 mV at fast_hot VOUT rises to 1.030 V after the dip. With the 16-cycle rule alone every step at fast_hot is taken with VOUT inside the window (0.9916 and 1.0036 V before the steps), and the dips stay, so they come from the step and not from the falling load.
 
