@@ -111,6 +111,7 @@ The machine that ran CI on 2026-12-25 and 2026-12-26 took 2.3 to 2.4 times the C
 | commit 3c120c0, as 5147a3b with the boost stop back on VLO | stopped after about 60 minutes | not measured | no verdict line; the regulation and 0.5 mA load-fall runs at slow_cold had stopped on a timestep too small |
 | commit 6607bfb (the landing run), with the cut benches on the circuit of a61c802 | 6459 s | not reported | passed |
 | commit c28f1ae, with the shed bench, cloned into a `mktemp -d` folder with ../shared beside it | 4826 s | 615 min (36743 s user, 167 s system) | SIGNOFF OPEN: every failure (psrr_1k, undershoot, wakeup, shed_dip, comparator_latency, amplifier_gain at slow_cold) on the pending list |
+| commit 42898a6, the circuit of c28f1ae with documents changed, cloned into a `mktemp -d` folder with ../shared beside it, with up to five study runs of the shed feedforward sharing the 8 cores for its first 90 minutes | 7431 s, over the 120 minutes at which a run does not land | 776 min (46330 s user, 213 s system) | SIGNOFF OPEN: the same failures and figures as the run of c28f1ae |
 
 The run of commit a61c802 spent its time as below, taken from each run folder's first and last file times (each ngspice run holds one core, and the sum, 1041 minutes, is near the 1067 CPU-minutes that GNU time measured). The planted faults took another 922 s of wall time after the rows.
 
