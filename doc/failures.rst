@@ -771,4 +771,4 @@ The old drawing's run held code 4 through the window with VLO at 0.4376 V, just 
 
 The step is not confined to 0.5 mA or slow_cold. On the shed bench (3 mA falling to 0.5 mA at 1 mA/us, signoff sim on commit d8eb994) every step down that PARK takes leaves VOUT at 0.968, 0.973 and 0.930 V at typical, slow_cold and fast_hot. The fall holds VOUT near 1.022 to 1.026 V, so most steps are taken on "above" after 4 cycles of at_ceiling. At slow_cold two steps are taken in the hold at 0.5 mA on the 16-cycle rule, with VOUT at 0.996 and 0.995 V, and fall to 0.973 and 0.970 V. At fast_hot, where a unit at the band edge carries 648 uA, the steps from code 3 to 2 and 2 to 1 fall to 0.930 and 0.933 V. The shed_dip row reads these steps and is on signoff/pending. A first feedforward, buckets shared onto vcz after the step (recorded runs, Step down by PARK: feedforward studies), lifted the lowest VOUT to 0.985, 0.993 and 0.943 V. It missed at fast_hot because a step taken on "above" leaves the source boost on for 10 to 16 ns after it, and at code 4 and typical it lifted VOUT to 1.0317 V, because one bucket size serves codes 1 to 4. It stayed on its study branch.
 
-Attempt 2 (study branches shed-bucket to shed-bucket7, commits 892a838 to 1969d9a, not on main; recorded runs, Step down by PARK: feedforward studies) holds a bucket at vfc, a copy of vfloor at ten times its current, and shares it with vcz for about 30 ns from the fall of parked, so VLO moves by (vcz - vfloor) Cb / (Cc + Cb) within about 10 ns of the step, before VOUT leaves the window. Legs selected by en1, en2, en3, en8 and en16 give Cb for the code after the step. Referred to vfloor, the move follows the corners. On the shed bench the bucket sized by 0.7/n gave 9.8, 6.8 and 29.0 mV (typical, slow_cold, fast_hot). Holding the source boost off during the pulse made it worse (46.1, 32.1 and 26.9 mV): VOUT stayed above the window, and TRACK took a second step 30 ns after the first. At fast_hot the steps to codes 2 and 1 needed about 0.30 and 0.46 of (VLO - vfloor), more than 0.7/n, and with 6.3 and 11.5 pF there the bench gave 9.8 mV at typical and 11.0 mV at fast_hot, so the shed_dip row was met at every corner. It was taken back before it landed: in a sign-off run of the 11.5 and 4.5 pF version (commit a47f407) the regulation run at fast_hot read 49.2 mV of error against 15 mV (12.49 mV before), because code 4 at 5 mA and fast_hot has two states, a quiet one and the 82 mV relay cycle of the boost's full 10 uA. The regulation run parks at code 4 after the 0.5 to 5 mA edge with or without the feedforward (3.38 us in both, and in the clean-clone CI run of commit c28f1ae); without it the code settles in the quiet state, and with it in the cycle. The share at the wake-up's step down from 2 to 1 (0.92 us) already moves the path: VOUT's low point after it is 0.952 V at 1.19 us against 0.926 V at 1.09 us. The feedforward waits for that cycle to be mended, A copy that shares only with at_ceiling high (branch shed-bucket7, commit 1969d9a) gave 8.7 and 11.0 mV on the shed bench at typical and fast_hot; its regulation run at fast_hot was not read before the stop.
+Attempt 2 (study branches shed-bucket to shed-bucket7, commits 892a838 to 1969d9a, not on main; figures in recorded runs, Step down by PARK: feedforward studies) holds a bucket at vfc, a copy of vfloor at ten times its current, and shares it with vcz for about 30 ns from the fall of parked, so VLO moves by (vcz - vfloor) Cb / (Cc + Cb) within about 10 ns of the step, before VOUT leaves the window. Legs selected by en1, en2, en3, en8 and en16 give Cb for the code after the step, and the steps to codes 2 and 1 need more than 0.7/n. With 11.5 and 6.3 pF at codes 1 and 2 the shed bench read 9.8 mV at typical and 11.0 mV at fast_hot (slow_cold, whose steps stay above code 2, read 6.8 mV with the same legs there). Holding the source boost off during the pulse made the dips worse, because TRACK then took a second step 30 ns after PARK's. Cause of the take-back: code 4 at 5 mA and fast_hot has two states, a quiet one and the 82 mV relay cycle of the boost's full 10 uA. The regulation run parks there after the 0.5 to 5 mA edge with or without the feedforward, and the share at the wake-up's step down moves its path so that it settles in the cycle (49.2 mV against 15 mV, commit a47f407). Fix: none on main yet; the feedforward waits for that cycle to be mended.

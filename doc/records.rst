@@ -1169,7 +1169,7 @@ Runs of the shed bench (``signoff sim signoff/codra.toml shed --corner CORNER --
      - 10.5 mV
      - -3.0 mV
      - 29.8 mV
-   * - the same bucket shared for a 40 ns pulse from the fall of parked (branch shed-bucket2, commit ec39473)
+   * - the same bucket shared for about 30 ns from the fall of parked (a 40 ns RC) (branch shed-bucket2, commit ec39473)
      - 9.8 mV
      - 6.8 mV
      - 29.0 mV
