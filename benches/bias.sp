@@ -14,7 +14,7 @@ rref vref_pin vref 500
 * BLOCKS
 * The amplifier is present so that its tails load nbias and pbias, and for the power-down current.
 xbias ibias vref aen vreff nbias pbias vfloor vin_bias 0 codra_bias
-xea vreff vreff vlo at_floor at_ceiling 0 0 aen 0 0 0 nbias pbias vfloor vin_ea 0 codra_ea ; both decisions low, boost idle
+xea vreff vreff vlo at_floor at_ceiling 0 0 aen 0 0 0 0 nbias pbias vfloor vin_ea 0 codra_ea ; both decisions low, boost idle
 
 * WIRING
 cw_vlo vlo 0 165f

@@ -36,7 +36,7 @@ xdiv vout fb fb_lo fb_hi aen 0 codra_divider
 * LOADS ON THE TAPS
 xbelow vreff fb_lo ck below vin_cmp 0 codra_cmp
 xabove fb_hi vreff ck above vin_cmp 0 codra_cmp
-xea fb vreff vlo at_floor at_ceiling below above aen 0 0 0 nbias pbias vfloor vin 0 codra_ea
+xea fb vreff vlo at_floor at_ceiling below above aen 0 0 0 0 nbias pbias vfloor vin 0 codra_ea
 .ic v(xbelow.run)=0 v(xabove.run)=0
 
 * controller flip-flops

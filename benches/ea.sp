@@ -27,7 +27,7 @@ rbelow below_src below 1k
 
 * BLOCKS
 xbias ibias vref aen vreff nbias pbias vfloor vin_bias 0 codra_bias
-xea fbin vreff vlo at_floor at_ceiling below above aen 0 0 0 nbias pbias vfloor vin_ea 0 codra_ea
+xea fbin vreff vlo at_floor at_ceiling below above aen 0 0 0 0 nbias pbias vfloor vin_ea 0 codra_ea
 
 * LOAD
 * Every unit is enabled so that VLO carries the largest gate load, and VOUT is held at 1.0 V.

@@ -13,7 +13,7 @@ rvref vref_pin vref 500
 vbelow below 0 0
 vabove above 0 0
 xbias ibias vref aen vreff nbias pbias vfloor vin 0 codra_bias
-xea fb vreff vlo at_floor at_ceiling below above aen nbias pbias vfloor vin 0 codra_ea
+xea fb vreff vlo at_floor at_ceiling below above aen 0 0 0 0 nbias pbias vfloor vin 0 codra_ea
 xdiv vout fb fb_lo fb_hi aen 0 codra_divider
 
 * ONE UNIT ENABLED

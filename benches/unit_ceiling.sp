@@ -15,7 +15,7 @@ vfb fbin 0 {vtest}
 vbelow below 0 0
 vabove above 0 0
 xbias ibias vref aen vreff nbias pbias vfloor vin 0 codra_bias
-xea fbin vreff vlo at_floor at_ceiling below above aen 0 0 0 nbias pbias vfloor vin 0 codra_ea
+xea fbin vreff vlo at_floor at_ceiling below above aen 0 0 0 0 nbias pbias vfloor vin 0 codra_ea
 
 * ONE UNIT ENABLED
 xarray on off off off off off off off off off off off off off off off

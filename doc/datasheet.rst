@@ -101,7 +101,7 @@ PD must be high while VIN ramps and is released once VIN is within 1.14 to 1.32 
 
 - TRACK adds a unit while VOUT is below the window (0.9825 to 1.0182 V) and removes one while it is above, at most one step every 3 cycles and never below code 1. It parks on the first sample after "below" that no longer reads "below", or after 4 samples inside the window.
 - PARK freezes the code, and the amplifier alone holds VOUT at 1.0 V. A unit is added when VOUT is below the window with at_floor, or when at_floor has held for 32 cycles with VOUT not above the window. A unit is removed when VOUT is above the window and at_ceiling has held for 4 cycles, or when at_ceiling holds for 16 cycles. Every step returns the controller to TRACK. at_floor is asserted where a unit carries its full current at the floor of VLO, and at_ceiling where it carries about 0.37 of it, so after the load falls PARK removes units until each carries more than that.
-- While a comparator reports VOUT outside the window, the amplifier's slew boost drives VLO with 10 uA up to code 4, 5 uA up to code 8, 2.5 uA up to code 16 and 1.25 uA above, so that one decision moves the array current by about as much at every code.
+- While a comparator reports VOUT outside the window, the amplifier's slew boost drives VLO with 10 uA up to code 4, 5 uA up to code 8, 2.5 uA up to code 16 and 1.25 uA above, so that one decision moves the array current by about as much at every code. The source half, which raises VLO and so lowers the array current, already drops to 5 uA at code 4, where four fast units at 5 mA (fast_hot) cycled with 10 uA.
 - PD high resets the controller, gates CLK, opens the divider and discharges VREFF and VLO.
 
 Electrical characteristics

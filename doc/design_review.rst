@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by hand calculation before design work, first against the requirements and then again on the plan alone. This table keeps every fault found, its fix and what now covers it. Rows 1 to 10 are from the first review and rows 11 to 13 from the second. Rows 14 and 15 were found in simulation after the slew boost was added, and their fixes went through the same hand calculation. Rows 16 to 20 are from a review of the loop dynamics after the array was drawn, and rows 21 to 24 from a review of the landing that followed it. A covering run named "not built yet" is on signoff/pending.
+The plan was reviewed twice by hand calculation before design work, first against the requirements and then again on the plan alone. This table keeps every fault found, its fix and what now covers it. Rows 1 to 10 are from the first review and rows 11 to 13 from the second. Rows 14 and 15 were found in simulation after the slew boost was added, and their fixes went through the same hand calculation. Rows 16 to 20 are from a review of the loop dynamics after the array was drawn, and rows 21 to 24 from a review of the landing that followed it. Rows 27 and 28 were found in simulation. A covering run named "not built yet" is on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,11 @@ The plan was reviewed twice by hand calculation before design work, first agains
      - misses function
      - Not built yet.
      - shed_dip row (shed bench, pending)
+   * - 28
+     - At codes 1 to 4 the boost's 10 uA moved VLO 82 mV at once; four fast units at 5 mA cycled by 82 mV.
+     - misses function
+     - The source half halves from code 4.
+     - relay_code4, wakeup_hold
 
 Figures of the covering rows
 ----------------------------

@@ -772,3 +772,31 @@ The old drawing's run held code 4 through the window with VLO at 0.4376 V, just 
 The step is not confined to 0.5 mA or slow_cold. On the shed bench (3 mA falling to 0.5 mA at 1 mA/us, signoff sim on commit d8eb994) every step down that PARK takes leaves VOUT at 0.968, 0.973 and 0.930 V at typical, slow_cold and fast_hot. The fall holds VOUT near 1.022 to 1.026 V, so most steps are taken on "above" after 4 cycles of at_ceiling. At slow_cold two steps are taken in the hold at 0.5 mA on the 16-cycle rule, with VOUT at 0.996 and 0.995 V, and fall to 0.973 and 0.970 V. At fast_hot, where a unit at the band edge carries 648 uA, the steps from code 3 to 2 and 2 to 1 fall to 0.930 and 0.933 V. The shed_dip row reads these steps and is on signoff/pending. A first feedforward, buckets shared onto vcz after the step (recorded runs, Step down by PARK: feedforward studies), lifted the lowest VOUT to 0.985, 0.993 and 0.943 V. It missed at fast_hot because a step taken on "above" leaves the source boost on for 10 to 16 ns after it, and at code 4 and typical it lifted VOUT to 1.0317 V, because one bucket size serves codes 1 to 4. It stayed on its study branch.
 
 Attempt 2 (study branches shed-bucket to shed-bucket7, commits 892a838 to 1969d9a, not on main; figures in recorded runs, Step down by PARK: feedforward studies) holds a bucket at vfc, a copy of vfloor at ten times its current, and shares it with vcz for about 30 ns from the fall of parked, so VLO moves by (vcz - vfloor) Cb / (Cc + Cb) within about 10 ns of the step, before VOUT leaves the window. Legs selected by en1, en2, en3, en8 and en16 give Cb for the code after the step, and the steps to codes 2 and 1 need more than 0.7/n. With 11.5 and 6.3 pF at codes 1 and 2 the shed bench read 9.8 mV at typical and 11.0 mV at fast_hot (slow_cold, whose steps stay above code 2, read 6.8 mV with the same legs there). Holding the source boost off during the pulse made the dips worse, because TRACK then took a second step 30 ns after PARK's. Cause of the take-back: code 4 at 5 mA and fast_hot has two states, a quiet one and the 82 mV relay cycle of the boost's full 10 uA. The regulation run parks there after the 0.5 to 5 mA edge with or without the feedforward, and the share at the wake-up's step down moves its path so that it settles in the cycle (49.2 mV against 15 mV, commit a47f407). Fix: none on main yet; the feedforward waits for that cycle to be mended.
+
+Relay cycle at code 4 and fast_hot
+----------------------------------
+
+With the boost legs, codes 1 to 4 kept the boost's full 10 uA, so one decision moved VLO by about 82 mV at once through the 8.2 kOhm damping resistor. At fast_hot a unit carries 1.73 mA at the floor against 0.77 mA at typical, and four units at 5 mA then swing the array current across the comparator window within one comparator latency. Code 4 at 5 mA had two states there, a quiet one and a relay cycle. The relay bench (the core frozen at code 4 and 5 mA, both comparators driving the boost, read from 0.5 to 1 us after its operating point) read 51.0 mV, VOUT between 0.968 and 1.051 V. The wakeup_hold bench (woken into 5 mA with 1 pF on IBIAS and the release 200 ns into the run) parked at code 3, the floor timer added the fourth unit at 1.13 us, and VOUT cycled by 82.6 mV until the run stopped on "Timestep too small" at 3.57 us. The regulation bench reaches code 4 at 5 mA through its 0.5 to 5 mA edge and settles in the quiet state, so the function row did not show the cycle.
+
+Attempts, each a study commit run with ``signoff sim`` one bench at one corner (relay: code 4, 5 mA, fast_hot; wake-up: the wakeup row's bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - relay, code 4
+     - wake-up
+   * - both halves at 5 uA from code 4 (branch fix-legs, commit 97c2678)
+     - 9.58 mV, settling
+     - 2.09 us at typical against 1.75 us before; wakeup_hold 2.0 mV at fast_hot
+   * - every leg of both halves one code earlier (branch fix-legs-shift, commit c039e9d)
+     - the same legs at code 4
+     - 1.24 us at fast_hot; not run at typical, where code 4 changes as in the row above
+   * - sink half at 5 uA from code 4 (branch fix-legs-snk, commit d28b9c8)
+     - 6.16 mV, settling
+     - 2.06 us at typical
+   * - source half at 5 uA from code 4 (branch fix-legs-src, commit c43bdfc)
+     - 4.04 mV, settling
+     - 1.75, 2.47 and 1.24 us (typical, slow_cold, fast_hot), against 1.75, 2.47 and 1.39 us before
+
+The wake-up's floor-timer climb at typical passes code 4 and needs the sink half's 10 uA to carry VLO down to the floor after each added unit; the source half at code 4 does not change it. Fix: the source half's 5 uA leg is switched off by en3 (from code 4), and the sink half keeps it to code 4 (en4). The frozen-code runs on the circuit before the fix read 10.5 mV at code 2 and 3 mA, 4.1 mV at code 3 and 5 mA, and 3.8 mV at code 14 and 10 mA at fast_hot, and 10.4 mV at code 8 and 5 mA and 13.5 mV at code 16 and 10 mA at typical, each VOUT settling from above with a swing under 4.2 mV. Code 8 at 10 mA and fast_hot, with 5 uA in both halves before and after the fix, did not finish within 60 minutes of signoff sim, so whether it cycles is not known (signoff/pending, relay_map). With the source legs one code earlier at every step (branch fix-legs-srcshift, commit 22de674) that case settles, 12.8 mV with a 5.9 mV swing.

@@ -213,11 +213,11 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
     return boost_source[i] + (x - i) * (boost_source[i + 1] - boost_source[i]);
   endfunction
 
-  // share of the boost legs left on by en4, en8 and en16
-  function automatic real boost_share(input logic [31:0] enabled);
+  // share of the boost legs left on by en8 and en16, and by en3 (source) or en4 (sink)
+  function automatic real boost_share(input logic [31:0] enabled, input int sink);
     if (enabled[16]) return 0.125;
     if (enabled[8]) return 0.25;
-    if (enabled[4]) return 0.5;
+    if (sink ? enabled[4] : enabled[3]) return 0.5;
     return 1.0;
   endfunction
 
@@ -496,9 +496,9 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
       end
 
       // slew boost
-      target   = (aen && above) ? boost_scale * boost_share(en) * boost_at(vlo, 0) : 0.0;
+      target   = (aen && above) ? boost_scale * boost_share(en, 0) * boost_at(vlo, 0) : 0.0;
       boost_up = target > boost_up ? boost_up + step * (target - boost_up) / tau_boost : target;
-      target     = (aen && below) ? boost_scale * boost_share(en) * boost_at(vlo, 1) : 0.0;
+      target     = (aen && below) ? boost_scale * boost_share(en, 1) * boost_at(vlo, 1) : 0.0;
       boost_down = target > boost_down ? boost_down + step * (target - boost_down) / tau_boost : target;
 
       // fixed fast help

@@ -233,7 +233,7 @@ proc ea_deck {title header netlist vdd body control} {
     set text [deck_head $title $header $netlist $vdd]
     append text "
 .param vdd=$vdd
-xea fbin vreff vlo at_floor at_ceiling below above aen 0 0 0 nbias pbias vfloor vin 0 codra_ea
+xea fbin vreff vlo at_floor at_ceiling below above aen 0 0 0 0 nbias pbias vfloor vin 0 codra_ea
 xbias ibias vref aen vreff nbias pbias vfloor vin 0 codra_bias
 xarray en0 [lrepeat 31 en] on vlo vin vout 0 codra_array
 vvin vin 0 {vdd}
@@ -695,7 +695,7 @@ xbelow vreff fb_lo ck below vin 0 codra_cmp
 xabove fb_hi vreff ck above vin 0 codra_cmp
 cbelow below 0 3f
 cabove above 0 3f
-xea fb vreff vlo at_floor at_ceiling below above aen 0 0 0 nbias pbias vfloor vin 0 codra_ea
+xea fb vreff vlo at_floor at_ceiling below above aen 0 0 0 0 nbias pbias vfloor vin 0 codra_ea
 cvlo vlo 0 1p
 cfloor at_floor 0 3f
 cceiling at_ceiling 0 3f

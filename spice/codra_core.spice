@@ -13,7 +13,7 @@ xarray en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + on vlo vin vout vss codra_array
 
 * ANALOG LOOP
-xea fbin vreff vlo at_floor at_ceiling below above aen en4 en8 en16 nbias pbias vfloor vin vss codra_ea
+xea fbin vreff vlo at_floor at_ceiling below above aen en3 en4 en8 en16 nbias pbias vfloor vin vss codra_ea
 xbias ibias vref aen vreff nbias pbias vfloor vin vss codra_bias
 xdiv vout fb fb_lo fb_hi aen vss codra_divider
 

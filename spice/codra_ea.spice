@@ -1,4 +1,4 @@
-.subckt codra_ea fbin vreff vlo at_floor at_ceiling below above aen en4 en8 en16 nbias pbias vfloor vin vss
+.subckt codra_ea fbin vreff vlo at_floor at_ceiling below above aen en3 en4 en8 en16 nbias pbias vfloor vin vss
 
 * POWER-DOWN
 xpd_ip aenb aen vin vin sg13_lv_pmos w=0.3u l=0.13u
@@ -74,7 +74,9 @@ xcl_pass up vin vlo vss sg13_lv_nmos w=1u l=0.13u     ; W, L: same as the driver
 * output stage carries VLO across its range in about 1 us. With 60 uA the loops hunted at 0.2 V. Each half is off, its gates pulled to the rails, while its
 * flag or aen is low. The source half also stops once VLO nears the ceiling (cfb low).
 * The current halves above codes 4, 8 and 16 (10, 5, 2.5 and 1.25 uA), so that one decision moves
-* the array current by about as much at every code, through the damping resistor at once.
+* the array current by about as much at every code, through the damping resistor at once. The source
+* half halves from code 4 already: with 10 uA there, four fast units at 5 mA (fast_hot) cycled by
+* 82 mV. The sink half keeps 10 uA at code 4, where the wake-up's floor-timer climb needs it.
 
 * enable gates, minimum size
 xbo_up_pa raiseb above vin vin sg13_lv_pmos w=0.3u l=0.13u
@@ -102,10 +104,10 @@ xbs_d bsg bsg vin vin sg13_lv_pmos w=2u l=1u
 xbs_o0 bsd bsg vin vin sg13_lv_pmos w=0.25u l=1u      ; W: 1.25 uA, the part kept at every code
 xbs_o1 bsd bsg bsl1 vin sg13_lv_pmos w=0.25u l=1u     ; W: 1.25 uA up to code 16
 xbs_o2 bsd bsg bsl2 vin sg13_lv_pmos w=0.5u l=1u      ; W: 2.5 uA up to code 8
-xbs_o3 bsd bsg bsl3 vin sg13_lv_pmos w=1u l=1u        ; W: 5 uA up to code 4
+xbs_o3 bsd bsg bsl3 vin sg13_lv_pmos w=1u l=1u        ; W: 5 uA up to code 3
 xbs_s1 bsl1 en16 vin vin sg13_lv_pmos w=0.5u l=0.13u
 xbs_s2 bsl2 en8 vin vin sg13_lv_pmos w=0.5u l=0.13u
-xbs_s3 bsl3 en4 vin vin sg13_lv_pmos w=1u l=0.13u
+xbs_s3 bsl3 en3 vin vin sg13_lv_pmos w=1u l=0.13u
 xbs_pass0 bsd vin vlo vss sg13_lv_nmos w=4u l=0.13u   ; four xbs_pass give sixteen times xcl_pass
 xbs_pass1 bsd vin vlo vss sg13_lv_nmos w=4u l=0.13u
 xbs_pass2 bsd vin vlo vss sg13_lv_nmos w=4u l=0.13u
@@ -120,7 +122,7 @@ xbk_ref bkg nbias bks vss sg13_lv_nmos w=4u l=2u      ; W: 10 uA, same as xin_ta
 xbk_en bks lower vss vss sg13_lv_nmos w=1u l=0.13u
 xbk_off bkg lower vin vin sg13_lv_pmos w=0.3u l=0.13u
 xbk_d bkg bkg vin vin sg13_lv_pmos w=2u l=1u
-xbk_t0 bkt bkg vin vin sg13_lv_pmos w=0.25u l=1u      ; same legs as xbs_o
+xbk_t0 bkt bkg vin vin sg13_lv_pmos w=0.25u l=1u      ; same legs as xbs_o, xbk_t3 up to code 4
 xbk_t1 bkt bkg bkl1 vin sg13_lv_pmos w=0.25u l=1u
 xbk_t2 bkt bkg bkl2 vin sg13_lv_pmos w=0.5u l=1u
 xbk_t3 bkt bkg bkl3 vin sg13_lv_pmos w=1u l=1u

@@ -86,7 +86,7 @@ The phase-margin, supply-rejection and accuracy figures come from the parked-cod
 
 ## Simulation cost
 
-The closed-loop decks (regulation, load step, wake-up, quiescent, load fall and shed) and the model bench's transistor step run with reltol 1e-3 and xtrtol 5 from benches/closed_loop_settings.inc, and the block benches keep the project's reltol 1e-4. Without xtrtol, ngspice holds trtol at 1 in a circuit with XSPICE devices (the controller's cosimulation and its bridges). These settings take about a third of the CPU, and the regulation bench at the three corners gave the same figures within 0.9 mV and no PARK exit with either (doc/records.rst, Simulator settings for the closed-loop benches). The bench time-outs are about twice the longest run seen, as guards against a hang.
+The closed-loop decks (regulation, load step, wake-up, wake-up hold, quiescent, load fall and shed) and the model bench's transistor step run with reltol 1e-3 and xtrtol 5 from benches/closed_loop_settings.inc, and the block benches keep the project's reltol 1e-4. Without xtrtol, ngspice holds trtol at 1 in a circuit with XSPICE devices (the controller's cosimulation and its bridges). These settings take about a third of the CPU, and the regulation bench at the three corners gave the same figures within 0.9 mV and no PARK exit with either (doc/records.rst, Simulator settings for the closed-loop benches). The bench time-outs are about twice the longest run seen, as guards against a hang.
 
 The regulation bench ends with the fall from 10 to 5 mA (the fall_error_5ma row), so the load-fall bench runs only the fall to 0.5 mA at the three corners and both falls at 1.14 V. The comparator's offset samples ramp the lower comparator alone, and its latency has a run of its own, so the planted clock-buffer fault reruns only the short resolve run. The accuracy samples skip the small-signal sweeps (benches/accuracy.sp), and the power-down bench stops at 200 ns.
 
