@@ -217,7 +217,8 @@ module codra_model (input logic clk, input logic pd, input real iload_ma, input 
   function automatic real boost_share(input logic [31:0] enabled, input int sink);
     if (enabled[16]) return 0.125;
     if (enabled[8]) return 0.25;
-    if (sink ? enabled[4] : enabled[3]) return 0.5;
+    if (sink != 0 && enabled[4]) return 0.5;
+    if (sink == 0 && enabled[3]) return 0.5;
     return 1.0;
   endfunction
 
