@@ -195,10 +195,10 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
    * - undershoot for 1 to 5 mA in 1 us
      - 50 mV
      - 56.0 mV (missed)
-     - 52.6 mV (missed)
+     - 55.2 mV (missed)
      - 40.9 mV
      - schematic
-     - CI a61c802
+     - CI 472047d
    * - model's undershoot against the transistors'
      - 20%
      - 5.29% (52.4 against 55.3 mV)
@@ -210,9 +210,23 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
      - 2 us
      - 1.75 us
      - 2.47 us (missed)
-     - 1.39 us
+     - 1.24 us
      - schematic
-     - CI a61c802
+     - CI 472047d
+   * - VOUT error 3 to 4 us after the PD release into 5 mA, 1 pF on IBIAS
+     - 15 mV
+     -
+     -
+     - 2.01 mV, code 4
+     - schematic
+     - CI 472047d
+   * - VOUT error at code 4 and 5 mA, code frozen, comparators driving the boost, 0.5 to 1 us from the operating point
+     - 15 mV
+     -
+     -
+     - 4.04 mV
+     - schematic
+     - CI 472047d
    * - peak-to-peak VOUT over the settled 5 mA window (stretch)
      - 5 mV
      - 1.23 mV
