@@ -29,6 +29,10 @@ cvco vout 0 5p
 
 .control
 .include $ROOT/benches/closed_loop_settings.inc
+* xtrtol 4 for this deck: with 5 the slow_cold run stopped on a timestep too small at 2.43 us in the
+* wake-up into 10 mA, after a change that does not act on that path (design failures, Relay cycle at
+* code 4 and fast_hot)
+set xtrtol=4
 
 save v(vin_source) v(vout) v(xdut.xcore.vlo) v(xdut.parked) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3)
 + v(xdut.en4) v(xdut.en5) v(xdut.en6) v(xdut.en7) v(xdut.en8) v(xdut.en9) v(xdut.en10)

@@ -802,3 +802,5 @@ Attempts, each a study commit run with ``signoff sim`` one bench at one corner (
 The wake-up's floor-timer climb at typical passes code 4 and needs the sink half's 10 uA to carry VLO down to the floor after each added unit; the source half at code 4 does not change it. Fix: the source half's 5 uA leg is switched off by en3 (from code 4), and the sink half keeps it to code 4 (en4). The frozen-code runs on the circuit before the fix read 10.5 mV at code 2 and 3 mA, 4.1 mV at code 3 and 5 mA, and 3.8 and 3.9 mV at codes 14 and 15 and 10 mA at fast_hot, and 10.4 mV at code 8 and 5 mA and 13.5 mV at code 16 and 10 mA at typical, each VOUT settling from above with a swing under 4.2 mV. Code 8 at 10 mA and fast_hot, with 5 uA in both halves before and after the fix, did not finish within 60 minutes of signoff sim, so whether it cycles is not known (signoff/pending, relay_map). With the source legs one code earlier at every step (branch fix-legs-srcshift, commit 22de674) that case settles, 12.8 mV with a 5.9 mV swing.
 
 In the clean-clone CI run of commit 472047d, with the fix, the load-fall run at slow_cold (10 mA from the release, falling to 0.5 mA) stopped on "Timestep too small" at 2.426 us, and ``signoff sim`` on the same commit stops at the same time. Its waveform up to the stop climbs through code 4 at 0.31 us with VOUT at 0.36 V, where only the sink half runs, and VOUT first passes the window at code 17, where both halves carry the same 1.25 uA as before the fix. The stop is in the wake-up into 10 mA, 2.6 us before the fall that the fall_error row reads. In the CI runs of commits c28f1ae and 42898a6 the same run finished with 9.37 mV.
+
+Fix: the load-fall deck alone runs with xtrtol 4. On commit ff2fe42 with that setting (branch study-lf-x4, ``signoff sim`` one corner a run, not a CI run) the fall_error row read 0.53, 10.19 and 0.17 mV (typical, slow_cold, fast_hot) and fall_error_low_supply 1.84 and 3.17 mV (0.5 and 5 mA at 1.14 V), each met; xtrtol 3 gave 9.36 mV at slow_cold.
