@@ -803,4 +803,4 @@ The wake-up's floor-timer climb at typical passes code 4 and needs the sink half
 
 In the clean-clone CI run of commit 472047d, with the fix, the load-fall run at slow_cold (10 mA from the release, falling to 0.5 mA) stopped on "Timestep too small" at 2.426 us, and ``signoff sim`` on the same commit stops at the same time. Its waveform up to the stop climbs through code 4 at 0.31 us with VOUT at 0.36 V, where only the sink half runs, and VOUT first passes the window at code 17, where both halves carry the same 1.25 uA as before the fix. The stop is in the wake-up into 10 mA, 2.6 us before the fall that the fall_error row reads. In the CI runs of commits c28f1ae and 42898a6 the same run finished with 9.37 mV.
 
-Fix: the load-fall deck alone runs with xtrtol 4. On the circuit of commit 431e658 with that setting (branch study-lf-x4, commit 2c68902 , ``signoff sim`` one corner a run, not a CI run) the fall_error row read 0.53, 10.19 and 0.17 mV (typical, slow_cold, fast_hot) and fall_error_low_supply 1.84 and 3.17 mV (0.5 and 5 mA at 1.14 V), each met; xtrtol 3 gave 9.36 mV at slow_cold (branch study-lf-x3, commit ce350f7 ).
+Fix: the load-fall deck alone runs with xtrtol 4. On the circuit of commit 431e658 with that setting (branch study-lf-x4, commit 2c68902, ``signoff sim`` one corner a run, not a CI run) the fall_error row read 0.53, 10.19 and 0.17 mV (typical, slow_cold, fast_hot) and fall_error_low_supply 1.84 and 3.17 mV (0.5 and 5 mA at 1.14 V), each met; xtrtol 3 gave 9.36 mV at slow_cold (branch study-lf-x3, commit ce350f7).
