@@ -29,8 +29,9 @@ rforce vout_force vout 1
 .control
 save v(vin_source) i(vvin)
 * The supply current is flat from 50 ns on (within 0.2% at every corner in the CI run of commit
-* a61c802), so the window starts at 100 ns.
-tran 0.1n 200n
+* a61c802), so the window starts at 100 ns. Without a maximum step ngspice would hold every step
+* to 0.1 ns, which only the clock edges need.
+tran 0.1n 200n 0 1n
 let supply = v(vin_source)[0]
 set wr_singlescale
 set wr_vecnames
