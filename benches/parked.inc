@@ -61,10 +61,10 @@ rfall_probe fall_probe 0 1meg
 * 0.5, 5 and 10 mA in turn. With iload given (the loop-gain rows), the search still climbs
 * through the lighter loads, but only that load is reported. With fall = 1 as well, the search
 * climbs all three loads unreported and then returns to the given load from the 10 mA code.
-op
-let given = v(probe)
-let fall_given = v(fall_probe)
-let supply = v(vin_source)
+* The sources are read without an operating point, which the search's first one would repeat.
+let given = @vprobe[dc]
+let fall_given = @vfall_probe[dc]
+let supply = @vvin[dc]
 set supply_v = "$&supply"
 set given_load = "$&given"
 set fixed_load = 0
@@ -88,6 +88,7 @@ set worst_error = 0
 set worst_pm = 1000
 set code = 0
 set worst_code = 0
+set stride = 1
 set pass = 0
 set wr_singlescale
 set wr_vecnames
@@ -120,65 +121,143 @@ foreach load $loads
   set went_up = 0
   set done = 0
   set steps = 0
+  set solved = -1
+  set search = 0
 
   * PARK SEARCH
   * up while below, park on entering the window, then up on below or at_floor and down on
   * above with at_ceiling, as the controller does in PARK; comparator offsets are left out
   * The code and the load change through their sources with alter, without a reset. With
   * alterparam and a reset, slow_cold sample 4 failed at 5 mA through every fallback.
+  * Each operating point is solved from zero, so it does not depend on the path to its code. The
+  * code of the last one is not solved again, and steps counts the operating points solved.
   while $done = 0
-    foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-      let level = ($code gt $k) * $supply_v
-      alter ven$k dc = $&level
+    set at = $code
+    if $search = 1
+      set at = $probe
     end
-    op
+    if $at ne $solved
+      foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+        let level = ($at gt $k) * $supply_v
+        alter ven$k dc = $&level
+      end
+      op
+      set solved = $at
+      let count = $steps + 1
+      set steps = "$&count"
+    end
     let below = v(xdut.vreff) gt v(xdut.fb_lo)
     let above = v(xdut.fb_hi) gt v(xdut.vreff)
     let floor = v(at_floor) gt v(vin) / 2
     let ceiling = v(at_ceiling) gt v(vin) / 2
-    * TRACK parks on the first sample past "below", even one that reads "above", and never
-    * reverses; both states keep one unit
-    let up = below
-    let down = above * (below eq 0) * ($went_up eq 0)
-    if $parked = 1
-      let up = (below + floor) gt 0
-      let down = above * ceiling * (up eq 0)
-    end
 
-    * PARK AFTER THE FALL
-    * At DC a flag that holds outlasts every count of the controller, so PARK steps up on at_floor
-    * unless VOUT is above the window, and down on at_ceiling unless VOUT is below it.
-    if $falling = 1
-      let up = floor * (above eq 0)
-      let down = ceiling * (below eq 0) * (up eq 0)
-    end
-    let next = $code + up - down
-    if next > 32
-      let next = 32
-    end
-    if next < 1
-      let next = 1
-    end
-    if next = $code
-      if $parked = 1
-        set done = 1
+    if $search = 1
+      * CLIMB
+      * The first probe lies as far above the start code as the last climb went (one unit at first).
+      * The probes step away from it by 1, 2, 4 ... units while they read as it did, then halve the
+      * gap, and the search parks on the first code with neither below nor at_floor, or ends at 32.
+      let clear = (below + floor) eq 0
+      if clear
+        set hi = $at
+      else
+        set lo = $at
       end
-      set parked = 1
-      set went_up = 0
+      if $span = 0
+        let way = 1 - 2 * clear
+        set way = "$&way"
+      end
+      let gap = $hi - $lo
+      let widen = $galloping * (clear eq ($way lt 0)) * (gap gt 1)
+      if widen
+        let span = 2 * $span + ($span eq 0)
+        set span = "$&span"
+        let reach = $base + $way * span
+        if reach > $hi - 1
+          let reach = $hi - 1
+        end
+        if reach < $lo + 1
+          let reach = $lo + 1
+        end
+        set probe = "$&reach"
+      else
+        set galloping = 0
+        if gap > 1
+          let middle = floor(($lo + $hi) / 2)
+          set probe = "$&middle"
+        else
+          let stride = $hi - $code
+          set stride = "$&stride"
+          set search = 0
+          set code = $hi
+          set parked = 1
+          set went_up = 0
+          if $hi = 32
+            set done = 1
+          end
+        end
+      end
     else
-      set parked = $falling
-      if up > 0
-        set went_up = 1
+      * TRACK parks on the first sample past "below", even one that reads "above", and never
+      * reverses; both states keep one unit
+      let up = below
+      let down = above * (below eq 0) * ($went_up eq 0)
+      if $parked = 1
+        let up = (below + floor) gt 0
+        let down = above * ceiling * (up eq 0)
+      end
+
+      * PARK AFTER THE FALL
+      * At DC a flag that holds outlasts every count of the controller, so PARK steps up on at_floor
+      * unless VOUT is above the window, and down on at_ceiling unless VOUT is below it.
+      if $falling = 1
+        let up = floor * (above eq 0)
+        let down = ceiling * (below eq 0) * (up eq 0)
+      end
+      let next = $code + up - down
+      if next > 32
+        let next = 32
+      end
+      if next < 1
+        let next = 1
+      end
+
+      * A step up outside the fall goes on up, through TRACK and PARK in turn, while below or
+      * at_floor holds, and parks on the first code where neither holds. At a fixed load, more
+      * enabled units never lower VOUT or pull VLO down to its floor, so CLIMB searches for it.
+      let climb = up * ($falling eq 0) * (next lt 32)
+      if climb
+        let base = $code + $stride
+        if base > 31
+          let base = 31
+        end
+        set base = "$&base"
+        set probe = $base
+        set search = 1
+        set galloping = 1
+        set span = 0
+        set lo = $code
+        set hi = 32
+      else
+        if next = $code
+          if $parked = 1
+            set done = 1
+          end
+          set parked = 1
+          set went_up = 0
+        else
+          set parked = $falling
+          if up > 0
+            set went_up = 1
+          end
+        end
+        if next = 32
+          if up > 0
+            set done = 1
+          end
+        end
+        set code = "$&next"
       end
     end
-    if next = 32
-      if up > 0
-        set done = 1
-      end
-    end
-    set code = "$&next"
-    let count = $steps + 1
-    set steps = "$&count"
     if $steps > 80
       set done = 2
     end
@@ -193,6 +272,7 @@ foreach load $loads
     let error = 1000
   end
   echo "load $load A: code $code, VOUT error $&error mV, VLO $&vlo V"
+  echo "load $load A: $steps operating points in the search"
   if $falling = 1
     echo "load $load A after 0.01 A: at_floor $&floor, at_ceiling $&ceiling"
   end
