@@ -130,7 +130,7 @@ The plan was reviewed twice by hand calculation before design work, first agains
    * - 24
      - CI's closed-loop runs reached their time-outs on a loaded machine (768 CPU-minutes and 6661 s on commit cb5a7c1), so met rows had no value.
      - blocks every closed-loop row
-     - Time-outs at twice the longest run seen, shorter load-step, wake-up and quiescent runs, a parked-code search that continues from the previous operating point, and CI's CPU total written in the README.
+     - Time-outs at twice the longest run seen, shorter load-step, wake-up and quiescent runs, a parked-code search that continues from the previous parked code and searches its climb instead of solving every code, and CI's CPU total written in the README.
      - CI's CPU and wall time in the README
    * - 25
      - PD's timing against the VIN ramp was unstated, with no power-on reset; typical wake-up misses with 1 pF on IBIAS.

@@ -760,6 +760,8 @@ A profile of the cpu bench at typical (perf, 30 s) put 57% of the time in psp103
 
 The benches were cut where a run computed nothing that a row reads: the comparator's offset samples ramp the lower comparator alone, its latency has a run of its own, the accuracy samples skip the small-signal sweeps, the power-down bench stops at 200 ns, and the regulation run ends with the fall to 5 mA, which takes three 10 us load-fall runs out. Each change gave the figures of the CI run of commit a61c802 at typical, where the row reads the same simulation (the commit messages give them).
 
+The landing CI run of commit 1447ae8 went past 7200 s again and did not land. Against commit 472047d (6116 s in its clean-clone CI run) it added the load-fall deck's xtrtol 4, with which the slow_cold load-fall run goes on for its whole 10 us instead of stopping at 2.43 us, and the controller bench, which now builds. Two cuts followed. The parked-code search solves each code once and searches PARK's climb, with the same codes and figures to every digit (README, Simulation cost). The power-down run holds a 1 ns maximum step instead of the 0.1 ns that ngspice takes from its print step, which moved pd_current by at most 0.5% (commit 0400022).
+
 PARK's step down at 0.5 mA leaves the window at slow_cold
 ---------------------------------------------------------
 

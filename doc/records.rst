@@ -1206,3 +1206,44 @@ The bucket rows are runs on 2026-12-27 of branches from commit 7f55a31 (the circ
 - With the bucket, VLO moves within about 10 ns of the step. At fast_hot the step from 2 to 1 moved VLO by 93 mV with 7.9 pF, and VOUT kept falling until "below" and the sink boost took VLO a further 30 mV down; 11.5 pF moved it by 121 mV and left a dip of 6.1 mV.
 - A step taken on "above" still comes with the source boost's lift of VLO for 10 to 20 ns. Holding the boost off for the pulse kept VOUT above the window longer, and at typical TRACK's next step came 30 ns after PARK's, so two units went at once (VOUT 0.954 V).
 - The share also acts at a step up and at a step down of the wake-up. In the sign-off run on branch shed-bucket5 (commit a47f407, ``make rtl test layout`` and ``signoff run`` in its worktree, stopped unfinished) the load-step undershoot read 50.9, 52.2 and 44.0 mV (typical, slow_cold, fast_hot) against 56.0, 52.6 and 40.9 mV in the clean-clone CI run of commit c28f1ae, the wake-up 1.66, 2.26 and 1.39 us against 1.75, 2.47 and 1.39 us, and the regulation run's error 8.35, 10.67 and 49.24 mV against 3.07, 11.05 and 12.49 mV. At fast_hot TRACK parked at code 4 after the 0.5 to 5 mA edge, as it does without the feedforward, but code 4 then cycled by 81.0 mV instead of settling, so the feedforward stayed off main. The regulation run at fast_hot of the 11.5 and 6.3 pF version (commit 2104dca, ``signoff sim``) took the same path to code 4, cycled between 0.954 and 1.049 V, and stopped on a timestep too small at 4.16 us.
+
+Frozen codes on the relay bench
+-------------------------------
+
+On commit 1447ae8 (the boost's source half at 5 uA from code 4) the relay bench ran at the codes that the accuracy samples and the regulation run park at, one run each, with ``signoff sim`` on a copy of signoff/codra.toml whose relay time-out was 60 minutes (``relay --corner CORNER --at code=K --at iload=I``). The window reads 0.5 to 1 us after the operating point. The waveforms come from copies of each run deck with ``wrdata`` added, run alone with ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code, load
+     - worst error, swing
+     - read from the waveform
+   * - typical
+     - 1, 0.5 mA
+     - 2.33 mV, 1.1 mV
+     - settles
+   * - slow_cold
+     - 2, 0.5 mA
+     - 4.93 mV, 1.5 mV
+     - settles
+   * - slow_cold
+     - 24, 10 mA
+     - 2.97 mV, 0.14 mV
+     - settles
+   * - slow_cold
+     - 13, 5 mA
+     - 46.1 mV, 34.1 mV
+     - not settled at 1 us: the operating point holds VOUT at 1.070 V with VLO at 0.08 V, and VOUT falls with VLO's climb to 1.015 V at 1 us. "above" fires again from 0.9 us near the window's upper edge, and whether that ends in a cycle is not known
+   * - fast_hot
+     - 1, 0.5 mA
+     - 18.5 mV, 7.1 mV
+     - no cycle: the start kicks VOUT to 1.084 V and then 0.973 V, both comparators are quiet from 0.35 us with at_ceiling high, and VOUT recovers from 0.9815 to 0.9885 V by 1 us
+   * - fast_hot
+     - 8, 10 mA
+     - 10.46 mV, 4.9 mV
+     - no cycle, with the KLU solver: both comparators are quiet from 0.3 us, and VOUT falls from 1.016 to 1.006 V by 1 us
+
+With ngspice's default solver the run at code 8, 10 mA and fast_hot did not finish within 60 minutes. Its copy with ``rusage all`` ran 40 ns in 443 s, of which 392 s were spent factoring a matrix whose fill-in had grown to 107862 non-zeroes against 15256 in the circuit. The same deck with ``.option klu`` ran the whole microsecond in 375 s with a fill-in of 1548. The first 0.4 us of the decks of the clean-clone CI run of commit 472047d (regulation and load_fall at slow_cold, shed at fast_hot, load_step at typical) keep a fill-in of 1889 to 2946, and spend 85% of their time in the device load and 6 to 7% in the factor, so KLU saves them little. That run's wake-up deck at typical took 614 s of CPU with KLU against 657 s without.
+
+The runs at code 1 and fast_hot and at code 13 and slow_cold start far from the held state and have not settled inside the window, so their row figures say nothing of a cycle. The waveform of the first shows none, and that of the second ends too early to tell.

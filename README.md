@@ -90,7 +90,7 @@ The phase-margin, supply-rejection and accuracy figures come from the parked-cod
 
 The closed-loop decks (regulation, load step, wake-up, wake-up hold, quiescent, load fall and shed) and the model bench's transistor step run with reltol 1e-3 and xtrtol 5 from benches/closed_loop_settings.inc (the load-fall deck with xtrtol 4), and the block benches keep the project's reltol 1e-4. Without xtrtol, ngspice holds trtol at 1 in a circuit with XSPICE devices (the controller's cosimulation and its bridges). These settings take about a third of the CPU, and the regulation bench at the three corners gave the same figures within 0.9 mV and no PARK exit with either (doc/records.rst, Simulator settings for the closed-loop benches). The bench time-outs are about twice the longest run seen, as guards against a hang.
 
-The regulation bench ends with the fall from 10 to 5 mA (the fall_error_5ma row), so the load-fall bench runs only the fall to 0.5 mA at the three corners and both falls at 1.14 V. The comparator's offset samples ramp the lower comparator alone, and its latency has a run of its own, so the planted clock-buffer fault reruns only the short resolve run. The accuracy samples skip the small-signal sweeps (benches/accuracy.sp), and the power-down bench stops at 200 ns.
+The regulation bench ends with the fall from 10 to 5 mA (the fall_error_5ma row), so the load-fall bench runs only the fall to 0.5 mA at the three corners and both falls at 1.14 V. The comparator's offset samples ramp the lower comparator alone, and its latency has a run of its own, so the planted clock-buffer fault reruns only the short resolve run. The accuracy samples skip the small-signal sweeps (benches/accuracy.sp), and the power-down bench stops at 200 ns with a 1 ns maximum step. The parked-code search solves each code once and searches PARK's climb for the first code where neither "below" nor at_floor holds, which relies on both flags being monotone in the code at a fixed load. On commit 12796a3 its 60 accuracy samples took 2749 s of CPU in signoff sim against 6098 s in the clean-clone CI run of commit 472047d, with the same codes and figures to every digit, and a slow_cold sample solves 17 operating points instead of 47.
 
 The machine that ran CI on 2026-12-25 and 2026-12-26 took 2.3 to 2.4 times the CPU of earlier runs for the same work (doc/records.rst, Simulator settings for the closed-loop benches, and the accuracy samples of the runs below). At that speed CI took 148 minutes on commit a61c802, over the 120 minutes at which a run does not land, and a closed-loop microsecond of the whole circuit costs about 250 s of CPU with eight runs on the cores. With the cut benches the landing run of commit 6607bfb took 108 minutes, and the run of commit c28f1ae, with the shed bench, took 80 minutes and 615 CPU-minutes on a machine that ran the slow_cold regulation run in under an hour. Both are over the project's own bounds of 45 minutes and 200 CPU-minutes, which signoff/pending lists (ci_cpu, ci_wall).
 
@@ -115,6 +115,7 @@ The machine that ran CI on 2026-12-25 and 2026-12-26 took 2.3 to 2.4 times the C
 | commit c28f1ae, with the shed bench, cloned into a `mktemp -d` folder with ../shared beside it | 4826 s | 615 min (36743 s user, 167 s system) | SIGNOFF OPEN: every failure (psrr_1k, undershoot, wakeup, shed_dip, comparator_latency, amplifier_gain at slow_cold) on the pending list |
 | commit 42898a6, the circuit of c28f1ae with documents changed, cloned into a `mktemp -d` folder with ../shared beside it, with up to five study runs of the shed feedforward sharing the 8 cores for its first 90 minutes | 7431 s, over the 120 minutes at which a run does not land | 776 min (46330 s user, 213 s system) | SIGNOFF OPEN: the same failures and figures as the run of c28f1ae |
 | commit 472047d, with the boost's source half at 5 uA from code 4 and the relay and wake-up hold benches, cloned into a `mktemp -d` folder with ../shared beside it, with one study run sharing the cores for its first 30 minutes | 6116 s | 748 min (44680 s user, 168 s system) | SIGNOFF FAIL: controller_bench and controller_reset gave no value (Verilator's lint refused the model's new boost share, mended in commit 431e658), so the planted controller fault caught nothing, and fall_error at slow_cold gave no value (the run stopped on a timestep too small at 2.43 us); every other failure was on the pending list |
+| commit 1447ae8, as 472047d with the controller bench mended and the load-fall deck at xtrtol 4 (the landing run) | over 7200 s, stopped by the landing CI | not reported | did not land |
 
 The run of commit a61c802 spent its time as below, taken from each run folder's first and last file times (each ngspice run holds one core, and the sum, 1041 minutes, is near the 1067 CPU-minutes that GNU time measured). The planted faults took another 922 s of wall time after the rows.
 
