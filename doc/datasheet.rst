@@ -146,17 +146,17 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
    * - VOUT error, closed loop, 3 to 4 us after 10 mA falls to 5 mA in 1 us
      - 15 mV
      - 0.62 mV
-     - 0.61 mV
+     - 0.79 mV
      - 0.35 mV; 3.17 mV at 1.14 V
      - schematic
-     - CI a61c802
+     - CI ad69a0c
    * - the same, falling to 0.5 mA
      - 15 mV
      - 0.53 mV
-     - 9.37 mV
-     - 0.057 mV; 2.50 mV at 1.14 V
+     - 10.19 mV
+     - 0.17 mV; 1.84 mV at 1.14 V
      - schematic
-     - CI a61c802
+     - CI ad69a0c
    * - VOUT error at the parked code, 0.5 to 10 mA, 20 samples
      - 15 mV
      - 0.18 to 5.04 mV
@@ -251,10 +251,10 @@ Every figure below is from transistors in ngspice 45, unless it is marked "model
    * - supply current in power-down, VOUT at 0 V, CLK running
      - 10 uA
      - 1.25 uA
-     - 1.10 uA
+     - 1.11 uA
      - 5.74 uA
      - schematic, controller as kit-cell transistors
-     - CI a61c802
+     - CI ad69a0c
    * - array current, 32 units, VLO at the 0.2 V floor, VOUT at 1.0 V
      - at least 15 mA
      - 31.74 mA
