@@ -1234,7 +1234,7 @@ On commit 1447ae8 (the boost's source half at 5 uA from code 4) the relay bench 
    * - slow_cold
      - 13, 5 mA
      - 46.1 mV, 34.1 mV
-     - not settled at 1 us: the operating point holds VOUT at 1.070 V with VLO at 0.08 V, and VOUT falls with VLO's climb to 1.015 V at 1 us. "above" fires again from 0.9 us near the window's upper edge, and whether that ends in a cycle is not known
+     - no cycle: the operating point holds VOUT at 1.070 V with VLO at 0.08 V, and VOUT falls with VLO's climb. "above" fires near the window's upper edge from 0.9 to 1.03 us, and then both comparators are quiet. A 2.5 us copy of the deck reads 11.09 mV from 2 to 2.5 us, with VOUT falling from 1.011 to 1.008 V
    * - fast_hot
      - 1, 0.5 mA
      - 18.5 mV, 7.1 mV
@@ -1246,4 +1246,4 @@ On commit 1447ae8 (the boost's source half at 5 uA from code 4) the relay bench 
 
 With ngspice's default solver the run at code 8, 10 mA and fast_hot did not finish within 60 minutes. Its copy with ``rusage all`` ran 40 ns in 443 s, of which 392 s were spent factoring a matrix whose fill-in had grown to 107862 non-zeroes against 15256 in the circuit. The same deck with ``.option klu`` ran the whole microsecond in 375 s with a fill-in of 1548. The first 0.4 us of the decks of the clean-clone CI run of commit 472047d (regulation and load_fall at slow_cold, shed at fast_hot, load_step at typical) keep a fill-in of 1889 to 2946, and spend 85% of their time in the device load and 6 to 7% in the factor, so KLU saves them little. That run's wake-up deck at typical took 614 s of CPU with KLU against 657 s without.
 
-The runs at code 1 and fast_hot and at code 13 and slow_cold start far from the held state and have not settled inside the window, so their row figures say nothing of a cycle. The waveform of the first shows none, and that of the second ends too early to tell.
+The runs at code 1 and fast_hot and at code 13 and slow_cold start far from the held state and have not settled inside the window, so their row figures say nothing of a cycle. Their waveforms show none.
