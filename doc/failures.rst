@@ -806,3 +806,8 @@ The wake-up's floor-timer climb at typical passes code 4 and needs the sink half
 In the clean-clone CI run of commit 472047d, with the fix, the load-fall run at slow_cold (10 mA from the release, falling to 0.5 mA) stopped on "Timestep too small" at 2.426 us, and ``signoff sim`` on the same commit stops at the same time. Its waveform up to the stop climbs through code 4 at 0.31 us with VOUT at 0.36 V, where only the sink half runs, and VOUT first passes the window at code 17, where both halves carry the same 1.25 uA as before the fix. The stop is in the wake-up into 10 mA, 2.6 us before the fall that the fall_error row reads. In the CI runs of commits c28f1ae and 42898a6 the same run finished with 9.37 mV.
 
 Fix: the load-fall deck alone runs with xtrtol 4. On the circuit of commit 431e658 with that setting (branch study-lf-x4, commit 2c68902, ``signoff sim`` one corner a run, not a CI run) the fall_error row read 0.53, 10.19 and 0.17 mV (typical, slow_cold, fast_hot) and fall_error_low_supply 1.84 and 3.17 mV (0.5 and 5 mA at 1.14 V), each met; xtrtol 3 gave 9.36 mV at slow_cold (branch study-lf-x3, commit ce350f7).
+
+Relay bench at code 8 and 10 mA made no progress
+------------------------------------------------
+
+The relay bench at fast_hot, code 8 and 10 mA did not finish within 60 minutes of ``signoff sim``, while code 4 at 5 mA takes about 7 minutes. ``rusage all`` on a 40 ns copy of the deck put 392 of its 443 s in the matrix factor: ngspice's default solver had reordered the matrix into 107862 fill-in non-zeroes against 15256 in the circuit. Fix: the frozen-code study ran that case with ``.option klu`` in a copy of the deck, which took 375 s for the whole microsecond (recorded runs, Frozen codes on the relay bench). The relay bench and the CI decks keep the default solver, whose fill-in stays under 3000 on the decks that were checked, so the same stall can come back at another code or after a netlist change, and a time-out then gives the row no value.
